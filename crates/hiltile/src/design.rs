@@ -1,0 +1,440 @@
+//! A design directory's prims.toml: reading, checking and building its cells.
+//!
+//! The whole file is checked before anything is drawn. Every fault is reported with the
+//! file, the line and the key, and nothing is written while any fault stands.
+
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use toml::de::{DeTable, DeValue};
+use toml::Spanned;
+
+use crate::device::mos::Terminals;
+use crate::export;
+use crate::geom::{Nm, GRID};
+use crate::prim::pair::{check_pattern, PairParams};
+use crate::tech::{MosKind, KIT, MOS_MIN_L, MOS_MIN_W};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct InputError {
+    pub file: String,
+    pub line: usize,
+    pub key: String,
+    pub message: String,
+}
+
+impl fmt::Display for InputError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        if self.line == 0 {
+            write!(f, "{}: {}", self.file, self.message)
+        } else {
+            write!(f, "{}:{}: key '{}': {}", self.file, self.line, self.key, self.message)
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Design {
+    pub source: String,
+    pub kit: String,
+    pub pairs: Vec<PairParams>,
+}
+
+/// One file to write, relative to the output folder.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Output {
+    pub path: PathBuf,
+    pub bytes: Vec<u8>,
+}
+
+struct Reader<'a> {
+    file: String,
+    text: &'a str,
+    errors: Vec<InputError>,
+}
+
+fn kind_name(value: &DeValue) -> &'static str {
+    match value {
+        DeValue::String(_) => "a string",
+        DeValue::Integer(_) => "an integer",
+        DeValue::Float(_) => "a float",
+        DeValue::Boolean(_) => "a boolean",
+        DeValue::Datetime(_) => "a date",
+        DeValue::Array(_) => "an array",
+        DeValue::Table(_) => "a table",
+    }
+}
+
+fn is_name(text: &str) -> bool {
+    let mut chars = text.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_lowercase())
+        && chars.all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_')
+}
+
+impl<'a> Reader<'a> {
+    fn line_of(&self, offset: usize) -> usize {
+        self.text[..offset.min(self.text.len())].matches('\n').count() + 1
+    }
+
+    fn fail(&mut self, offset: usize, key: &str, message: impl Into<String>) {
+        self.errors.push(InputError {
+            file: self.file.clone(),
+            line: self.line_of(offset),
+            key: key.to_string(),
+            message: message.into(),
+        });
+    }
+
+    /// Reports every key of `table` that is not in `known`.
+    fn only(&mut self, table: &DeTable, path: &str, known: &[&str]) {
+        for (key, _) in table.iter() {
+            if !known.contains(&key.get_ref().as_ref()) {
+                let name = join(path, key.get_ref());
+                self.fail(key.span().start, &name, format!("unknown key; expected one of {}", known.join(", ")));
+            }
+        }
+    }
+
+    fn value<'t>(
+        &mut self,
+        table: &'t DeTable<'a>,
+        at: usize,
+        path: &str,
+        key: &str,
+    ) -> Option<(&'t Spanned<DeValue<'a>>, String)> {
+        let name = join(path, key);
+        match table.get(key) {
+            Some(value) => Some((value, name)),
+            None => {
+                self.fail(at, &name, "missing");
+                None
+            }
+        }
+    }
+
+    fn string(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<(String, usize)> {
+        let (value, name) = self.value(table, at, path, key)?;
+        match value.get_ref() {
+            DeValue::String(text) => Some((text.to_string(), value.span().start)),
+            other => {
+                let found = kind_name(other);
+                self.fail(value.span().start, &name, format!("expected a string, found {found}"));
+                None
+            }
+        }
+    }
+
+    fn net(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<String> {
+        let (text, offset) = self.string(table, at, path, key)?;
+        if is_name(&text) {
+            Some(text)
+        } else {
+            self.fail(offset, &join(path, key), format!("'{text}' is not a net name (lower case letters, digits and _)"));
+            None
+        }
+    }
+
+    /// A length in micrometres, returned in nanometres on the manufacturing grid.
+    fn length(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<(Nm, usize)> {
+        let (value, name) = self.value(table, at, path, key)?;
+        let offset = value.span().start;
+        let text = match value.get_ref() {
+            DeValue::Float(f) => f.as_str().replace('_', ""),
+            DeValue::Integer(i) => i.as_str().replace('_', ""),
+            other => {
+                let found = kind_name(other);
+                self.fail(offset, &name, format!("expected a length in um, found {found}"));
+                return None;
+            }
+        };
+        let microns: f64 = match text.parse() {
+            Ok(v) => v,
+            Err(_) => {
+                self.fail(offset, &name, format!("'{text}' is not a number"));
+                return None;
+            }
+        };
+        let nm = (microns * 1000.0).round();
+        if !microns.is_finite() || (microns * 1000.0 - nm).abs() > 1e-6 || (nm as Nm) % GRID != 0 || nm <= 0.0 {
+            self.fail(offset, &name, format!("{text} um is not a positive length on the {GRID} nm grid"));
+            return None;
+        }
+        Some((nm as Nm, offset))
+    }
+
+    fn count(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<usize> {
+        let (value, name) = self.value(table, at, path, key)?;
+        let offset = value.span().start;
+        match value.get_ref() {
+            DeValue::Integer(i) => match i.as_str().replace('_', "").parse::<usize>() {
+                Ok(n) if n > 0 => Some(n),
+                _ => {
+                    self.fail(offset, &name, format!("expected a positive whole number, found {}", i.as_str()));
+                    None
+                }
+            },
+            other => {
+                let found = kind_name(other);
+                self.fail(offset, &name, format!("expected a positive whole number, found {found}"));
+                None
+            }
+        }
+    }
+
+    fn strings(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<(Vec<String>, usize)> {
+        let (value, name) = self.value(table, at, path, key)?;
+        let offset = value.span().start;
+        let DeValue::Array(items) = value.get_ref() else {
+            let found = kind_name(value.get_ref());
+            self.fail(offset, &name, format!("expected an array of strings, found {found}"));
+            return None;
+        };
+        let mut list = Vec::new();
+        for item in items.iter() {
+            match item.get_ref() {
+                DeValue::String(text) => list.push(text.to_string()),
+                other => {
+                    let found = kind_name(other);
+                    self.fail(item.span().start, &name, format!("expected a string, found {found}"));
+                    return None;
+                }
+            }
+        }
+        Some((list, offset))
+    }
+
+    fn terminals(&mut self, table: &DeTable<'a>, at: usize, path: &str, key: &str) -> Option<Terminals> {
+        let (value, name) = self.value(table, at, path, key)?;
+        let offset = value.span().start;
+        let DeValue::Table(group) = value.get_ref() else {
+            let found = kind_name(value.get_ref());
+            self.fail(offset, &name, format!("expected a table of d, g and s, found {found}"));
+            return None;
+        };
+        self.only(group, &name, &["d", "g", "s"]);
+        let d = self.net(group, offset, &name, "d");
+        let g = self.net(group, offset, &name, "g");
+        let s = self.net(group, offset, &name, "s");
+        Some(Terminals { d: d?, g: g?, s: s? })
+    }
+
+    fn pair(&mut self, table: &DeTable<'a>, at: usize, path: &str) -> Option<PairParams> {
+        self.only(table, path, &["name", "device", "well", "w", "l", "fingers", "pattern", "ring", "a", "b"]);
+        let name = self.net(table, at, path, "name");
+        let device = self.string(table, at, path, "device");
+        let kind = device.as_ref().and_then(|(text, offset)| {
+            let kind = MosKind::from_name(text);
+            if kind.is_none() {
+                self.fail(*offset, &join(path, "device"), format!("unknown device '{text}'; hiltile draws nfet_01v8 and pfet_01v8"));
+            }
+            kind
+        });
+        let well = self.string(table, at, path, "well");
+        if let (Some(kind), Some((text, offset))) = (kind, &well) {
+            let expected = match kind {
+                MosKind::Nfet => "substrate",
+                MosKind::Pfet => "nwell",
+            };
+            if text != expected {
+                self.fail(*offset, &join(path, "well"), format!("a {} sits in well = \"{expected}\", not \"{text}\"", kind.model()));
+            }
+        }
+        let w = self.length(table, at, path, "w");
+        if let Some((w, offset)) = w {
+            if w < MOS_MIN_W {
+                self.fail(offset, &join(path, "w"), format!("finger width below the kit's {} um", MOS_MIN_W as f64 / 1000.0));
+            }
+        }
+        let l = self.length(table, at, path, "l");
+        if let Some((l, offset)) = l {
+            if l < MOS_MIN_L {
+                self.fail(offset, &join(path, "l"), format!("gate length below the kit's {} um", MOS_MIN_L as f64 / 1000.0));
+            }
+        }
+        let fingers = self.count(table, at, path, "fingers");
+        let pattern = self.strings(table, at, path, "pattern");
+        if let (Some(fingers), Some((rows, offset))) = (fingers, &pattern) {
+            if let Err(err) = check_pattern(rows, fingers) {
+                self.fail(*offset, &join(path, "pattern"), err.to_string());
+            }
+        }
+        let ring = self.net(table, at, path, "ring");
+        let a = self.terminals(table, at, path, "a");
+        let b = self.terminals(table, at, path, "b");
+        if let (Some(a), Some(b)) = (&a, &b) {
+            if a.d == b.d || a.g == b.g {
+                self.fail(at, path, "groups a and b must differ in drain and gate");
+            }
+        }
+        Some(PairParams {
+            name: name?,
+            kind: kind?,
+            w: w?.0,
+            l: l?.0,
+            fingers: fingers?,
+            pattern: pattern?.0,
+            ring_net: ring?,
+            a: a?,
+            b: b?,
+        })
+    }
+}
+
+/// Offset of the `n`th `[[name]]` header line.
+fn nth_header(text: &str, name: &str, n: usize) -> Option<usize> {
+    let mut offset = 0;
+    let mut found = 0;
+    for line in text.split_inclusive('\n') {
+        let bare: String = line.chars().filter(|c| !c.is_whitespace()).collect();
+        if bare.starts_with(&format!("[[{name}]]")) {
+            if found == n {
+                return Some(offset);
+            }
+            found += 1;
+        }
+        offset += line.len();
+    }
+    None
+}
+
+/// The key that the line holding `offset` assigns, or "-" where it assigns none.
+fn key_on_line(text: &str, offset: usize) -> String {
+    let start = text[..offset.min(text.len())].rfind('\n').map_or(0, |i| i + 1);
+    let line = text[start..].lines().next().unwrap_or("");
+    match line.split_once('=') {
+        Some((key, _)) if !key.trim().is_empty() && !key.contains('[') => key.trim().to_string(),
+        _ => "-".to_string(),
+    }
+}
+
+fn join(path: &str, key: &str) -> String {
+    if path.is_empty() {
+        key.to_string()
+    } else {
+        format!("{path}.{key}")
+    }
+}
+
+impl Design {
+    /// Reads and checks a prims.toml text; `file` names it in messages.
+    pub fn parse(file: &str, text: &str) -> Result<Design, Vec<InputError>> {
+        let mut reader = Reader {
+            file: file.to_string(),
+            text,
+            errors: Vec::new(),
+        };
+        let root = match DeTable::parse(text) {
+            Ok(root) => root,
+            Err(err) => {
+                let offset = err.span().map(|s| s.start).unwrap_or(0);
+                let message = err.message().trim().to_string();
+                let key = key_on_line(text, offset);
+                reader.fail(offset, &key, format!("not valid TOML: {message}"));
+                return Err(reader.errors);
+            }
+        };
+        let table = root.get_ref();
+        reader.only(table, "", &["kit", "pair"]);
+
+        let kit = reader.string(table, 0, "", "kit");
+        if let Some((name, offset)) = &kit {
+            if name != KIT {
+                reader.fail(*offset, "kit", format!("unknown kit '{name}'; hiltile draws for {KIT}"));
+            }
+        }
+
+        let mut pairs = Vec::new();
+        match table.get("pair") {
+            None => reader.fail(0, "pair", "missing; a design lists its cells as [[pair]] tables"),
+            Some(value) => match value.get_ref() {
+                DeValue::Array(items) => {
+                    for (i, item) in items.iter().enumerate() {
+                        let path = format!("pair[{i}]");
+                        match item.get_ref() {
+                            DeValue::Table(entry) => {
+                                // a table missing a key is reported at its [[pair]] line
+                                let at = nth_header(text, "pair", i).unwrap_or(item.span().start);
+                                if let Some(pair) = reader.pair(entry, at, &path) {
+                                    pairs.push(pair);
+                                }
+                            }
+                            other => {
+                                let found = kind_name(other);
+                                reader.fail(item.span().start, &path, format!("expected a table, found {found}"));
+                            }
+                        }
+                    }
+                }
+                other => {
+                    let found = kind_name(other);
+                    reader.fail(value.span().start, "pair", format!("expected [[pair]] tables, found {found}"));
+                }
+            },
+        }
+
+        // cell names are file names, so each once
+        let names: Vec<&String> = pairs.iter().map(|p| &p.name).collect();
+        for (i, name) in names.iter().enumerate() {
+            if names[..i].contains(name) {
+                reader.fail(0, &format!("pair[{i}].name"), format!("cell '{name}' is defined twice"));
+            }
+        }
+
+        reader.errors.sort_by_key(|e| e.line);
+        if reader.errors.is_empty() {
+            Ok(Design {
+                source: file.to_string(),
+                kit: kit.map(|k| k.0).unwrap_or_default(),
+                pairs,
+            })
+        } else {
+            Err(reader.errors)
+        }
+    }
+
+    /// Reads DESIGN_DIR/prims.toml.
+    pub fn load(design_dir: &Path) -> Result<Design, Vec<InputError>> {
+        let path = design_dir.join("prims.toml");
+        let file = path.to_string_lossy().to_string();
+        match std::fs::read_to_string(&path) {
+            Ok(text) => Design::parse(&file, &text),
+            Err(err) => Err(vec![InputError {
+                file,
+                line: 0,
+                key: String::new(),
+                message: format!("cannot read the file: {err}"),
+            }]),
+        }
+    }
+
+    /// Every file of every cell, drawn in memory: gds/, lef/ and spice/.
+    pub fn outputs(&self) -> Result<Vec<Output>, Vec<String>> {
+        let mut outputs = Vec::new();
+        let mut errors = Vec::new();
+        for pair in &self.pairs {
+            let cell = match pair.draw() {
+                Ok(cell) => cell,
+                Err(err) => {
+                    errors.push(format!("{}: cell {}: {err}", self.source, pair.name));
+                    continue;
+                }
+            };
+            let name = &pair.name;
+            match export::gds_bytes(&cell) {
+                Ok(bytes) => outputs.push(Output { path: PathBuf::from(format!("gds/{name}.gds")), bytes }),
+                Err(err) => errors.push(err),
+            }
+            match export::lef_text(&cell, &self.source) {
+                Ok(text) => outputs.push(Output { path: PathBuf::from(format!("lef/{name}.lef")), bytes: text.into_bytes() }),
+                Err(err) => errors.push(err),
+            }
+            let spice = pair.subckt().to_spice(&self.source);
+            outputs.push(Output { path: PathBuf::from(format!("spice/{name}.spice")), bytes: spice.into_bytes() });
+        }
+        if errors.is_empty() {
+            Ok(outputs)
+        } else {
+            Err(errors)
+        }
+    }
+}

@@ -1,0 +1,4 @@
+//! Devices drawn from the kit's layers.
+
+pub mod contact;
+pub mod mos;

@@ -1,0 +1,391 @@
+//! MOS finger strip: one row of gate fingers over diffusion.
+//!
+//! Every finger sits in a slot of the same pitch, so a pattern's grid positions are its
+//! geometric positions. Neighbouring fingers share diffusion only where their facing
+//! terminals are on one net; everywhere else the diffusion is broken with the kit's
+//! spacing. Gates point down to a contact head below the diffusion, and each source or
+//! drain column ends in a via1 above it, so the caller routes gates below the row and
+//! sources and drains above it.
+
+use crate::cell::Cell;
+use crate::device::contact;
+use crate::geom::{cut_row, Nm, Rect};
+use crate::tech::*;
+
+/// Space from a diffusion contact to the gate; licon.11 asks 55.
+const GATE_TO_LICON: Nm = 80;
+
+/// Distance from the diffusion edge to the poly contact of the gate head. It keeps
+/// licon.14, the Magic rule licon.9 + psdm.5a, and npc's 90 from the diffusion contacts.
+const HEAD_GAP: Nm = 300;
+
+/// Bottom of the via1 landing of a source or drain column, above the diffusion.
+const LANDING_GAP: Nm = 200;
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Terminals {
+    pub d: String,
+    pub g: String,
+    pub s: String,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Slot {
+    /// A finger of the named group (A, B, ...).
+    Finger { group: char, nets: Terminals },
+    /// A dummy: gate, source and drain on the tie net.
+    Dummy,
+}
+
+/// Which terminal faces left.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Facing {
+    SourceLeft,
+    DrainLeft,
+}
+
+#[derive(Clone, Debug)]
+pub struct GateTap {
+    pub slot: usize,
+    pub net: String,
+    pub x: Nm,
+    /// Bottom of the li1 pad over the poly contact; the caller extends it down.
+    pub li_bottom: Nm,
+    pub li_half: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct ColumnTap {
+    pub slot: usize,
+    pub net: String,
+    pub x: Nm,
+    /// Centre of the via1 on top of the column's met1.
+    pub via_y: Nm,
+}
+
+#[derive(Clone, Debug)]
+pub struct FingerPlace {
+    pub slot: usize,
+    pub group: Option<char>,
+    pub gate: Rect,
+    pub facing: Facing,
+}
+
+/// A drawn row with the places the caller connects to.
+#[derive(Clone, Debug)]
+pub struct MosRow {
+    pub cell: Cell,
+    pub pitch: Nm,
+    pub width: Nm,
+    pub gates: Vec<GateTap>,
+    pub columns: Vec<ColumnTap>,
+    pub fingers: Vec<FingerPlace>,
+    /// Lowest and highest y of the drawn row.
+    pub bottom: Nm,
+    pub top: Nm,
+    /// Diffusion breaks, as the slot index left of each break.
+    pub breaks: Vec<usize>,
+}
+
+/// Width of one finger's diffusion from its gate edge to its outer edge.
+pub fn contact_side() -> Nm {
+    GATE_TO_LICON + LICON + DIFF_ENC_LICON
+}
+
+/// Slot pitch for gate length `l`.
+pub fn slot_pitch(l: Nm) -> Nm {
+    l + 2 * contact_side() + DIFF_SPACE
+}
+
+fn terminals_of(slot: &Slot, facing: Facing, tie: &str) -> (String, String) {
+    match slot {
+        Slot::Dummy => (tie.to_string(), tie.to_string()),
+        Slot::Finger { nets, .. } => match facing {
+            Facing::SourceLeft => (nets.s.clone(), nets.d.clone()),
+            Facing::DrainLeft => (nets.d.clone(), nets.s.clone()),
+        },
+    }
+}
+
+/// Chooses each finger's facing so that the most neighbours share diffusion. Among
+/// equal choices it keeps the source on the left, earliest slot first.
+pub fn choose_facing(slots: &[Slot], tie: &str) -> Vec<Facing> {
+    let options = |slot: &Slot| -> &'static [Facing] {
+        match slot {
+            Slot::Dummy => &[Facing::SourceLeft],
+            Slot::Finger { .. } => &[Facing::SourceLeft, Facing::DrainLeft],
+        }
+    };
+    let gain = |i: usize, a: Facing, b: Facing| -> usize {
+        let (_, right) = terminals_of(&slots[i], a, tie);
+        let (left, _) = terminals_of(&slots[i + 1], b, tie);
+        usize::from(left == right)
+    };
+    let n = slots.len();
+
+    // best[i][k]: most shared junctions from slot i to the end with option k at slot i
+    let mut best: Vec<Vec<usize>> = vec![Vec::new(); n];
+    for i in (0..n).rev() {
+        best[i] = options(&slots[i])
+            .iter()
+            .map(|&here| {
+                if i + 1 == n {
+                    return 0;
+                }
+                options(&slots[i + 1])
+                    .iter()
+                    .enumerate()
+                    .map(|(k, &next)| best[i + 1][k] + gain(i, here, next))
+                    .max()
+                    .unwrap_or(0)
+            })
+            .collect();
+    }
+
+    // walk forward, taking the first option that keeps the optimum
+    let mut chosen: Vec<(usize, Facing)> = Vec::with_capacity(n);
+    for i in 0..n {
+        let here = options(&slots[i]);
+        let pick = match chosen.last() {
+            None => {
+                let top = best[0].iter().copied().max().unwrap_or(0);
+                (0..here.len()).find(|&k| best[0][k] == top).unwrap_or(0)
+            }
+            Some(&(prev_k, prev)) => (0..here.len())
+                .find(|&k| best[i][k] + gain(i - 1, prev, here[k]) == best[i - 1][prev_k])
+                .unwrap_or(0),
+        };
+        chosen.push((pick, here[pick]));
+    }
+    chosen.into_iter().map(|(_, facing)| facing).collect()
+}
+
+/// Draws a row of `slots` with finger width `w` and gate length `l`, with the
+/// diffusion from y = 0 to y = w and slot 0 starting at x = 0. Dummies and any
+/// terminal on `tie` belong to the tie net.
+pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRow {
+    let side = contact_side();
+    let pitch = slot_pitch(l);
+    let facing = choose_facing(slots, tie);
+    let mut cell = Cell::new("row");
+    let mut gates = Vec::new();
+    let mut columns = Vec::new();
+    let mut fingers = Vec::new();
+    let mut breaks = Vec::new();
+
+    // facing terminals and shared junctions
+    let nets: Vec<(String, String)> = slots
+        .iter()
+        .zip(&facing)
+        .map(|(slot, &f)| terminals_of(slot, f, tie))
+        .collect();
+    let shared: Vec<bool> = (0..slots.len().saturating_sub(1))
+        .map(|i| nets[i].1 == nets[i + 1].0)
+        .collect();
+
+    // diffusion, one rectangle per run of joined fingers
+    let half_space = DIFF_SPACE / 2;
+    let mut run_start = 0;
+    for i in 0..slots.len() {
+        let last = i + 1 == slots.len() || !shared[i];
+        if last {
+            let x0 = run_start as Nm * pitch + half_space;
+            let x1 = (i as Nm + 1) * pitch - (DIFF_SPACE - half_space);
+            cell.add(Layer::Diff, Rect::new(x0, 0, x1, w));
+            if i + 1 < slots.len() {
+                breaks.push(i);
+            }
+            run_start = i + 1;
+        }
+    }
+    let implant_box = Rect::new(half_space, 0, slots.len() as Nm * pitch - half_space, w)
+        .expand(IMPLANT_ENC_DIFF);
+    cell.add(kind.implant(), implant_box);
+
+    // gates with their heads
+    let licon_y1 = -HEAD_GAP;
+    let licon_y0 = licon_y1 - LICON;
+    let head = Rect::new(0, licon_y0 - POLY_ENC_LICON_DIR, 0, licon_y1 + POLY_ENC_LICON_DIR);
+    let head_width = l.max(LICON + 2 * POLY_ENC_LICON);
+    let mut head_x = Vec::new();
+    for (i, slot) in slots.iter().enumerate() {
+        let gate_x0 = i as Nm * pitch + half_space + side;
+        let gate = Rect::new(gate_x0, 0, gate_x0 + l, w);
+        let centre = gate_x0 + l / 2;
+        cell.add(Layer::Poly, Rect::new(gate_x0, head.y0, gate_x0 + l, w + POLY_ENDCAP));
+        if head_width > l {
+            cell.add(Layer::Poly, Rect::new(centre - head_width / 2, head.y0, centre + head_width / 2, head.y1));
+        }
+        let cut = contact::licon(centre, (licon_y0 + licon_y1) / 2);
+        cell.add(Layer::Licon, cut);
+        cell.add(Layer::Li, Rect::new(cut.x0, head.y0, cut.x1, head.y1));
+        head_x.push(centre);
+        let gate_net = match slot {
+            Slot::Dummy => tie.to_string(),
+            Slot::Finger { nets, .. } => nets.g.clone(),
+        };
+        gates.push(GateTap {
+            slot: i,
+            net: gate_net,
+            x: centre,
+            li_bottom: head.y0,
+            li_half: LICON / 2,
+        });
+        fingers.push(FingerPlace {
+            slot: i,
+            group: match slot {
+                Slot::Dummy => None,
+                Slot::Finger { group, .. } => Some(*group),
+            },
+            gate,
+            facing: facing[i],
+        });
+    }
+
+    // neighbouring gates of one net joined on poly and li1
+    for i in 0..slots.len().saturating_sub(1) {
+        if gates[i].net == gates[i + 1].net {
+            let x0 = head_x[i];
+            let x1 = head_x[i + 1];
+            cell.add(Layer::Poly, Rect::new(x0, head.y0, x1, head.y1));
+            cell.add(Layer::Li, Rect::new(x0, head.y0, x1, head.y1));
+        }
+    }
+    if let (Some(first), Some(last)) = (head_x.first(), head_x.last()) {
+        cell.add(
+            Layer::Npc,
+            Rect::new(
+                first - LICON / 2 - NPC_ENC_POLY_LICON,
+                licon_y0 - NPC_ENC_POLY_LICON,
+                last + LICON / 2 + NPC_ENC_POLY_LICON,
+                licon_y1 + NPC_ENC_POLY_LICON,
+            ),
+        );
+    }
+
+    // source and drain columns
+    let licon_ys = cut_row(0, w, LICON, LICON + LICON_SPACE, DIFF_ENC_LICON);
+    let li_y0 = licon_ys[0] - LI_ENC_LICON_DIR;
+    let li_y1 = licon_ys[licon_ys.len() - 1] + LICON + LI_ENC_LICON_DIR;
+    let mcon_ys = cut_row(li_y0, li_y1 - li_y0, MCON, MCON + MCON_SPACE, 0);
+    let via_y = w + LANDING_GAP + VIA1 / 2;
+    for (i, (left, right)) in nets.iter().enumerate() {
+        let gate_x0 = i as Nm * pitch + half_space + side;
+        let left_x = gate_x0 - GATE_TO_LICON - LICON / 2;
+        let right_x = gate_x0 + l + GATE_TO_LICON + LICON / 2;
+        for (x, net) in [(left_x, left), (right_x, right)] {
+            for &y in &licon_ys {
+                cell.add(Layer::Licon, Rect::new(x - LICON / 2, y, x + LICON / 2, y + LICON));
+            }
+            cell.add(Layer::Li, Rect::new(x - LICON / 2, li_y0, x + LICON / 2, li_y1));
+            for &y in &mcon_ys {
+                cell.add(Layer::Mcon, Rect::new(x - MCON / 2, y, x + MCON / 2, y + MCON));
+            }
+            cell.add(
+                Layer::Met1,
+                Rect::new(
+                    x - contact::VIA1_WIRE_HALF,
+                    mcon_ys[0] - M1_ENC_MCON_DIR,
+                    x + contact::VIA1_WIRE_HALF,
+                    via_y + contact::VIA1_WIRE_END,
+                ),
+            );
+            cell.add(Layer::Via1, contact::via1(x, via_y));
+            columns.push(ColumnTap {
+                slot: i,
+                net: net.clone(),
+                x,
+                via_y,
+            });
+        }
+    }
+
+    let bbox = cell.bbox().unwrap_or_default();
+    MosRow {
+        cell,
+        pitch,
+        width: slots.len() as Nm * pitch,
+        gates,
+        columns,
+        fingers,
+        bottom: bbox.y0,
+        top: bbox.y1,
+        breaks,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn finger(group: char, d: &str, g: &str, s: &str) -> Slot {
+        Slot::Finger {
+            group,
+            nets: Terminals {
+                d: d.into(),
+                g: g.into(),
+                s: s.into(),
+            },
+        }
+    }
+
+    fn pair_row(pattern: &str, source: &str) -> Vec<Slot> {
+        pattern
+            .chars()
+            .map(|c| match c {
+                'A' => finger('A', "da", "ga", source),
+                'B' => finger('B', "db", "gb", source),
+                _ => Slot::Dummy,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn breaks_between_unshared_neighbours() {
+        // tail source off the tie net: D|A and A|D break, A|B, B|B and B|A share
+        let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DABBAD", "s"), "vss");
+        assert_eq!(row.breaks, vec![0, 4]);
+        let diffs: Vec<_> = row.cell.shapes_on(Layer::Diff).collect();
+        assert_eq!(diffs.len(), 3);
+        for pair in diffs.windows(2) {
+            assert!(pair[1].x0 - pair[0].x1 >= DIFF_SPACE);
+        }
+    }
+
+    #[test]
+    fn dummy_shares_only_with_tie_net() {
+        // source on the tie net: the dummies may share with a source
+        let row = draw_row(MosKind::Pfet, 2000, 1000, &pair_row("DABBAD", "vdd"), "vdd");
+        for &b in &row.breaks {
+            let left = row.columns.iter().filter(|c| c.slot == b).last().unwrap();
+            let right = row.columns.iter().find(|c| c.slot == b + 1).unwrap();
+            assert_ne!(left.net, right.net, "break between equal nets at slot {b}");
+        }
+        for window in row.columns.chunks(2).collect::<Vec<_>>().windows(2) {
+            let (left, right) = (&window[0][1], &window[1][0]);
+            if left.net != right.net {
+                assert!(row.breaks.contains(&left.slot));
+            }
+        }
+    }
+
+    #[test]
+    fn every_shared_junction_is_one_net() {
+        let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DBAABD", "s"), "vss");
+        let joined: Vec<usize> = (0..5).filter(|i| !row.breaks.contains(i)).collect();
+        for i in joined {
+            let right_of_left = &row.columns[2 * i + 1];
+            let left_of_right = &row.columns[2 * i + 2];
+            assert_eq!(right_of_left.net, left_of_right.net);
+        }
+    }
+
+    #[test]
+    fn uniform_slot_pitch() {
+        let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DABBAD", "s"), "vss");
+        let xs: Vec<Nm> = row.fingers.iter().map(|f| f.gate.x0).collect();
+        for pair in xs.windows(2) {
+            assert_eq!(pair[1] - pair[0], row.pitch);
+        }
+    }
+}

@@ -1,0 +1,177 @@
+//! sky130A layers and the rule values that the generators draw to.
+//!
+//! Layer numbers follow the kit's GDS layer map. Rule values are in nanometres and carry
+//! the rule names of the kit's KLayout deck (sky130A_mr.drc) and of Magic's sky130A.tech,
+//! which holds several rules that the KLayout deck does not check.
+
+use crate::geom::Nm;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Nsdm,
+    Psdm,
+    Poly,
+    Npc,
+    Licon,
+    Li,
+    Mcon,
+    Met1,
+    Via1,
+    Met2,
+}
+
+/// What a GDS shape on a layer stands for.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Purpose {
+    Drawing,
+    Pin,
+    Label,
+}
+
+impl Layer {
+    pub fn gds(self, purpose: Purpose) -> (i16, i16) {
+        let (layer, drawing) = match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Poly => (66, 20),
+            Layer::Npc => (95, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
+        };
+        match purpose {
+            Purpose::Drawing => (layer, drawing),
+            Purpose::Pin => (layer, 16),
+            Purpose::Label => (layer, 5),
+        }
+    }
+
+    /// Name in the kit's technology LEF, for routing layers.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Li => Some("li1"),
+            Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            _ => None,
+        }
+    }
+
+    pub fn is_metal(self) -> bool {
+        self.lef_name().is_some()
+    }
+}
+
+// Wells and diffusion
+pub const NWELL_WIDTH: Nm = 840; // nwell.1
+pub const DIFF_WIDTH: Nm = 150; // difftap.1
+pub const DIFF_SPACE: Nm = 270; // difftap.3
+pub const NWELL_ENC_PDIFF: Nm = 180; // difftap.8
+pub const NWELL_ENC_NTAP: Nm = 180; // difftap.10
+pub const IMPLANT_ENC_DIFF: Nm = 125; // nsd.5a, psd.5a
+pub const IMPLANT_WIDTH: Nm = 380; // nsdm.2, psdm.2
+
+// Poly
+pub const POLY_WIDTH: Nm = 150; // poly.1a
+pub const POLY_SPACE: Nm = 210; // poly.2
+pub const POLY_DIFF_SPACE: Nm = 75; // poly.4
+pub const DIFF_EXT_GATE: Nm = 250; // poly.7
+pub const POLY_ENDCAP: Nm = 130; // poly.8
+
+// Local interconnect contact
+pub const LICON: Nm = 170; // licon.1
+pub const LICON_SPACE: Nm = 170; // licon.2
+pub const DIFF_ENC_LICON: Nm = 60; // licon.5c (licon.5a asks 40 on the other sides)
+pub const TAP_ENC_LICON: Nm = 120; // licon.7, in one direction
+pub const POLY_ENC_LICON: Nm = 50; // licon.8
+pub const POLY_ENC_LICON_DIR: Nm = 80; // licon.8a, in one direction
+pub const LICON_GATE_SPACE: Nm = 55; // licon.11
+pub const POLY_LICON_DIFF_SPACE: Nm = 190; // licon.14
+pub const POLY_LICON_PDIFF_SPACE: Nm = 235; // licon.9 + psdm.5a, Magic only
+pub const NPC_ENC_POLY_LICON: Nm = 100; // licon.15
+pub const NPC_DIFF_LICON_SPACE: Nm = 90; // licon.4
+pub const NPC_WIDTH: Nm = 270; // npc.1
+
+// Local interconnect
+pub const LI_WIDTH: Nm = 170; // li.1
+pub const LI_SPACE: Nm = 170; // li.3
+pub const LI_ENC_LICON_DIR: Nm = 80; // li.5, on one pair of opposite sides
+pub const LI_MIN_AREA: Nm = 56_100; // li.6, nm2
+
+// Metal 1 and its contact
+pub const MCON: Nm = 170; // ct.1
+pub const MCON_SPACE: Nm = 190; // ct.2
+pub const M1_WIDTH: Nm = 140; // m1.1
+pub const M1_SPACE: Nm = 140; // m1.2
+pub const M1_ENC_MCON: Nm = 30; // m1.4
+pub const M1_ENC_MCON_DIR: Nm = 60; // m1.5, in one direction
+pub const M1_MIN_AREA: Nm = 83_000; // m1.6, nm2
+
+// Via 1 and metal 2
+pub const VIA1: Nm = 150; // via.1a
+pub const VIA1_SPACE: Nm = 170; // via.2
+pub const M1_ENC_VIA1: Nm = 55; // via.4a
+pub const M1_ENC_VIA1_DIR: Nm = 85; // via.5a, in one direction
+pub const M2_WIDTH: Nm = 140; // m2.1
+pub const M2_SPACE: Nm = 140; // m2.2
+pub const M2_ENC_VIA1: Nm = 55; // m2.4
+pub const M2_ENC_VIA1_DIR: Nm = 85; // m2.5, in one direction
+pub const M2_MIN_AREA: Nm = 67_600; // m2.6, nm2
+
+/// Vertical met2 routing pitch of the tiler; pins sit on it.
+pub const MET2_PITCH: Nm = 460;
+
+/// Smallest drawn gate width and length of the 1.8 V devices, from the kit's model bins.
+pub const MOS_MIN_W: Nm = 420;
+pub const MOS_MIN_L: Nm = 150;
+
+/// Kit devices that the generators can draw.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum MosKind {
+    Nfet,
+    Pfet,
+}
+
+impl MosKind {
+    pub fn from_name(name: &str) -> Option<MosKind> {
+        match name {
+            "nfet_01v8" | "sky130_fd_pr__nfet_01v8" => Some(MosKind::Nfet),
+            "pfet_01v8" | "sky130_fd_pr__pfet_01v8" => Some(MosKind::Pfet),
+            _ => None,
+        }
+    }
+
+    pub fn model(self) -> &'static str {
+        match self {
+            MosKind::Nfet => "sky130_fd_pr__nfet_01v8",
+            MosKind::Pfet => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+
+    /// Source and drain implant.
+    pub fn implant(self) -> Layer {
+        match self {
+            MosKind::Nfet => Layer::Nsdm,
+            MosKind::Pfet => Layer::Psdm,
+        }
+    }
+
+    /// Implant of the tap that biases this device's body.
+    pub fn tap_implant(self) -> Layer {
+        match self {
+            MosKind::Nfet => Layer::Psdm,
+            MosKind::Pfet => Layer::Nsdm,
+        }
+    }
+}
+
+/// The only kit this library draws for.
+pub const KIT: &str = "sky130A";
