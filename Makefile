@@ -3,7 +3,7 @@ CARGO ?= cargo
 HILTILE := target/debug/hiltile
 DESIGN := design/iamp
 
-.PHONY: all build test signoff views clean
+.PHONY: all build test variants signoff views clean
 
 all: signoff
 
@@ -13,8 +13,14 @@ $(HILTILE): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Carg
 build: $(HILTILE)
 	$(HILTILE) build $(DESIGN) --out build
 
-test:
+test: variants
 	$(CARGO) test --locked --workspace
+	bash tests/scripts/m1_vgs.sh
+
+# pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
+variants: $(HILTILE)
+	$(HILTILE) build tests/cases/variants --out build/variants
+	signoff run tests/cases/variants/variants.toml --only drc,lvs,lef
 
 signoff: build
 	signoff run signoff/iamp.toml

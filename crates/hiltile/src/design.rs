@@ -438,3 +438,76 @@ impl Design {
         }
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = r#"kit = "sky130A"
+
+[[pair]]
+name = "p"
+device = "nfet_01v8"
+well = "substrate"
+w = 2
+l = 0.5
+fingers = 2
+pattern = ["DABBAD"]
+ring = "vss"
+a = { d = "da", g = "ga", s = "s" }
+b = { d = "db", g = "gb", s = "s" }
+"#;
+
+    fn errors(text: &str) -> Vec<InputError> {
+        Design::parse("t.toml", text).unwrap_err()
+    }
+
+    #[test]
+    fn reads_a_pair() {
+        let design = Design::parse("t.toml", GOOD).unwrap();
+        let pair = &design.pairs[0];
+        assert_eq!((pair.w, pair.l, pair.fingers), (2000, 500, 2));
+        assert_eq!(pair.ports(), vec!["da", "db", "ga", "gb", "s", "vss"]);
+        assert_eq!(design.outputs().unwrap().len(), 3);
+    }
+
+    #[test]
+    fn reads_the_amplifier_cells() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../design/iamp");
+        let design = Design::load(&dir).unwrap();
+        let names: Vec<&str> = design.pairs.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, vec!["iamp_cmfbpair", "iamp_cmfbload"]);
+    }
+
+    #[test]
+    fn wrong_kit_is_refused() {
+        let found = errors(&GOOD.replace("sky130A", "nokit"));
+        assert_eq!(found.len(), 1);
+        assert_eq!((found[0].line, found[0].key.as_str()), (1, "kit"));
+        assert!(found[0].to_string().contains("unknown kit 'nokit'"));
+    }
+
+    #[test]
+    fn pfet_in_the_substrate_is_refused() {
+        let found = errors(&GOOD.replace("nfet_01v8", "pfet_01v8"));
+        assert_eq!(found[0].key, "pair[0].well");
+        assert_eq!(found[0].line, 6);
+    }
+
+    #[test]
+    fn undersized_and_duplicate_cells_are_refused() {
+        let small = errors(&GOOD.replace("w = 2", "w = 0.4").replace("l = 0.5", "l = 0.145"));
+        let keys: Vec<&str> = small.iter().map(|e| e.key.as_str()).collect();
+        assert_eq!(keys, vec!["pair[0].w", "pair[0].l"]);
+        let twice = format!("{GOOD}\n{}", &GOOD[GOOD.find("[[pair]]").unwrap()..]);
+        assert!(errors(&twice).iter().any(|e| e.message.contains("defined twice")));
+    }
+
+    #[test]
+    fn bad_net_names_and_groups_are_refused() {
+        let found = errors(&GOOD.replace("d = \"db\"", "d = \"Db\""));
+        assert_eq!(found[0].key, "pair[0].b.d");
+        let same = errors(&GOOD.replace("d = \"db\", g = \"gb\"", "d = \"da\", g = \"gb\""));
+        assert!(same[0].message.contains("must differ"));
+    }
+}

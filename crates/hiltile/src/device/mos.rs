@@ -388,4 +388,11 @@ mod tests {
             assert_eq!(pair[1] - pair[0], row.pitch);
         }
     }
+
+    #[test]
+    fn facing_of_the_guide_example() {
+        let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DABBAD", "s"), "vss");
+        let nets: Vec<&str> = row.columns.iter().map(|c| c.net.as_str()).collect();
+        assert_eq!(nets, vec!["vss", "vss", "da", "s", "s", "db", "db", "s", "s", "da", "vss", "vss"]);
+    }
 }

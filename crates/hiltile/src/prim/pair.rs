@@ -10,7 +10,7 @@ use std::fmt;
 
 use crate::cell::{Cell, PinUse};
 use crate::device::contact;
-use crate::device::mos::{self, MosRow, Slot, Terminals};
+use crate::device::mos::{self, FingerPlace, MosRow, Slot, Terminals};
 use crate::geom::{ceil_to, Nm, Rect};
 use crate::netlist::{Device, Subckt};
 use crate::prim::guard_ring::{Edge, GuardRing, RingKind, RING_WIDTH};
@@ -203,6 +203,11 @@ impl PairParams {
     }
 
     pub fn draw(&self) -> Result<Cell, PatternError> {
+        self.layout().map(|(cell, _)| cell)
+    }
+
+    /// The cell and every finger with its gate where it is drawn in the cell.
+    pub fn layout(&self) -> Result<(Cell, Vec<FingerPlace>), PatternError> {
         let grid = check_pattern(&self.pattern, self.fingers)?;
         let rows = place(&grid, &self.a, &self.b);
         let ring_net = self.ring_net.as_str();
@@ -232,12 +237,16 @@ impl PairParams {
         let mut cell = Cell::new(&self.name);
         // tracks: (net, y, x0, x1)
         let mut tracks: Vec<(String, Nm, Nm, Nm)> = Vec::new();
+        let mut fingers: Vec<FingerPlace> = Vec::new();
         let index = |list: &Vec<String>, net: &str| list.iter().position(|n| n == net).unwrap();
 
         for (r, row) in drawn.iter().enumerate() {
             let dy = r as Nm * row_pitch - band_bottom;
             for shape in &row.cell.shapes {
                 cell.add(shape.layer, shape.rect.translate(0, dy));
+            }
+            for finger in &row.fingers {
+                fingers.push(FingerPlace { gate: finger.gate.translate(0, dy), ..finger.clone() });
             }
 
             // gates down to their tracks on li1
@@ -367,8 +376,12 @@ impl PairParams {
         // pins in port order
         let order = self.ports();
         cell.pins.sort_by_key(|p| order.iter().position(|n| *n == p.name));
-        cell.normalise();
-        Ok(cell)
+        let bbox = cell.bbox().unwrap_or_default();
+        cell.translate(-bbox.x0, -bbox.y0);
+        for finger in &mut fingers {
+            finger.gate = finger.gate.translate(-bbox.x0, -bbox.y0);
+        }
+        Ok((cell, fingers))
     }
 }
 
@@ -447,26 +460,21 @@ mod tests {
     }
 
     #[test]
-    fn gates_share_one_centroid() {
-        let cell = cmfb_pair().draw().unwrap();
-        let _ = cell;
-        let params = cmfb_pair();
-        let grid = check_pattern(&params.pattern, params.fingers).unwrap();
-        let slots = place(&grid, &params.a, &params.b);
-        let drawn: Vec<MosRow> = slots.iter().map(|s| mos::draw_row(params.kind, params.w, params.l, s, "vss")).collect();
-        let mut sums = [(0, 0); 2];
-        for (r, row) in drawn.iter().enumerate() {
-            for finger in &row.fingers {
-                let g = match finger.group {
-                    Some('A') => 0,
-                    Some('B') => 1,
-                    _ => continue,
-                };
-                let centre = finger.gate.centre();
-                sums[g].0 += centre.x;
-                sums[g].1 += centre.y + r as Nm * 10_000;
-            }
+    fn drawn_gates_share_one_centroid() {
+        let (cell, fingers) = cmfb_pair().layout().unwrap();
+        let mut sums = [(0, 0, 0); 2];
+        for finger in &fingers {
+            let g = match finger.group {
+                Some('A') => 0,
+                Some('B') => 1,
+                _ => continue,
+            };
+            // every gate lies over drawn diffusion
+            assert!(cell.shapes_on(Layer::Diff).any(|d| d.contains(&finger.gate)));
+            let centre = finger.gate.centre();
+            sums[g] = (sums[g].0 + centre.x, sums[g].1 + centre.y, sums[g].2 + 1);
         }
+        assert_eq!(sums[0].2, 4);
         assert_eq!(sums[0], sums[1]);
     }
 }

@@ -1,0 +1,166 @@
+Design review findings
+======================
+
+Each finding of the design review of the plan is listed here with the test or run that
+covers it. Where the part that covers it is not built yet, the row names that part and is
+open, and the part stands in ``signoff/pending``. The findings themselves, with their
+failing cases and fixes, are in the design review of the plan under the same ids.
+
+Rust tests are named by their path under ``crates/``. "The sign-off run" is
+``signoff run signoff/iamp.toml``, which CI runs whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 48 20
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - R1
+     - bottom of the input swing; VICM chosen inside the window
+     - the sizing code's bottom-of-swing line at every corner and crossing, and the thd
+       bench at 3 corners and at the crossings (open:bench:thd, open:study:crossings)
+     - open
+   * - R2
+     - body effect in the follower; M1 in an isolated p-well with its body on its source
+     - the input quad passing DRC and LVS with its body pins (open:cell:iamp_inquad,
+       open:cell:pocket_ring), and the gain bench's untrimmed gain (open:bench:gain)
+     - open
+   * - R3
+     - follower output impedance and gain drift at G=100
+     - the sizing code's output impedance line, and the gain_g100 row after trim at every
+       corner (iamp:spec:gain_g100)
+     - open
+   * - R4
+     - shared diffusion across different nets
+     - LVS of iamp_cmfbpair and iamp_cmfbload in the sign-off run; the library tests
+       ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
+       ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net``; LVS of
+       the three cells of ``make variants``. The mirror cells are not built yet
+       (open:cell:mirror).
+     - covered for pairs
+   * - R5
+     - a planted non-centroid fault crashes the build instead of failing the check
+     - the generator has no override: ``hiltile::prim::pair::tests::refuses_moved_centroid``
+       and the CLI test ``pattern_not_common_centroid`` show a non-centroid pattern refused.
+       The fault itself, a placement patch caught by checks/centroid.py, is not built yet
+       (open:fault:non_centroid_pair).
+     - open
+   * - R6
+     - a pfet Vgs pins p too low at 1.62 V
+     - the sizing code's top-of-swing line, and the thd bench at ss_hot (open:bench:thd)
+     - open
+   * - R7
+     - M2 and M4 at different drain voltages
+     - the sizing code's G=1 transient, and the thd_g1 row at every corner
+       (iamp:spec:thd_g1)
+     - open
+   * - R8
+     - the CMFB loop oscillates
+     - the sizing code's CMFB margin line, and the op bench's cm_ripple row
+       (open:bench:op). The CMFB pair and load cells exist and pass DRC and LVS.
+     - open
+   * - R9
+     - a raise-only trim cannot reach the target
+     - trim.py's tests and the gain rows after trim (open:bench:gain, iamp:spec:gain_g1,
+       gain_g10, gain_g100)
+     - open
+   * - R10
+     - the centroid check compares nothing
+     - checks/centroid.py and its tests, and the faults check (open:fault:non_centroid_pair)
+     - open
+   * - R11
+     - deleting the guard ring breaks the build first
+     - the ring draws its pin, via and met2 apart from its tap, implant and contacts, so a
+       patch can remove the latter alone; checks/guardring.py and the fault are not built
+       yet (open:fault:deleted_guard_ring)
+     - open
+   * - R12
+     - the worst headroom point is run with a bench that cannot see headroom
+     - the crossing study (open:study:crossings)
+     - open
+   * - R13
+     - switch drops in the bottom stack
+     - the sizing code's switch-drop line and the gain rows after trim
+       (open:cell:iamp_switch, open:cell:switch)
+     - open
+   * - R14
+     - the noise budget misses half the current-source terms
+     - the cross-check of the sizing code's noise figure against the noise bench at tt
+       (open:bench:noise)
+     - open
+   * - R15
+     - one resistor row sets the block's width
+     - the split arrays (open:cell:iamp_r1, open:cell:iamp_r2, open:cell:iamp_vcm) and the
+       area row, carried by open:cell:iamp
+     - open
+   * - R16
+     - a third high-impedance node in the follower loop
+     - the sizing code's phase and gain margin lines on the schematic and on the extracted
+       netlist (open:cell:iamp_loop, open:cell:iamp_nmirror)
+     - open
+   * - R17
+     - stretch rows in the open list
+     - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and
+       the sign-off run ends in SIGNOFF OPEN, not FAIL
+     - covered
+   * - R18
+     - a whole-row swap keeps both centroids
+     - ``hiltile::prim::pair::tests::accepts_common_centroid`` shows that the generator
+       accepts ``DBAABD / DBAABD``; the centroid check's test and the fault are not built yet
+       (open:fault:non_centroid_pair)
+     - open
+   * - R19
+     - a goal cannot read a bench print
+     - the cm_ripple spec row with the op bench (open:bench:op)
+     - open
+   * - R20
+     - the input quad's pockets split the matched set
+     - the two-pocket case of the centroid check's tests, and the fault on the quad
+       (open:cell:iamp_inquad)
+     - open
+   * - R21
+     - the trim over mismatch was never run
+     - a recorded ``signoff sim signoff/iamp.toml gain --samples 30`` run named in the
+       datasheet (open:bench:gain)
+     - open
+
+Second review of the plan
+-------------------------
+
+A second review read the plan against the specification and filed three cases. They were
+checked against the revised plan and against device runs of ``sizing/m1_vgs.sh``, which
+prints M1's Vgs (nfet_01v8 400/0.5, body on source, 80 uA) and I1's Vsg (pfet_01v8 60/1,
+120 uA) for tt, ss, ff, sf and fs at -40, 27 and 85 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 48 20
+
+   * - id
+     - case
+     - covered by
+     - status
+   * - S2
+     - the crossing study ran only op, and never the skewed processes. In the kit's models
+       the skewed corners are not bounded by ss: M1's Vgs is 0.654 V at fs and -40 C
+       against 0.642 V at ss and -40 C, and I1's Vsg is 1.372 V at sf and -40 C against
+       1.342 V at ss and -40 C (``sizing/m1_vgs.sh``). So the bottom of the swing is
+       tightest at fs and the pfet stacks at sf, and neither is run.
+     - the crossing study runs gain, ac, noise, thd and op against the specification's
+       limits at ss -40 C 1.62 V, ff 85 C 1.62 V, ss with low against ff with high
+       passives, and at sf and fs, outside CI; the sizing code budgets the bottom of the
+       swing at fs and the pfet headroom at sf as well (open:study:crossings)
+     - open
+
+The first case (inputs at 0.9 V common mode clipping the follower at ss and -40 C) did not
+hold for the revised plan, because VICM is chosen inside the swing window (R1) and near
+1.25 V. With the trough of the G=1 swing at 1.05 V, xs is 1.05 - 0.654 = 0.40 V at the
+worst point found (fs, -40 C), not 0 V. The runs above match the plan's M1 figures
+(0.642 V at ss and -40 C, 0.514 V at ff and 85 C), which the plan took from its own sweep.
+The third case (the plain follower's output impedance drifting G=100 out of the trim) did
+not hold either, because the added loop stages hold the output impedance at 2 Ohm a side
+or less (R3). Even at that bound, the case's own 16 % drift of 4 Ohm in the 100 Ohm path
+moves the gain by 20 log(100.64/100) = 0.055 dB, and the trim budget counts the drift at
+every gain (R9).

@@ -1,0 +1,184 @@
+hiltile library guide
+=====================
+
+hiltile draws sky130A analog primitives from a parameter set and writes, from that same
+set, the cell's GDS, its LEF abstract and its SPICE subcircuit. Because one struct drives
+both the drawing and the netlist, LVS of every primitive is the test that the two agree.
+Magic, Netgen and KLayout judge the results through the installed ``signoff`` command; they
+are not part of the library.
+
+So far the library holds the MOS finger strip, the common-centroid pair and the guard ring
+in its p+ and n+ kinds. The mirror, the isolated p-well pocket, the resistor and capacitor
+arrays, the switch and inverter and the tiler are not built yet and stand in
+``signoff/pending``.
+
+Building a design
+-----------------
+
+A design folder holds ``prims.toml``. Each ``[[pair]]`` table is one cell:
+
+.. code-block:: toml
+
+   kit = "sky130A"
+
+   [[pair]]
+   name = "iamp_cmfbpair"
+   device = "nfet_01v8"          # or pfet_01v8
+   well = "substrate"            # nwell for a pfet
+   w = 2.0                       # one finger, um
+   l = 1.0
+   fingers = 4                   # of each group
+   pattern = ["DABBAD", "DBAABD"]
+   ring = "vss"                  # ring, body and dummy net
+   a = { d = "da", g = "ga", s = "s" }
+   b = { d = "db", g = "gb", s = "s" }
+
+``hiltile build design/iamp --out build`` checks the whole file first. A missing file, an
+unknown key, a wrong type, a length off the 5 nm grid, an unknown device or kit, or a
+pattern that is not common-centroid is reported with the file, the line and the key, for
+example::
+
+   design/iamp/prims.toml:12: key 'pair[0].pattern': the pattern is not common-centroid:
+   A is centred at column 2.75, row 0.5 and B at column 2.25, row 0.5
+
+The exit status is then 1 and the output folder is left as it was. Otherwise the cells are
+drawn in memory and written to ``build/gds``, ``build/lef`` and ``build/spice``.
+
+Library structure
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - contents
+   * - ``geom``
+     - integer nanometre points and rectangles, the 5 nm grid, contact rows
+   * - ``tech``
+     - layers with their GDS numbers, rule values by rule name, the two MOS kinds
+   * - ``cell``
+     - cells with shapes, pins and labels
+   * - ``device::mos``
+     - the finger strip
+   * - ``prim::pair``, ``prim::guard_ring``
+     - the pair and its ring
+   * - ``netlist``
+     - the SPICE writer
+   * - ``export``
+     - GDS through gds21 and LEF through lef21
+   * - ``design``
+     - reading and checking ``prims.toml``, and drawing every output in memory
+
+All coordinates are in nanometres. Rule values in ``tech`` carry the rule names of the kit's
+KLayout deck and of Magic's tech file, because Magic checks several rules (licon.9 with
+psdm.5a near poly contacts, for one) that the KLayout deck does not.
+
+Views
+-----
+
+Every pin is on met2 at the cell's north or south edge, centred on the 0.46 um met2 pitch
+counted from the cell's west edge, and labelled in the top cell. Inside, the cell uses li1,
+met1 and met2 only. The LEF is CLASS BLOCK with the pins as PIN and every other li1, met1
+and met2 shape as OBS.
+
+The subcircuit has one kit device line per group, with ``w`` the width over all fingers and
+``nf`` the finger count (``w=8 l=1 nf=4`` for four 2 um fingers), and never an ``m=``. The
+dummies are one more device with all four terminals on the ring's net, so LVS drops them as
+shorted on both sides. Ports follow the pin order: drains, gates, sources, then the ring's
+net.
+
+The finger strip
+----------------
+
+Every finger sits in a slot of one pitch, the gate length plus two contact sides of
+0.31 um (0.08 to the licon column, 0.17 of licon, 0.06 of diffusion beyond it) plus the
+0.27 um diffusion spacing. Two neighbouring fingers share diffusion only where their facing
+terminals are on one net. Otherwise the diffusion is broken, with the 0.27 um spacing
+between the pieces. A dummy's gate, source and drain are all on the ring's net, so a dummy
+shares diffusion only with a finger terminal on that net too. The facing of each finger
+(source or drain on the left) is chosen to share as many junctions as possible, because the
+slot pitch stays the same either way.
+
+Each source and drain gets a licon column, an li1 strip, an mcon column and a met1 strap
+that ends in a via1 above the row. Each gate ends in a poly head below the row with one
+poly licon inside npc. Neighbouring gates of one net are joined on poly and li1.
+
+Example: the CMFB pair
+----------------------
+
+``iamp_cmfbpair`` is an nfet pair with W = 2 um, L = 1 um and four fingers a side, drawn
+from ``DABBAD / DBAABD``. The slot pitch is 1 + 2 x 0.31 + 0.27 = 1.89 um, so the six slots
+of a row span 11.34 um. Counting columns from 0 and rows from 0, A holds (1, 0), (4, 0),
+(2, 1) and (3, 1), and B holds (2, 0), (3, 0), (1, 1) and (4, 1). Both groups have their
+centroid at column 2.5 and row 0.5, so the pattern is accepted. ``DBABAD / DBAABD`` would
+move A to column 2.75 and B to 2.25 and is refused.
+
+With the tail ``s`` off the ring's net, the first row is faced as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slot
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - finger
+     - D
+     - A
+     - B
+     - B
+     - A
+     - D
+   * - left, right terminal
+     - vss, vss
+     - da, s
+     - s, db
+     - db, s
+     - s, da
+     - vss, vss
+   * - junction to the right
+     - break
+     - shared (s)
+     - shared (db)
+     - shared (s)
+     - break
+     -
+
+So each row has three pieces of diffusion: one dummy, the four fingers, and the other
+dummy. In ``iamp_cmfbload`` the sources are on the ring's net ``vdd``, and a dummy may share
+diffusion with a source.
+
+Below each row a band of met1 tracks carries the gate nets (ga, gb and vss for the dummy
+gates), reached on li1 from the gate heads. Above it a second band carries da, db, s and vss,
+reached on met2 from the via1 at the top of each column. Every row has the same bands, so
+the rows sit at one pitch (6.305 um here) and the pattern grid maps linearly onto the
+layout. A's nets run to met2 spines west of the rows and B's to spines east of them,
+shared nets alternating, and each spine continues to its pin: drains leave north, gates
+and sources south. The ring's net runs on met1 straight into the ring.
+
+The p+ ring closes around all of this: tap, psdm, li1 and met1 0.34 um wide, with licons
+and mcons along the whole length, and a via1 up to its met2 pin ``vss`` on the south edge.
+The cell is 15.025 by 13.54 um. The pfet load ``iamp_cmfbload`` has an n+ ring in an n-well
+that reaches 0.18 um past the tap, and its ``vdd`` pin on the north edge.
+
+The guard ring
+--------------
+
+``GuardRing`` takes the inner edge of the tap, the kind and the net. The p+ kind is tap with
+psdm in the substrate, for nfets. The n+ kind is tap with nsdm in an n-well that encloses
+the ring and everything inside it, for pfets. Both draw tap, implant, li1 and met1 as four
+sides that meet at the corners, licons and mcons along every side (the east and west runs
+stop short of the corner contacts to keep licon.2 and ct.2), and one met2 pin through a
+via1 out to the cell's edge.
+
+Tests and checks
+----------------
+
+``make test`` runs the library's unit tests, the CLI's tests on the garbled inputs in
+``tests/cases/cli``, and ``make variants``: three more pairs in ``tests/cases/variants``
+(L = 0.15 um with a widened gate head, a four-row pfet pair with its sources on the ring's
+net, and a diode-connected pair) built and run through signoff's drc, lvs and lef checks.
+``make`` builds the amplifier's cells and runs ``signoff run signoff/iamp.toml``.

@@ -1,0 +1,28 @@
+# Generator coverage cells, built by `make variants`; only drc, lvs and lef are run on them
+kind = "analog"
+kit = "sky130"
+name = "variants"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 85
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.98
+temp = -40
+
+[library]
+layout = "build/variants/gds/{cell}.gds"
+schematic = "build/variants/spice/{cell}.spice"
+lef = ["build/variants/lef/{cell}.lef"]
+cells = ["v_n_short", "v_p_half", "v_n_diode"]
