@@ -1,5 +1,4 @@
-//! The CLI on the garbled inputs of tests/cases/cli: each must fail, name the file, the
-//! line and the key, and leave the output folder exactly as it was.
+//! The CLI on the garbled inputs of tests/cases/cli.
 
 use std::collections::BTreeMap;
 use std::fs;

@@ -90,13 +90,6 @@ impl Cell {
         }
     }
 
-    /// Moves the cell so that its bounding box starts at the origin.
-    pub fn normalise(&mut self) {
-        if let Some(bbox) = self.bbox() {
-            self.translate(-bbox.x0, -bbox.y0);
-        }
-    }
-
     /// Port names in pin order, each once.
     pub fn ports(&self) -> Vec<String> {
         let mut names: Vec<String> = Vec::new();

@@ -1,7 +1,4 @@
-//! A design directory's prims.toml: reading, checking and building its cells.
-//!
-//! The whole file is checked before anything is drawn. Every fault is reported with the
-//! file, the line and the key, and nothing is written while any fault stands.
+//! A design directory's prims.toml: reading, checking and drawing its cells.
 
 use std::fmt;
 use std::path::{Path, PathBuf};

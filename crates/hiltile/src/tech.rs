@@ -1,8 +1,5 @@
-//! sky130A layers and the rule values that the generators draw to.
-//!
-//! Layer numbers follow the kit's GDS layer map. Rule values are in nanometres and carry
-//! the rule names of the kit's KLayout deck (sky130A_mr.drc) and of Magic's sky130A.tech,
-//! which holds several rules that the KLayout deck does not check.
+//! sky130A layers and the rule values the generators draw to, by the rule names of the
+//! kit's KLayout deck and Magic's tech file.
 
 use crate::geom::Nm;
 
@@ -64,23 +61,14 @@ impl Layer {
             _ => None,
         }
     }
-
-    pub fn is_metal(self) -> bool {
-        self.lef_name().is_some()
-    }
 }
 
 // Wells and diffusion
-pub const NWELL_WIDTH: Nm = 840; // nwell.1
-pub const DIFF_WIDTH: Nm = 150; // difftap.1
 pub const DIFF_SPACE: Nm = 270; // difftap.3
-pub const NWELL_ENC_PDIFF: Nm = 180; // difftap.8
 pub const NWELL_ENC_NTAP: Nm = 180; // difftap.10
 pub const IMPLANT_ENC_DIFF: Nm = 125; // nsd.5a, psd.5a
-pub const IMPLANT_WIDTH: Nm = 380; // nsdm.2, psdm.2
 
 // Poly
-pub const POLY_WIDTH: Nm = 150; // poly.1a
 pub const POLY_SPACE: Nm = 210; // poly.2
 pub const POLY_DIFF_SPACE: Nm = 75; // poly.4
 pub const DIFF_EXT_GATE: Nm = 250; // poly.7
@@ -104,7 +92,6 @@ pub const NPC_WIDTH: Nm = 270; // npc.1
 pub const LI_WIDTH: Nm = 170; // li.1
 pub const LI_SPACE: Nm = 170; // li.3
 pub const LI_ENC_LICON_DIR: Nm = 80; // li.5, on one pair of opposite sides
-pub const LI_MIN_AREA: Nm = 56_100; // li.6, nm2
 
 // Metal 1 and its contact
 pub const MCON: Nm = 170; // ct.1
@@ -117,14 +104,12 @@ pub const M1_MIN_AREA: Nm = 83_000; // m1.6, nm2
 
 // Via 1 and metal 2
 pub const VIA1: Nm = 150; // via.1a
-pub const VIA1_SPACE: Nm = 170; // via.2
 pub const M1_ENC_VIA1: Nm = 55; // via.4a
 pub const M1_ENC_VIA1_DIR: Nm = 85; // via.5a, in one direction
 pub const M2_WIDTH: Nm = 140; // m2.1
 pub const M2_SPACE: Nm = 140; // m2.2
 pub const M2_ENC_VIA1: Nm = 55; // m2.4
 pub const M2_ENC_VIA1_DIR: Nm = 85; // m2.5, in one direction
-pub const M2_MIN_AREA: Nm = 67_600; // m2.6, nm2
 
 /// Vertical met2 routing pitch of the tiler; pins sit on it.
 pub const MET2_PITCH: Nm = 460;
@@ -161,14 +146,6 @@ impl MosKind {
         match self {
             MosKind::Nfet => Layer::Nsdm,
             MosKind::Pfet => Layer::Psdm,
-        }
-    }
-
-    /// Implant of the tap that biases this device's body.
-    pub fn tap_implant(self) -> Layer {
-        match self {
-            MosKind::Nfet => Layer::Psdm,
-            MosKind::Pfet => Layer::Nsdm,
         }
     }
 }

@@ -15,6 +15,9 @@ pub fn via1(x: Nm, y: Nm) -> Rect {
     Rect::centred(x, y, VIA1, VIA1)
 }
 
+// one wire width serves both metals
+const _: () = assert!(M1_ENC_VIA1 >= M2_ENC_VIA1 && M1_ENC_VIA1_DIR >= M2_ENC_VIA1_DIR);
+
 /// Half the width of a met1 or met2 wire that encloses a via1 on its long sides.
 pub const VIA1_WIRE_HALF: Nm = VIA1 / 2 + M1_ENC_VIA1;
 

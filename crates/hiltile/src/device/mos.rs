@@ -1,11 +1,4 @@
 //! MOS finger strip: one row of gate fingers over diffusion.
-//!
-//! Every finger sits in a slot of the same pitch, so a pattern's grid positions are its
-//! geometric positions. Neighbouring fingers share diffusion only where their facing
-//! terminals are on one net; everywhere else the diffusion is broken with the kit's
-//! spacing. Gates point down to a contact head below the diffusion, and each source or
-//! drain column ends in a via1 above it, so the caller routes gates below the row and
-//! sources and drains above it.
 
 use crate::cell::Cell;
 use crate::device::contact;
@@ -21,6 +14,20 @@ const HEAD_GAP: Nm = 300;
 
 /// Bottom of the via1 landing of a source or drain column, above the diffusion.
 const LANDING_GAP: Nm = 200;
+
+// the generator's spacings against the kit's rules
+const _: () = {
+    assert!(GATE_TO_LICON >= LICON_GATE_SPACE);
+    assert!(contact_side() >= DIFF_EXT_GATE);
+    assert!(HEAD_GAP >= POLY_LICON_DIFF_SPACE && HEAD_GAP >= POLY_LICON_PDIFF_SPACE);
+    assert!(HEAD_GAP - POLY_ENC_LICON_DIR >= POLY_DIFF_SPACE);
+    assert!(HEAD_GAP - NPC_ENC_POLY_LICON + DIFF_ENC_LICON >= NPC_DIFF_LICON_SPACE);
+    assert!(LICON + 2 * NPC_ENC_POLY_LICON >= NPC_WIDTH);
+    assert!(slot_pitch(MOS_MIN_L) - (LICON + 2 * POLY_ENC_LICON) >= POLY_SPACE);
+    assert!(LICON >= LI_WIDTH && MOS_MIN_L + 2 * GATE_TO_LICON >= LI_SPACE);
+    assert!(contact::VIA1_WIRE_HALF - MCON / 2 >= M1_ENC_MCON);
+    assert!(2 * contact::VIA1_WIRE_HALF >= M1_WIDTH && 2 * contact::VIA1_WIRE_HALF >= M2_WIDTH);
+};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Terminals {
@@ -88,12 +95,13 @@ pub struct MosRow {
 }
 
 /// Width of one finger's diffusion from its gate edge to its outer edge.
-pub fn contact_side() -> Nm {
+pub const fn contact_side() -> Nm {
     GATE_TO_LICON + LICON + DIFF_ENC_LICON
 }
 
-/// Slot pitch for gate length `l`.
-pub fn slot_pitch(l: Nm) -> Nm {
+/// Slot pitch for gate length `l`. Every finger gets a full slot whether or not its
+/// diffusion is shared, so a pattern's grid positions stay its geometric positions.
+pub const fn slot_pitch(l: Nm) -> Nm {
     l + 2 * contact_side() + DIFF_SPACE
 }
 
@@ -161,8 +169,9 @@ pub fn choose_facing(slots: &[Slot], tie: &str) -> Vec<Facing> {
 }
 
 /// Draws a row of `slots` with finger width `w` and gate length `l`, with the
-/// diffusion from y = 0 to y = w and slot 0 starting at x = 0. Dummies and any
-/// terminal on `tie` belong to the tie net.
+/// diffusion from y = 0 to y = w and slot 0 starting at x = 0. Gate heads sit below the
+/// diffusion and each source and drain column ends in a via1 above it. Dummies belong
+/// to the tie net.
 pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRow {
     let side = contact_side();
     let pitch = slot_pitch(l);

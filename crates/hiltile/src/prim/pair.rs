@@ -1,10 +1,4 @@
-//! Common-centroid pair: two finger groups A and B with dummies, inside a guard ring.
-//!
-//! Each row of the pattern is one finger strip. Gates are routed on met1 tracks in a
-//! band below their row and sources and drains on met1 tracks in a band above it, so
-//! every row has the same pitch and the pattern grid maps linearly onto the layout.
-//! Each net other than the ring's runs up or down a met2 spine beside the rows to its
-//! pin on the north or south edge; the ring's net joins the ring on met1.
+//! Common-centroid pair: finger groups A and B with dummies, inside a guard ring.
 
 use std::fmt;
 
@@ -32,6 +26,13 @@ const COLUMN_TRACK_GAP: Nm = M1_SPACE + 10;
 /// Clearance from a spine's tracks to the ring's met1, and from the array to the ring.
 const RING_CLEAR: Nm = contact::VIA1_WIRE_END + M1_SPACE;
 const ARRAY_TO_RING: Nm = 400;
+
+// tracks against the met1 rules; the shortest track holds one via and its two ends
+const _: () = {
+    assert!(TRACK_PITCH - 2 * TRACK_HALF >= M1_SPACE);
+    assert!(2 * TRACK_HALF * 2 * contact::VIA1_WIRE_END >= M1_MIN_AREA);
+    assert!(BAND_MARGIN - (contact::VIA1_WIRE_END - TRACK_HALF) >= M2_SPACE / 2);
+};
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct PairParams {
@@ -207,6 +208,10 @@ impl PairParams {
     }
 
     /// The cell and every finger with its gate where it is drawn in the cell.
+    ///
+    /// Each row has a band of gate tracks below it and a band of source and drain tracks
+    /// above it, both sized for the most nets of any row, so all rows sit at one pitch.
+    /// Nets leave on met2 spines beside the rows; the ring's net joins the ring on met1.
     pub fn layout(&self) -> Result<(Cell, Vec<FingerPlace>), PatternError> {
         let grid = check_pattern(&self.pattern, self.fingers)?;
         let rows = place(&grid, &self.a, &self.b);
