@@ -210,7 +210,8 @@ impl PairParams {
     /// The cell and every finger with its gate where it is drawn in the cell.
     ///
     /// Each row has a band of gate tracks below it and a band of source and drain tracks
-    /// above it, both sized for the most nets of any row, so all rows sit at one pitch.
+    /// above it, each holding a track for every net that any row needs, so all rows sit at
+    /// one pitch.
     /// Nets leave on met2 spines beside the rows; the ring's net joins the ring on met1.
     pub fn layout(&self) -> Result<(Cell, Vec<FingerPlace>), PatternError> {
         let grid = check_pattern(&self.pattern, self.fingers)?;
