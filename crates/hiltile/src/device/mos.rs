@@ -361,31 +361,29 @@ mod tests {
         }
     }
 
-    #[test]
-    fn dummy_shares_only_with_tie_net() {
-        // source on the tie net: the dummies may share with a source
-        let row = draw_row(MosKind::Pfet, 2000, 1000, &pair_row("DABBAD", "vdd"), "vdd");
-        for &b in &row.breaks {
-            let left = row.columns.iter().filter(|c| c.slot == b).last().unwrap();
-            let right = row.columns.iter().find(|c| c.slot == b + 1).unwrap();
-            assert_ne!(left.net, right.net, "break between equal nets at slot {b}");
-        }
-        for window in row.columns.chunks(2).collect::<Vec<_>>().windows(2) {
-            let (left, right) = (&window[0][1], &window[1][0]);
-            if left.net != right.net {
-                assert!(row.breaks.contains(&left.slot));
-            }
+    /// Every junction is broken exactly where its facing terminals differ.
+    fn assert_breaks_follow_nets(row: &MosRow) {
+        for i in 0..row.fingers.len() - 1 {
+            let right_of_left = &row.columns[2 * i + 1];
+            let left_of_right = &row.columns[2 * i + 2];
+            let differ = right_of_left.net != left_of_right.net;
+            assert_eq!(differ, row.breaks.contains(&i), "junction after slot {i}");
         }
     }
 
     #[test]
+    fn dummy_shares_only_with_tie_net() {
+        // sources on the tie net: a dummy may share with a source
+        let row = draw_row(MosKind::Pfet, 2000, 1000, &pair_row("DABBAD", "vdd"), "vdd");
+        assert_breaks_follow_nets(&row);
+        assert!(!row.breaks.contains(&0), "the west dummy could share the vdd source");
+    }
+
+    #[test]
     fn every_shared_junction_is_one_net() {
-        let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DBAABD", "s"), "vss");
-        let joined: Vec<usize> = (0..5).filter(|i| !row.breaks.contains(i)).collect();
-        for i in joined {
-            let right_of_left = &row.columns[2 * i + 1];
-            let left_of_right = &row.columns[2 * i + 2];
-            assert_eq!(right_of_left.net, left_of_right.net);
+        for source in ["s", "vss"] {
+            let row = draw_row(MosKind::Nfet, 2000, 1000, &pair_row("DBAABD", source), "vss");
+            assert_breaks_follow_nets(&row);
         }
     }
 

@@ -76,8 +76,8 @@ impl GuardRing {
         self.outer().expand(self.kind.margin())
     }
 
-    /// The four sides as rectangles: south, north, west, east.
-    pub fn sides(&self, ring: Rect, inner: Rect) -> [Rect; 4] {
+    /// The four sides between `ring` and `inner` as rectangles: south, north, west, east.
+    fn sides(ring: Rect, inner: Rect) -> [Rect; 4] {
         [
             Rect::new(ring.x0, ring.y0, ring.x1, inner.y0),
             Rect::new(ring.x0, inner.y1, ring.x1, ring.y1),
@@ -91,14 +91,14 @@ impl GuardRing {
         let inner = self.inner;
 
         // tap, implant and well
-        for side in self.sides(outer, inner) {
+        for side in Self::sides(outer, inner) {
             cell.add(Layer::Tap, side);
             cell.add(Layer::Li, side);
             cell.add(Layer::Met1, side);
         }
         let implant_outer = outer.expand(IMPLANT_ENC_DIFF);
         let implant_inner = inner.expand(-IMPLANT_ENC_DIFF);
-        for side in self.sides(implant_outer, implant_inner) {
+        for side in Self::sides(implant_outer, implant_inner) {
             cell.add(self.kind.implant(), side);
         }
         if self.kind == RingKind::NTap {

@@ -27,11 +27,15 @@ const COLUMN_TRACK_GAP: Nm = M1_SPACE + 10;
 const RING_CLEAR: Nm = contact::VIA1_WIRE_END + M1_SPACE;
 const ARRAY_TO_RING: Nm = 400;
 
-// tracks against the met1 rules; the shortest track holds one via and its two ends
+// tracks against the met1 rules; the shortest track holds one via and its two ends.
+// The top row's met2 risers end below the ring, whose met2 pin starts above its inner edge.
 const _: () = {
     assert!(TRACK_PITCH - 2 * TRACK_HALF >= M1_SPACE);
     assert!(2 * TRACK_HALF * 2 * contact::VIA1_WIRE_END >= M1_MIN_AREA);
-    assert!(BAND_MARGIN - (contact::VIA1_WIRE_END - TRACK_HALF) >= M2_SPACE / 2);
+    assert!(
+        (BAND_MARGIN + TRACK_HALF - contact::VIA1_WIRE_END) + (RING_WIDTH / 2 - contact::VIA1_WIRE_END)
+            >= M2_SPACE
+    );
 };
 
 #[derive(Clone, Debug, PartialEq)]
