@@ -16,6 +16,8 @@ build: $(HILTILE)
 test: variants
 	$(CARGO) test --locked --workspace
 	bash tests/scripts/m1_vgs.sh
+	bash tests/scripts/mos_bins.sh
+	sizing/mos_bins.sh build/mos_bins
 
 # pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
 variants: $(HILTILE)

@@ -37,7 +37,7 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - LVS of iamp_cmfbpair and iamp_cmfbload in the sign-off run; the library tests
        ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
        ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net``; LVS of
-       the three cells of ``make variants``. The mirror cells are not built yet
+       the eleven cells of ``make variants``. The mirror cells are not built yet
        (open:cell:mirror).
      - covered for pairs
    * - R5
@@ -124,6 +124,60 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - the trim over mismatch was never run
      - a recorded ``signoff sim signoff/iamp.toml gain --samples 30`` run named in the
        datasheet (open:bench:gain)
+     - open
+
+Review against the primitive and tiler orders
+---------------------------------------------
+
+A second round of the design review read the plan against the orders for the mirror
+engine, the pocket, the passives and the tiler. Its findings R22 to R26 are covered as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 48 20
+
+   * - id
+     - finding
+     - covered by
+     - status
+   * - R22
+     - a failing variant could not be listed
+     - the locked open-list frame holds ``variants:`` and ``checks:`` keys. Two variants
+       fail Magic's latch-up rules and stand as ``variants:drc:v_n_four_tall_rows/LU.2``
+       and ``variants:drc:v_p_wide_fingers/LU.3``; ``make variants`` ends OPEN with them,
+       and the lock check of the sign-off run passes. No ``checks:`` row exists yet,
+       because the own layout checks are not built (open:fault:non_centroid_pair,
+       open:fault:deleted_guard_ring).
+     - covered for variants, open for checks
+   * - R23
+     - the dropped R1 unit can be trimmed back
+     - the sizing code's print of one dropped unit (string opened, unit bridged) against
+       the trim's reach plus 0.5 dB for each branch and corner, and the fault patched into
+       prims.toml and the committed subcircuit together (open:fault:dropped_r1_unit,
+       open:cell:iamp_r1)
+     - open
+   * - R24
+     - a 1 : k : k mirror with one diode unit cannot be common-centroid
+     - for pairs, ``hiltile::prim::pair::tests::single_units_never_share_a_centroid``
+       shows that the grid check refuses one A and one B in every place of a one-row and a
+       two-row grid. The mirror engine's check with unit counts, its variants and
+       iamp_nmirror drawn as 2 : 2k : 2k are not built yet (open:cell:mirror,
+       open:cell:iamp_nmirror).
+     - open
+   * - R25
+     - mirror-image routing needs mirror-image pins
+     - a library test of the mirrored pins of every cell on the axis, and the wiring-balance
+       check on the block. The landed iamp_cmfbpair still counts its pins from the west
+       edge (da 1.84 um from the west edge, db 1.225 um from the east edge), so both are
+       open (open:cell:mirror, open:cell:iamp).
+     - open
+   * - R26
+     - an own resistor check would judge what LVS judges
+     - signoff's lvs on the resistor cells, which compares resistor widths and lengths
+       within 1 %, and one comparison of a unit's extracted resistance with the hand value
+       from the kit's sheet and head resistance. No own resistor check is written
+       (open:cell:resistor_array).
      - open
 
 Second review of the plan

@@ -44,6 +44,21 @@ example::
 The exit status is then 1 and the output folder is left as it was. Otherwise the cells are
 drawn in memory and written to ``build/gds``, ``build/lef`` and ``build/spice``.
 
+Sizes must have a model in the library we simulate with, the combined library under
+``libs.tech/combined``. Its nfet_01v8 and pfet_01v8 bins run from 0.15 to 20.2 um in length
+and from 0.42 to 1010 um in width, and ngspice takes both ends. ngspice picks the bin by a
+device's total width, not by its finger width, so the bound holds for each netlisted device:
+``xa`` and ``xb`` are ``fingers`` times ``w`` wide and ``xdummy`` is the dummy count times
+``w``. A pair with two fingers a side and two dummies therefore takes at most
+``w = 505``. Sizes outside are refused on the ``w`` or ``l`` line::
+
+   prims.toml:8: key 'pair[0].w': xa and xb would be 2 x 505.005 = 1010.01 um wide,
+   past the 1010 um that the model library bins for sky130_fd_pr__nfet_01v8; ngspice bins
+   a device by its total width
+
+``sizing/mos_bins.sh`` probes every bound and one grid step past it with ngspice, and fails
+if any probe disagrees; ``make test`` runs it.
+
 Library structure
 -----------------
 
@@ -102,6 +117,12 @@ slot pitch stays the same either way.
 Each source and drain gets a licon column, an li1 strip, an mcon column and a met1 strap
 that ends in a via1 above the row. Each gate ends in a poly head below the row with one
 poly licon inside npc. Neighbouring gates of one net are joined on poly and li1.
+
+A gate length that is an odd number of 5 nm steps (1.155 um, say) puts the middle of the
+gate half a step off the grid. The head, its licon and the li1 and mcon above it then move
+half a step outward: west in the west half of the row and east in the east half, so the
+heads of a row stay mirror images. Gates shorter than 0.27 um get a head pad 0.27 um wide,
+which still covers the gate after the shift.
 
 Example: the CMFB pair
 ----------------------
@@ -177,8 +198,33 @@ via1 out to the cell's edge.
 Tests and checks
 ----------------
 
-``make test`` runs the library's unit tests, the CLI's tests on the garbled inputs in
-``tests/cases/cli``, and ``make variants``: three more pairs in ``tests/cases/variants``
-(L = 0.15 um with a widened gate head, a four-row pfet pair with its sources on the ring's
-net, and a diode-connected pair) built and run through signoff's drc, lvs and lef checks.
+``make test`` runs the library's unit tests, the CLI's tests on the inputs in
+``tests/cases/cli`` (garbled files, and sizes at and just past each model bound), the
+model-bin probe, and ``make variants``. The variants are eleven more pairs in
+``tests/cases/variants``, built and run through signoff's drc, lvs and lef checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it covers
+   * - ``v_n_short``
+     - L = 0.15 um with a widened gate head
+   * - ``v_p_half``
+     - a four-row pfet pair with its sources on the ring's net
+   * - ``v_n_diode``
+     - a diode-connected pair
+   * - ``v_p_odd_l_diode``, ``v_p_odd_l_ring_source``, ``v_n_odd_l_odd_w``
+     - odd gate lengths (1.155, 3.485 and 3.465 um), which drew off the grid before the
+       heads moved half a step
+   * - ``v_n_odd_l_pad``, ``v_p_odd_l_no_pad``
+     - the shortest odd length (0.155 um, with a head pad) and the shortest odd length that
+       needs no pad (0.275 um)
+   * - ``v_n_l_max``
+     - the longest binned length, 20.2 um, at the narrowest finger
+   * - ``v_n_four_tall_rows``, ``v_p_wide_fingers``
+     - diffusion more than 15 um from the ring's tap; both fail Magic's latch-up rules
+       (LU.2, LU.3) and stand in ``signoff/pending`` as listed misses, because the
+       generator draws no tap strips between rows or tap columns between fingers yet
+
 ``make`` builds the amplifier's cells and runs ``signoff run signoff/iamp.toml``.

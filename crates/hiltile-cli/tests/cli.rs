@@ -103,6 +103,51 @@ fn garbled_toml() {
 }
 
 #[test]
+fn finger_width_below_the_bins() {
+    refused("size_w_below", ":8: key 'pair[0].w': finger width 0.415 um is outside the 0.42 to 1010 um");
+}
+
+#[test]
+fn finger_width_past_the_bins() {
+    refused("size_w_past", ":8: key 'pair[0].w': finger width 1010.005 um is outside the 0.42 to 1010 um");
+}
+
+#[test]
+fn finger_width_of_1e9_um() {
+    refused("size_w_huge", ":8: key 'pair[0].w': finger width 1000000000 um is outside");
+}
+
+#[test]
+fn gate_length_below_the_bins() {
+    refused("size_l_below", ":9: key 'pair[0].l': gate length 0.145 um is outside the 0.15 to 20.2 um");
+}
+
+#[test]
+fn gate_length_past_the_bins() {
+    refused("size_l_past", ":9: key 'pair[0].l': gate length 20.205 um is outside the 0.15 to 20.2 um");
+}
+
+#[test]
+fn total_width_past_the_bins() {
+    refused("size_total_past", ":8: key 'pair[0].w': xa and xb would be 2 x 505.005 = 1010.01 um wide");
+    refused("size_dummy_total_past", ":8: key 'pair[0].w': xdummy would be 4 x 252.505 = 1010.02 um wide");
+}
+
+#[test]
+fn sizes_at_the_bounds_build() {
+    let out = std::env::temp_dir().join(format!("hiltile-cli-{}-bounds", std::process::id()));
+    let _ = fs::remove_dir_all(&out);
+    let (ok, stderr) = run("tests/cases/cli/size_at_bounds", &out);
+    assert!(ok, "{stderr}");
+    let spice = |cell: &str| fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
+    assert!(spice("b_min").contains("w=0.84 l=0.15 nf=2"));
+    assert!(spice("b_long").contains("w=0.84 l=20.2 nf=2"));
+    assert!(spice("b_wide").contains("xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1010 l=0.15 nf=2"));
+    assert!(spice("b_dummies").contains("xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1010 l=0.15 nf=4"));
+    fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
 fn good_design_writes_every_view() {
     let out = std::env::temp_dir().join(format!("hiltile-cli-{}-good", std::process::id()));
     let _ = fs::remove_dir_all(&out);

@@ -8,9 +8,9 @@ use toml::Spanned;
 
 use crate::device::mos::Terminals;
 use crate::export;
-use crate::geom::{Nm, GRID};
+use crate::geom::{um, Nm, GRID};
 use crate::prim::pair::{check_pattern, PairParams};
-use crate::tech::{MosKind, KIT, MOS_MIN_L, MOS_MIN_W};
+use crate::tech::{MosKind, KIT, MOS_MAX_L, MOS_MAX_W, MOS_MIN_L, MOS_MIN_W};
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct InputError {
@@ -151,8 +151,13 @@ impl<'a> Reader<'a> {
                 return None;
             }
         };
+        // beyond this, nanometres no longer fit the integer geometry
+        if !microns.is_finite() || microns.abs() >= 1e12 {
+            self.fail(offset, &name, format!("{text} um is far past any length hiltile can draw"));
+            return None;
+        }
         let nm = (microns * 1000.0).round();
-        if !microns.is_finite() || (microns * 1000.0 - nm).abs() > 1e-6 || (nm as Nm) % GRID != 0 || nm <= 0.0 {
+        if (microns * 1000.0 - nm).abs() > 1e-6 || (nm as Nm) % GRID != 0 || nm <= 0.0 {
             self.fail(offset, &name, format!("{text} um is not a positive length on the {GRID} nm grid"));
             return None;
         }
@@ -237,15 +242,11 @@ impl<'a> Reader<'a> {
             }
         }
         let w = self.length(table, at, path, "w");
-        if let Some((w, offset)) = w {
-            if w < MOS_MIN_W {
-                self.fail(offset, &join(path, "w"), format!("finger width below the kit's {} um", MOS_MIN_W as f64 / 1000.0));
-            }
-        }
         let l = self.length(table, at, path, "l");
-        if let Some((l, offset)) = l {
-            if l < MOS_MIN_L {
-                self.fail(offset, &join(path, "l"), format!("gate length below the kit's {} um", MOS_MIN_L as f64 / 1000.0));
+        if let (Some(kind), Some((l, offset))) = (kind, l) {
+            if !(MOS_MIN_L..=MOS_MAX_L).contains(&l) {
+                let message = format!("gate length {} um is outside {}", um(l), binned(kind, MOS_MIN_L, MOS_MAX_L));
+                self.fail(offset, &join(path, "l"), message);
             }
         }
         let fingers = self.count(table, at, path, "fingers");
@@ -253,6 +254,30 @@ impl<'a> Reader<'a> {
         if let (Some(fingers), Some((rows, offset))) = (fingers, &pattern) {
             if let Err(err) = check_pattern(rows, fingers) {
                 self.fail(*offset, &join(path, "pattern"), err.to_string());
+            }
+        }
+        if let (Some(kind), Some((w, offset))) = (kind, w) {
+            let key = join(path, "w");
+            if !(MOS_MIN_W..=MOS_MAX_W).contains(&w) {
+                let message = format!("finger width {} um is outside {}", um(w), binned(kind, MOS_MIN_W, MOS_MAX_W));
+                self.fail(offset, &key, message);
+            } else if let (Some(fingers), Some((rows, _))) = (fingers, &pattern) {
+                // ngspice bins each netlisted device by fingers times finger width
+                let dummies = rows.iter().map(|row| row.matches('D').count()).sum::<usize>();
+                for (device, count) in [("xa and xb", fingers), ("xdummy", dummies)] {
+                    let total = w.saturating_mul(count as Nm);
+                    if total > MOS_MAX_W {
+                        let message = format!(
+                            "{device} would be {count} x {} = {} um wide, past the {} um that the model library bins for {}; ngspice bins a device by its total width",
+                            um(w),
+                            um(total),
+                            um(MOS_MAX_W),
+                            kind.model()
+                        );
+                        self.fail(offset, &key, message);
+                        break;
+                    }
+                }
             }
         }
         let ring = self.net(table, at, path, "ring");
@@ -302,6 +327,11 @@ fn key_on_line(text: &str, offset: usize) -> String {
         Some((key, _)) if !key.trim().is_empty() && !key.contains('[') => key.trim().to_string(),
         _ => "-".to_string(),
     }
+}
+
+/// The bin range of a device in messages.
+fn binned(kind: MosKind, low: Nm, high: Nm) -> String {
+    format!("the {} to {} um that the model library bins for {}", um(low), um(high), kind.model())
 }
 
 fn join(path: &str, key: &str) -> String {
@@ -498,6 +528,16 @@ b = { d = "db", g = "gb", s = "s" }
         assert_eq!(keys, vec!["pair[0].w", "pair[0].l"]);
         let twice = format!("{GOOD}\n{}", &GOOD[GOOD.find("[[pair]]").unwrap()..]);
         assert!(errors(&twice).iter().any(|e| e.message.contains("defined twice")));
+    }
+
+    #[test]
+    fn lengths_too_large_for_the_geometry_are_refused() {
+        for text in ["1e300", "inf"] {
+            let found = errors(&GOOD.replace("w = 2", &format!("w = {text}")));
+            assert_eq!(found.len(), 1, "{text}");
+            assert_eq!((found[0].line, found[0].key.as_str()), (7, "pair[0].w"));
+            assert!(found[0].message.contains("far past any length"), "{}", found[0]);
+        }
     }
 
     #[test]

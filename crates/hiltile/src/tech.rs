@@ -114,9 +114,16 @@ pub const M2_ENC_VIA1_DIR: Nm = 85; // m2.5, in one direction
 /// Vertical met2 routing pitch of the tiler; pins sit on it.
 pub const MET2_PITCH: Nm = 460;
 
-/// Smallest drawn gate width and length of the 1.8 V devices, from the kit's model bins.
+/// Width and length bounds of the 1.8 V devices' model bins in the combined library
+/// (nshort_model and pshort_model, 48 bins each, no holes between), which ngspice holds
+/// inclusive at both ends; sizing/mos_bins.sh probes each bound.
+///
+/// ngspice picks a bin by an instance's total width, not by its finger width, so the width
+/// bound holds for each netlisted device: fingers times finger width.
 pub const MOS_MIN_W: Nm = 420;
+pub const MOS_MAX_W: Nm = 1_010_000;
 pub const MOS_MIN_L: Nm = 150;
+pub const MOS_MAX_L: Nm = 20_200;
 
 /// Kit devices that the generators can draw.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]

@@ -25,4 +25,8 @@ temp = -40
 layout = "build/variants/gds/{cell}.gds"
 schematic = "build/variants/spice/{cell}.spice"
 lef = ["build/variants/lef/{cell}.lef"]
-cells = ["v_n_short", "v_p_half", "v_n_diode"]
+cells = [
+    "v_n_short", "v_p_half", "v_n_diode",
+    "v_p_odd_l_diode", "v_p_odd_l_ring_source", "v_n_odd_l_odd_w", "v_n_odd_l_pad", "v_p_odd_l_no_pad", "v_n_l_max",
+    "v_n_four_tall_rows", "v_p_wide_fingers",
+]

@@ -2,7 +2,7 @@
 
 use crate::cell::Cell;
 use crate::device::contact;
-use crate::geom::{cut_row, Nm, Rect};
+use crate::geom::{ceil_to, cut_row, floor_to, Nm, Rect, GRID};
 use crate::tech::*;
 
 /// Space from a diffusion contact to the gate; licon.11 asks 55.
@@ -97,6 +97,18 @@ pub struct MosRow {
 /// Width of one finger's diffusion from its gate edge to its outer edge.
 pub const fn contact_side() -> Nm {
     GATE_TO_LICON + LICON + DIFF_ENC_LICON
+}
+
+/// Centre of a gate's poly contact. A length that is an odd number of grid steps puts the
+/// gate's middle half a step off the grid, so the head moves half a step outward: west in
+/// the row's west half and east in its east half, which keeps a row's heads mirror images.
+fn head_centre(gate_x0: Nm, l: Nm, west_half: bool) -> Nm {
+    let middle = gate_x0 + l / 2;
+    if west_half {
+        floor_to(middle, GRID)
+    } else {
+        ceil_to(middle, GRID)
+    }
 }
 
 /// Slot pitch for gate length `l`. Every finger gets a full slot whether or not its
@@ -220,7 +232,7 @@ pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRo
     for (i, slot) in slots.iter().enumerate() {
         let gate_x0 = i as Nm * pitch + half_space + side;
         let gate = Rect::new(gate_x0, 0, gate_x0 + l, w);
-        let centre = gate_x0 + l / 2;
+        let centre = head_centre(gate_x0, l, 2 * i + 1 < slots.len());
         cell.add(Layer::Poly, Rect::new(gate_x0, head.y0, gate_x0 + l, w + POLY_ENDCAP));
         if head_width > l {
             cell.add(Layer::Poly, Rect::new(centre - head_width / 2, head.y0, centre + head_width / 2, head.y1));
@@ -393,6 +405,38 @@ mod tests {
         let xs: Vec<Nm> = row.fingers.iter().map(|f| f.gate.x0).collect();
         for pair in xs.windows(2) {
             assert_eq!(pair[1] - pair[0], row.pitch);
+        }
+    }
+
+    #[test]
+    fn odd_lengths_keep_heads_on_the_grid_and_mirrored() {
+        for l in [155, 265, 275, 1155, 3465, 20195] {
+            let row = draw_row(MosKind::Pfet, 3820, l, &pair_row("DABBAABBAD", "s"), "vdd");
+            for shape in &row.cell.shapes {
+                assert!(shape.rect.on_grid(crate::geom::GRID), "l {l}: {:?} {}", shape.layer, shape.rect);
+            }
+            let n = row.gates.len();
+            for i in 0..n {
+                assert_eq!(row.gates[i].x + row.gates[n - 1 - i].x, row.width, "l {l}: heads {i} and {}", n - 1 - i);
+            }
+        }
+    }
+
+    #[test]
+    fn shifted_heads_keep_their_poly_enclosure() {
+        // 275 is the narrowest odd length that carries its contact without a wider pad
+        for l in [155, 275, 285] {
+            let row = draw_row(MosKind::Nfet, 1000, l, &pair_row("DABBAD", "s"), "vss");
+            let poly: Vec<Rect> = row.cell.shapes_on(Layer::Poly).copied().collect();
+            for cut in row.cell.shapes_on(Layer::Licon).filter(|c| c.y1 < 0) {
+                let needed = Rect::new(
+                    cut.x0 - POLY_ENC_LICON,
+                    cut.y0 - POLY_ENC_LICON_DIR,
+                    cut.x1 + POLY_ENC_LICON,
+                    cut.y1 + POLY_ENC_LICON_DIR,
+                );
+                assert!(poly.iter().any(|p| p.contains(&needed)), "l {l}: head contact {cut}");
+            }
         }
     }
 

@@ -440,6 +440,28 @@ mod tests {
     }
 
     #[test]
+    fn single_units_never_share_a_centroid() {
+        // one A and one B in any two inner places of one row or of two rows
+        for grid in [vec!["DxxxxD"], vec!["DxxxD", "DxxxD"]] {
+            let places: Vec<(usize, usize)> = grid
+                .iter()
+                .enumerate()
+                .flat_map(|(r, row)| (1..row.len() - 1).map(move |c| (r, c)))
+                .collect();
+            for &a in &places {
+                for &b in places.iter().filter(|&&b| b != a) {
+                    let mut cells: Vec<Vec<char>> = grid.iter().map(|row| row.replace('x', "D").chars().collect()).collect();
+                    cells[a.0][a.1] = 'A';
+                    cells[b.0][b.1] = 'B';
+                    let rows: Vec<String> = cells.iter().map(|row| row.iter().collect()).collect();
+                    let err = check_pattern(&rows, 1).unwrap_err();
+                    assert!(matches!(err, PatternError::NotCentroid { .. }), "{rows:?}: {err}");
+                }
+            }
+        }
+    }
+
+    #[test]
     fn refuses_malformed_grids() {
         assert_eq!(check_pattern(&[], 4), Err(PatternError::Empty));
         assert!(matches!(check_pattern(&rows(&["DABBAD", "DBAAD"]), 4), Err(PatternError::Ragged { .. })));
@@ -466,6 +488,24 @@ mod tests {
         let cell = cmfb_pair().draw().unwrap();
         for shape in &cell.shapes {
             assert!(shape.rect.on_grid(crate::geom::GRID), "{:?} {}", shape.layer, shape.rect);
+        }
+    }
+
+    #[test]
+    fn binned_sizes_draw_on_the_grid() {
+        let patterns: [&[&str]; 3] = [&["DABBAD"], &["DABBAD", "DBAABD"], &["DABBAABBAD"]];
+        for kind in [MosKind::Nfet, MosKind::Pfet] {
+            for pattern in patterns {
+                for (w, l) in [(420, 150), (425, 155), (3820, 1155), (5780, 3485), (6325, 3465), (1000, 20_195), (1000, 20_200)] {
+                    let rows = rows(pattern);
+                    let fingers = rows.iter().map(|r| r.matches('A').count()).sum();
+                    let pair = PairParams { kind, w, l, fingers, pattern: rows, ..cmfb_pair() };
+                    let cell = pair.draw().unwrap();
+                    for shape in &cell.shapes {
+                        assert!(shape.rect.on_grid(crate::geom::GRID), "{kind:?} w {w} l {l}: {:?} {}", shape.layer, shape.rect);
+                    }
+                }
+            }
         }
     }
 

@@ -1,0 +1,86 @@
+#!/usr/bin/env bash
+# Width and length bounds of the nfet_01v8 and pfet_01v8 model bins, probed with ngspice.
+# Usage: sizing/mos_bins.sh [run folder]
+set -euo pipefail
+lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+[ -f "$lib" ] || { echo "no model library at $lib" >&2; exit 1; }
+work=${1:-build/mos_bins}
+mkdir -p "$work"
+
+# w l nf expected
+points=(
+    "1 0.15 1 model"
+    "1 20.2 1 model"
+    "1 0.145 1 none"
+    "1 20.205 1 none"
+    "0.42 1 1 model"
+    "1010 1 1 model"
+    "0.415 1 1 none"
+    "1010.005 1 1 none"
+    "1010 1 2 model"
+    "1010.01 1 2 none"
+    "0.83 1 2 model"
+)
+
+write_deck() {
+    local device=$1 w=$2 l=$3 nf=$4 deck=$5 sign=
+    [ "$device" = pfet ] && sign=-
+    cat > "$deck" <<DECK
+* $device bin probe at w=$w l=$l nf=$nf
+.lib "$lib" tt
+x1 d g 0 0 sky130_fd_pr__${device}_01v8 w=$w l=$l nf=$nf
+vd d 0 ${sign}0.1
+vg g 0 ${sign}0.9
+
+.control
+set num_threads=1
+op
+print @m.x1.msky130_fd_pr__${device}_01v8[id]
+.endc
+.end
+DECK
+}
+
+# Prints model, none or error. Both a figure and the message in one log is an error.
+classify() {
+    local log=$1 figure=no message=no
+    awk '/^@m\.x1\..*\[id\] *= / {print $3}' "$log" \
+        | grep -Eq '^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$' && figure=yes
+    grep -iq 'could not find a valid modelname' "$log" && message=yes
+    case $figure$message in
+        yesno) echo model ;;
+        noyes) echo none ;;
+        *) echo error ;;
+    esac
+}
+
+mismatches=()
+printf '%-6s %10s %8s %3s %9s %6s\n' device w_um l_um nf expected found
+for point in "${points[@]}"; do
+    read -r w l nf expected <<<"$point"
+
+    # nfet and pfet of one point run side by side
+    for device in nfet pfet; do
+        name="${device}_w${w}_l${l}_nf${nf}"
+        write_deck "$device" "$w" "$l" "$nf" "$work/$name.sp"
+        ngspice -b "$work/$name.sp" >"$work/$name.log" 2>&1 &
+    done
+    wait
+
+    for device in nfet pfet; do
+        name="${device}_w${w}_l${l}_nf${nf}"
+        found=$(classify "$work/$name.log")
+        if [ "$found" = error ]; then
+            tail -n 20 "$work/$name.log" >&2
+            echo "no result for $device w=$w l=$l nf=$nf, see $work/$name.log" >&2
+            exit 1
+        fi
+        printf '%-6s %10s %8s %3s %9s %6s\n' "$device" "$w" "$l" "$nf" "$expected" "$found"
+        [ "$found" = "$expected" ] || mismatches+=("$device w=$w l=$l nf=$nf: expected $expected, found $found")
+    done
+done
+
+if [ ${#mismatches[@]} -gt 0 ]; then
+    printf 'mismatch %s\n' "${mismatches[@]}" >&2
+    exit 1
+fi

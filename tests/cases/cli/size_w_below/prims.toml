@@ -1,0 +1,14 @@
+# Test input for the hiltile CLI: a finger width just below the model bins
+kit = "sky130A"
+
+[[pair]]
+name = "p"
+device = "nfet_01v8"
+well = "substrate"
+w = 0.415
+l = 0.5
+fingers = 2
+pattern = ["DABBAD"]
+ring = "vss"
+a = { d = "da", g = "ga", s = "s" }
+b = { d = "db", g = "gb", s = "s" }

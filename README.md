@@ -31,7 +31,7 @@ sign-off and prints the open list.
 
 | tool | used for |
 |---|---|
-| Rust (cargo, stable toolchain) | the library and the `hiltile` binary, with gds21 and lef21 from crates.io |
+| Rust (cargo and rustc: a rustup toolchain, or Debian's 1.85 packages) | the library and the `hiltile` binary, with gds21 and lef21 from crates.io |
 | Magic | extraction and the kit's full DRC, run by the sign-off |
 | Netgen | LVS, run by the sign-off |
 | KLayout with its Python module | the kit's KLayout DRC deck, and the project's own layout checks |
