@@ -2,20 +2,7 @@
 # sizing/mos_bins.sh must fail on a missing model library, on output with no figure and on wrong bounds.
 set -u
 cd "$(dirname "$0")/../.."
-work=$(mktemp -d)
-trap 'rm -rf "$work"' EXIT
-failures=0
-
-expect_failure() {
-    local name=$1
-    shift
-    if "$@" >"$work/out" 2>&1; then
-        echo "FAIL $name: exited 0"
-        failures=$((failures + 1))
-    else
-        echo "pass $name: $(tail -n 1 "$work/out")"
-    fi
-}
+. tests/scripts/expect_failure.sh
 
 expect_failure "missing model library" env PDK_ROOT="$work/nokit" sizing/mos_bins.sh "$work/run1"
 expect_failure "garbled simulator output" env PATH="$PWD/tests/cases/garbled_ngspice:$PATH" sizing/mos_bins.sh "$work/run2"
