@@ -52,12 +52,12 @@ device's total width, not by its finger width, so the bound holds for each netli
 ``w``. A pair with two fingers a side and two dummies therefore takes at most
 ``w = 505``. Sizes outside are refused on the ``w`` or ``l`` line::
 
-   prims.toml:8: key 'pair[0].w': xa and xb would be 2 x 505.005 = 1010.01 um wide,
+   prims.toml:8: key 'pair[0].w': xa, xb and xdummy would be 2 x 505.005 = 1010.01 um wide,
    past the 1010 um that the model library bins for sky130_fd_pr__nfet_01v8; ngspice bins
    a device by its total width
 
-``sizing/mos_bins.sh`` probes every bound and one grid step past it with ngspice, and fails
-if any probe disagrees; ``make test`` runs it.
+``sizing/mos_bins.sh`` reads the four bounds from ``tech`` and probes each, and one grid step
+past it, with ngspice. It fails if any probe disagrees, and ``make test`` runs it.
 
 Library structure
 -----------------

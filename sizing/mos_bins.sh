@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Width and length bounds of the nfet_01v8 and pfet_01v8 model bins, probed with ngspice.
+# The width and length bounds of tech.rs against the nfet_01v8 and pfet_01v8 model bins, probed with ngspice.
 # Usage: sizing/mos_bins.sh [run folder]
 set -euo pipefail
 lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -7,19 +7,36 @@ lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 work=${1:-build/mos_bins}
 mkdir -p "$work"
 
+# bounds in nm as the library draws to them
+tech=${TECH_RS:-crates/hiltile/src/tech.rs}
+bound() {
+    local value
+    value=$(awk -v name="$1:" '$1 == "pub" && $2 == "const" && $3 == name { gsub(/[_;]/, "", $6); print $6 }' "$tech" 2>/dev/null)
+    [[ $value =~ ^[0-9]+$ ]] || { echo "no $1 in $tech" >&2; exit 1; }
+    echo "$value"
+}
+min_w=$(bound MOS_MIN_W)
+max_w=$(bound MOS_MAX_W)
+min_l=$(bound MOS_MIN_L)
+max_l=$(bound MOS_MAX_L)
+um() {
+    awk -v nm="$1" 'BEGIN { text = sprintf("%.3f", nm / 1000); sub(/0+$/, "", text); sub(/\.$/, "", text); print text }'
+}
+
+# each bound and one 5 nm step past it; nf = 2 shows that the bin follows the total width
 # w l nf expected
 points=(
-    "1 0.15 1 model"
-    "1 20.2 1 model"
-    "1 0.145 1 none"
-    "1 20.205 1 none"
-    "0.42 1 1 model"
-    "1010 1 1 model"
-    "0.415 1 1 none"
-    "1010.005 1 1 none"
-    "1010 1 2 model"
-    "1010.01 1 2 none"
-    "0.83 1 2 model"
+    "1 $(um "$min_l") 1 model"
+    "1 $(um "$max_l") 1 model"
+    "1 $(um $((min_l - 5))) 1 none"
+    "1 $(um $((max_l + 5))) 1 none"
+    "$(um "$min_w") 1 1 model"
+    "$(um "$max_w") 1 1 model"
+    "$(um $((min_w - 5))) 1 1 none"
+    "$(um $((max_w + 5))) 1 1 none"
+    "$(um "$max_w") 1 2 model"
+    "$(um $((max_w + 10))) 1 2 none"
+    "$(um $((2 * min_w - 10))) 1 2 model"
 )
 
 write_deck() {

@@ -57,6 +57,15 @@ fn refused(case: &str, expected: &str) {
     fs::remove_dir_all(&out).unwrap();
 }
 
+/// Builds a design that must pass into a fresh folder.
+fn built(design: &str, tag: &str) -> PathBuf {
+    let out = std::env::temp_dir().join(format!("hiltile-cli-{}-{tag}", std::process::id()));
+    let _ = fs::remove_dir_all(&out);
+    let (ok, stderr) = run(design, &out);
+    assert!(ok, "{design}: {stderr}");
+    out
+}
+
 #[test]
 fn missing_file() {
     refused("missing_file", ": cannot read the file");
@@ -129,16 +138,13 @@ fn gate_length_past_the_bins() {
 
 #[test]
 fn total_width_past_the_bins() {
-    refused("size_total_past", ":8: key 'pair[0].w': xa and xb would be 2 x 505.005 = 1010.01 um wide");
+    refused("size_total_past", ":8: key 'pair[0].w': xa, xb and xdummy would be 2 x 505.005 = 1010.01 um wide");
     refused("size_dummy_total_past", ":8: key 'pair[0].w': xdummy would be 4 x 252.505 = 1010.02 um wide");
 }
 
 #[test]
 fn sizes_at_the_bounds_build() {
-    let out = std::env::temp_dir().join(format!("hiltile-cli-{}-bounds", std::process::id()));
-    let _ = fs::remove_dir_all(&out);
-    let (ok, stderr) = run("tests/cases/cli/size_at_bounds", &out);
-    assert!(ok, "{stderr}");
+    let out = built("tests/cases/cli/size_at_bounds", "bounds");
     let spice = |cell: &str| fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
     assert!(spice("b_min").contains("w=0.84 l=0.15 nf=2"));
     assert!(spice("b_long").contains("w=0.84 l=20.2 nf=2"));
@@ -149,10 +155,7 @@ fn sizes_at_the_bounds_build() {
 
 #[test]
 fn good_design_writes_every_view() {
-    let out = std::env::temp_dir().join(format!("hiltile-cli-{}-good", std::process::id()));
-    let _ = fs::remove_dir_all(&out);
-    let (ok, stderr) = run("design/iamp", &out);
-    assert!(ok, "{stderr}");
+    let out = built("design/iamp", "good");
     let files: Vec<PathBuf> = snapshot(&out).into_keys().collect();
     for cell in ["iamp_cmfbpair", "iamp_cmfbload"] {
         for (folder, ext) in [("gds", "gds"), ("lef", "lef"), ("spice", "spice")] {

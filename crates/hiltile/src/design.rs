@@ -256,28 +256,12 @@ impl<'a> Reader<'a> {
                 self.fail(*offset, &join(path, "pattern"), err.to_string());
             }
         }
+        let mut width_ok = false;
         if let (Some(kind), Some((w, offset))) = (kind, w) {
-            let key = join(path, "w");
-            if !(MOS_MIN_W..=MOS_MAX_W).contains(&w) {
+            width_ok = (MOS_MIN_W..=MOS_MAX_W).contains(&w);
+            if !width_ok {
                 let message = format!("finger width {} um is outside {}", um(w), binned(kind, MOS_MIN_W, MOS_MAX_W));
-                self.fail(offset, &key, message);
-            } else if let (Some(fingers), Some((rows, _))) = (fingers, &pattern) {
-                // ngspice bins each netlisted device by fingers times finger width
-                let dummies = rows.iter().map(|row| row.matches('D').count()).sum::<usize>();
-                for (device, count) in [("xa and xb", fingers), ("xdummy", dummies)] {
-                    let total = w.saturating_mul(count as Nm);
-                    if total > MOS_MAX_W {
-                        let message = format!(
-                            "{device} would be {count} x {} = {} um wide, past the {} um that the model library bins for {}; ngspice bins a device by its total width",
-                            um(w),
-                            um(total),
-                            um(MOS_MAX_W),
-                            kind.model()
-                        );
-                        self.fail(offset, &key, message);
-                        break;
-                    }
-                }
+                self.fail(offset, &join(path, "w"), message);
             }
         }
         let ring = self.net(table, at, path, "ring");
@@ -288,17 +272,49 @@ impl<'a> Reader<'a> {
                 self.fail(at, path, "groups a and b must differ in drain and gate");
             }
         }
-        Some(PairParams {
+        let (w, w_offset) = w?;
+        let pair = PairParams {
             name: name?,
             kind: kind?,
-            w: w?.0,
+            w,
             l: l?.0,
             fingers: fingers?,
             pattern: pattern?.0,
             ring_net: ring?,
             a: a?,
             b: b?,
-        })
+        };
+        if width_ok {
+            self.total_widths(&pair, w_offset, &join(path, "w"));
+        }
+        Some(pair)
+    }
+
+    /// ngspice bins each netlisted device by its total width, so every device of the
+    /// subcircuit must stay inside the bins, dummies included.
+    fn total_widths(&mut self, pair: &PairParams, offset: usize, key: &str) {
+        let mut wide: Vec<(usize, Vec<String>)> = Vec::new();
+        for device in pair.subckt().devices.into_iter().filter(|d| d.w > MOS_MAX_W) {
+            match wide.iter_mut().find(|(nf, _)| *nf == device.nf) {
+                Some((_, names)) => names.push(device.name),
+                None => wide.push((device.nf, vec![device.name])),
+            }
+        }
+        for (nf, names) in wide {
+            let names = match names.split_last() {
+                Some((last, [])) => last.clone(),
+                Some((last, rest)) => format!("{} and {last}", rest.join(", ")),
+                None => continue,
+            };
+            let message = format!(
+                "{names} would be {nf} x {} = {} um wide, past the {} um that the model library bins for {}; ngspice bins a device by its total width",
+                um(pair.w),
+                um(pair.w * nf as Nm),
+                um(MOS_MAX_W),
+                pair.kind.model()
+            );
+            self.fail(offset, key, message);
+        }
     }
 }
 

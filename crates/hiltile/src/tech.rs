@@ -116,7 +116,7 @@ pub const MET2_PITCH: Nm = 460;
 
 /// Width and length bounds of the 1.8 V devices' model bins in the combined library
 /// (nshort_model and pshort_model, 48 bins each, no holes between), which ngspice holds
-/// inclusive at both ends; sizing/mos_bins.sh probes each bound.
+/// inclusive at both ends; sizing/mos_bins.sh reads these four and probes each with ngspice.
 ///
 /// ngspice picks a bin by an instance's total width, not by its finger width, so the width
 /// bound holds for each netlisted device: fingers times finger width.
