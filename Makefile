@@ -2,8 +2,10 @@
 CARGO ?= cargo
 HILTILE := target/debug/hiltile
 DESIGN := design/iamp
+# a Python with KLayout's module, for the layout checks
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build test variants signoff views clean
+.PHONY: all build checks check-centroid check-guardring test variants signoff views clean
 
 all: signoff
 
@@ -13,8 +15,18 @@ $(HILTILE): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Carg
 build: $(HILTILE)
 	$(HILTILE) build $(DESIGN) --out build
 
-test: variants
+# own layout checks on every built cell
+checks: check-centroid check-guardring
+
+check-centroid: build
+	$(PYTHON) checks/centroid.py build/gds/*.gds
+
+check-guardring: build
+	$(PYTHON) checks/guardring.py build/gds/*.gds
+
+test: variants checks
 	$(CARGO) test --locked --workspace
+	$(PYTHON) tests/scripts/checks.py
 	bash tests/scripts/m1_vgs.sh
 	bash tests/scripts/mos_bins.sh
 	sizing/mos_bins.sh build/mos_bins
@@ -22,9 +34,11 @@ test: variants
 # pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
 variants: $(HILTILE)
 	$(HILTILE) build tests/cases/variants --out build/variants
+	$(PYTHON) checks/centroid.py build/variants/gds/*.gds
+	$(PYTHON) checks/guardring.py build/variants/gds/*.gds
 	signoff run tests/cases/variants/variants.toml --only drc,lvs,lef
 
-signoff: build
+signoff: checks
 	signoff run signoff/iamp.toml
 
 # refresh the committed views after a deliberate change, then commit them

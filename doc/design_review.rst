@@ -44,9 +44,10 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - a planted non-centroid fault crashes the build instead of failing the check
      - the generator has no override: ``hiltile::prim::pair::tests::refuses_moved_centroid``
        and the CLI test ``pattern_not_common_centroid`` show a non-centroid pattern refused.
-       The fault itself, a placement patch caught by checks/centroid.py, is not built yet
-       (open:fault:non_centroid_pair).
-     - open
+       The fault non_centroid_pair patches the placement after the pattern check; in the
+       sign-off run the copy builds and ``make check-centroid`` fails with
+       ``iamp_cmfbpair: centroid miss`` (groups 0.945 um apart in x).
+     - covered
    * - R6
      - a pfet Vgs pins p too low at 1.62 V
      - the sizing code's top-of-swing line, and the thd bench at ss_hot (open:bench:thd)
@@ -68,14 +69,20 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - open
    * - R10
      - the centroid check compares nothing
-     - checks/centroid.py and its tests, and the faults check (open:fault:non_centroid_pair)
-     - open
+     - the set is every finger of one type, W and L in the outermost ring, so A and B are
+       compared: the centroid cases ``pair_adjacent_swap``, ``offset_x_6nm_a`` and
+       ``offset_x_6nm_b`` (both orders), ``offset_y_6nm_a`` and ``offset_y_6nm_b`` fail,
+       ``offset_x_5nm_a``, ``offset_x_5nm_b`` and ``offset_y_5nm_b`` pass, and
+       ``missing_gds``, ``garbled_gds`` and ``truncated_gds`` cannot be checked
+       (tests/scripts/checks.py); the sign-off run's faults check catches non_centroid_pair
+     - covered
    * - R11
      - deleting the guard ring breaks the build first
-     - the ring draws its pin, via and met2 apart from its tap, implant and contacts, so a
-       patch can remove the latter alone; checks/guardring.py and the fault are not built
-       yet (open:fault:deleted_guard_ring)
-     - open
+     - the fault deleted_guard_ring removes only the ring's tap, implant, licons and mcons;
+       in the sign-off run the copy builds and ``make check-guardring`` fails with
+       ``iamp_cmfbpair: guard ring miss`` (every diffusion inside no closed tap ring). The
+       guard-ring case ``metal_ring_only`` draws such a ring and fails too
+     - covered
    * - R12
      - the worst headroom point is run with a bench that cannot see headroom
      - the crossing study (open:study:crossings)
@@ -108,18 +115,21 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R18
      - a whole-row swap keeps both centroids
      - ``hiltile::prim::pair::tests::accepts_common_centroid`` shows that the generator
-       accepts ``DBAABD / DBAABD``; the centroid check's test and the fault are not built yet
-       (open:fault:non_centroid_pair)
-     - open
+       accepts ``DBAABD / DBAABD``, and the centroid case ``pair_whole_row_swap`` shows that
+       the check passes it; the fault swaps one adjacent pair instead (``DBABAD``) and is
+       caught in the sign-off run
+     - covered
    * - R19
      - a goal cannot read a bench print
      - the cm_ripple spec row with the op bench (open:bench:op)
      - open
    * - R20
      - the input quad's pockets split the matched set
-     - the two-pocket case of the centroid check's tests, and the fault on the quad
-       (open:cell:iamp_inquad)
-     - open
+     - the centroid cases ``two_pockets_one_set`` (A and B in pockets of their own inside
+       one ring form one set and are compared, so it fails) and ``quad_pockets`` (a
+       cross-coupled quad of pockets passes as one set); the fault on the quad itself waits
+       for the cell (open:cell:iamp_inquad)
+     - covered for the check, open for the quad
    * - R21
      - the trim over mismatch was never run
      - a recorded ``signoff sim signoff/iamp.toml gain --samples 30`` run named in the

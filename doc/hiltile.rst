@@ -195,12 +195,73 @@ sides that meet at the corners, licons and mcons along every side (the east and 
 stop short of the corner contacts to keep licon.2 and ct.2), and one met2 pin through a
 via1 out to the cell's edge.
 
+Layout checks
+-------------
+
+signoff judges DRC, LVS and extraction but not whether a matched set is common-centroid or
+whether its guard ring is whole, so we check both ourselves in KLayout Python. Each check
+takes GDS files, reads the devices and nets from the layers and the top cell's labels
+alone, and never reads hiltile's parameters. It prints what it found, one line per miss,
+and a last line per cell. The exit status is 0 when every cell passes, 1 on a miss and 2
+when a file cannot be checked (missing, empty, not GDS, no devices).
+
+``checks/centroid.py`` extracts every MOS finger with KLayout's netlist extractor. A
+matched set is every finger of one type, W and L inside one outermost closed tap ring, so
+the rings of isolated p-well pockets inside it count as part of their devices and the
+pockets of the input quad form one set. A dummy is a finger with gate, source and drain on
+one net, and every other finger belongs to the group of its gate net and its two diffusion
+nets. The centroid of a group is the mean of its gate centres, and two groups of a set
+whose centroids differ by more than 5 nm in x or y are a miss. So is a row, a run of fingers
+whose gates overlap across the row, that does not begin and end with a dummy. For
+``iamp_cmfbpair`` it prints::
+
+    iamp_cmfbpair: set 1: 12 nfet W 2.000 L 1.000 um in ring 1 (0.125 0.125 14.900 13.415) um, 2 groups, 2 rows
+    iamp_cmfbpair:   group gate ga, source/drain da s: 4 fingers, centroid (7.7800, 6.6175) um
+    iamp_cmfbpair:   group gate gb, source/drain db s: 4 fingers, centroid (7.7800, 6.6175) um
+    iamp_cmfbpair: centroid pass, 1 set
+
+Note that swapping every A and B of one row (``DBAABD / DBAABD``) keeps both centroids and
+passes. Swapping one adjacent A and B (``DBABAD``) moves them half a finger pitch apart,
+0.945 um in this cell, and fails.
+
+``checks/guardring.py`` finds the closed tap rings, merged tap shapes with an opening, and
+checks each for its kind and its layers. A ring wholly in an n-well is an n+ ring and needs
+nsdm over all of its tap, and a ring outside every n-well is a p+ ring and needs psdm. li1
+and met1 must cover the whole tap, and every point of the tap must lie within 1 um of a
+licon and of an mcon (an mcon counts where li1 and met1 both cover it), so a stretch of
+more than 2 um without contacts is a miss. Every MOS diffusion and every resistor body
+(poly under the poly resistor marker) must lie inside a closed ring, and the innermost ring
+around it must be of its kind: p+ for an nfet or a resistor in the substrate, n+ for a pfet.
+A body inside a ring that is open by up to 1 um is reported with the place of the gap.
+
+``make checks`` runs both on ``build/gds/*.gds``, and ``make`` runs them before the
+sign-off. ``make variants`` runs them on the variant cells too.
+
+Two faults in ``tests/faults`` are planted by the sign-off run against these checks, each
+in a copy of the project that is rebuilt with ``make build``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch does
+     - caught by
+   * - ``non_centroid_pair``
+     - swaps positions 1 and 2 of row 0 after the pattern check, so ``iamp_cmfbpair`` is
+       drawn ``DBABAD / DBAABD``
+     - ``make check-centroid``, printing ``iamp_cmfbpair: centroid miss``
+   * - ``deleted_guard_ring``
+     - draws the ring's li1, met1 and pin but no tap, implant, licon or mcon, so the
+       dummies stay tied and the cell still builds
+     - ``make check-guardring``, printing ``iamp_cmfbpair: guard ring miss``
+
 Tests and checks
 ----------------
 
 ``make test`` runs the library's unit tests, the CLI's tests on the inputs in
 ``tests/cases/cli`` (garbled files, and sizes at and just past each model bound), the
-model-bin probe, and ``make variants``. The variants are eleven more pairs in
+model-bin probe, the layout checks on the built cells and on their own cases, and
+``make variants``. The variants are eleven more pairs in
 ``tests/cases/variants``, built and run through signoff's drc, lvs and lef checks.
 
 .. list-table::
@@ -227,4 +288,14 @@ model-bin probe, and ``make variants``. The variants are eleven more pairs in
        (LU.2, LU.3) and stand in ``signoff/pending`` as listed misses, because the
        generator draws no tap strips between rows or tap columns between fingers yet
 
-``make`` builds the amplifier's cells and runs ``signoff run signoff/iamp.toml``.
+The layout checks are tested on geometry that ``tests/cases/checks/cases.py`` draws at test
+time: centroid offsets of 5 nm (pass) and 6 nm (miss) in each axis with either group moved
+or drawn first, the adjacent and whole-row swaps, rows without end dummies, two pockets in
+one ring (one set, compared) and a cross-coupled quad of pockets, rings with a one-step gap,
+of the wrong kind either way round, or missing implant, li1, met1, licons or mcons on one
+side, a 2 um and a 2.01 um stretch without licons, and missing, empty, garbled and
+truncated files. ``tests/scripts/checks.py`` runs them, and a case that does not behave as
+expected fails the run unless ``tests/cases/checks/misses`` lists it.
+
+``make`` builds the amplifier's cells, runs both layout checks on them and runs
+``signoff run signoff/iamp.toml``.

@@ -24,6 +24,9 @@ make          # builds every cell and runs the sign-off
 make test     # runs the tests
 ```
 
+The layout checks need a Python that can import `klayout.db`. Make takes `$PYTHON`, else
+`$PYTHON_EXE`, else `python3`.
+
 `.ci/run` is what CI runs: it installs what is missing, builds, runs `make test`, runs the
 sign-off and prints the open list.
 
@@ -56,5 +59,7 @@ that failed stands in `signoff/pending` with its reason. The specification is
 | `design/iamp` | the amplifier's primitive list (`prims.toml`) |
 | `views` | committed LEF and SPICE of every cell, equal to the rebuilt ones |
 | `signoff` | sign-off configuration, the locked specification and the open list |
-| `tests/cases` | inputs the project writes for its own tests |
+| `checks` | own layout checks in KLayout Python: common centroid and guard rings |
+| `tests/cases` | inputs the project writes for its own tests, with the checks' test geometry |
+| `tests/faults` | faults that the sign-off plants in a copy of the project |
 | `doc` | the library guide and the design-review table |
