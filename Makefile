@@ -5,7 +5,7 @@ DESIGN := design/iamp
 # a Python with KLayout's module, for the layout checks
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build checks check-centroid check-guardring test variants signoff views clean
+.PHONY: all build checks check-centroid check-guardring test tables sizing variants signoff views clean
 
 all: signoff
 
@@ -24,12 +24,31 @@ check-centroid: build
 check-guardring: build
 	$(PYTHON) checks/guardring.py build/gds/*.gds
 
-test: variants checks
+test: variants checks tables
 	$(CARGO) test --locked --workspace
 	$(PYTHON) tests/scripts/checks.py
+	python3 tests/scripts/test_gmid.py
+	python3 tests/scripts/test_sizing.py
 	bash tests/scripts/m1_vgs.sh
 	bash tests/scripts/mos_bins.sh
 	sizing/mos_bins.sh build/mos_bins
+
+# gm/Id tables for hand sizing, one single-threaded ngspice run per table, so use make -j
+TABLE_DEVICES := nfet_01v8 pfet_01v8
+TABLE_PROCESSES := tt ss ff sf fs
+TABLE_TEMPS := -40 27 85
+TABLES := $(foreach device,$(TABLE_DEVICES),$(foreach process,$(TABLE_PROCESSES),\
+	$(foreach temp,$(TABLE_TEMPS),build/tables/$(device)_$(process)_$(temp).csv)))
+
+tables: $(TABLES)
+
+build/tables/%.csv: sizing/gmid.sh sizing/gmid.sp.in
+	sizing/gmid.sh $* build/tables
+
+# hand sizing of the conveyor with its budget lines at every corner and crossing, kept out
+# of CI; SIZING_JOBS sets how many ngspice runs go at once
+sizing: tables
+	python3 sizing/iamp.py
 
 # pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
 variants: $(HILTILE)

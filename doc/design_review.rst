@@ -19,19 +19,26 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - status
    * - R1
      - bottom of the input swing; VICM chosen inside the window
-     - the sizing code's bottom-of-swing line at every corner and crossing, and the thd
-       bench at 3 corners and at the crossings (open:bench:thd, open:study:crossings)
-     - open
+     - ``make sizing`` prints the VICM window (1.144 to 1.248 V, both ends at ss_hot) and
+       the bottom-of-swing line at 3 corners and 4 crossings, with the switch drops in the
+       stack; VICM = 1.20 V keeps 56 mV at ss_hot. Its G=1 transient gives THD of -59.7 dB
+       or better at every point. The thd bench at the crossings is still to run
+       (open:bench:thd, open:study:crossings)
+     - covered on the schematic, open for the benches
    * - R2
      - body effect in the follower; M1 in an isolated p-well with its body on its source
-     - the input quad passing DRC and LVS with its body pins (open:cell:iamp_inquad,
-       open:cell:pocket_ring), and the gain bench's untrimmed gain (open:bench:gain)
-     - open
+     - the conveyor schematic has M1 with its body on its source, and ``make sizing``
+       prints the untrimmed gain at tt within 0.15 dB of R2/R1 at every gain. The input
+       quad with its body pins is not drawn yet (open:cell:iamp_inquad, open:cell:pocket_ring)
+       and the gain bench is not written (open:bench:gain)
+     - covered on the schematic, open for the layout
    * - R3
      - follower output impedance and gain drift at G=100
-     - the sizing code's output impedance line, and the gain_g100 row after trim at every
-       corner (iamp:spec:gain_g100)
-     - open
+     - ``make sizing`` prints the follower output impedance per side at 100 kHz at every
+       point (0.10 to 1.04 Ohm, worst at x_ss_cold, limit 2 Ohm), and
+       ``tests/scripts/test_sizing.py`` holds the hand model to ngspice at tt. The gain_g100
+       row after trim is still open (iamp:spec:gain_g100)
+     - covered on the schematic, open for the row
    * - R4
      - shared diffusion across different nets
      - LVS of iamp_cmfbpair and iamp_cmfbload in the sign-off run; the library tests
@@ -50,13 +57,16 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered
    * - R6
      - a pfet Vgs pins p too low at 1.62 V
-     - the sizing code's top-of-swing line, and the thd bench at ss_hot (open:bench:thd)
-     - open
+     - p sits at Vgs(M6) + Vgs(M5); ``make sizing`` prints vdd - p - Vdsat(I1) at every
+       point (3 mV to spare at x_ss_cold, the thin one) and M1's saturation with the input
+       0.2 V high. The thd bench at ss_hot is still open (open:bench:thd)
+     - covered on the schematic, open for the bench
    * - R7
      - M2 and M4 at different drain voltages
-     - the sizing code's G=1 transient, and the thd_g1 row at every corner
-       (iamp:spec:thd_g1)
-     - open
+     - M8 and M7 share vcas in the conveyor schematic; the G=1 transient of ``make sizing``
+       gives THD from -73.5 dB to -59.7 dB over 3 corners and 4 crossings against the
+       -56 dB target. The thd_g1 row is still open (iamp:spec:thd_g1)
+     - covered on the schematic, open for the row
    * - R8
      - the CMFB loop oscillates
      - the sizing code's CMFB margin line, and the op bench's cm_ripple row
@@ -89,14 +99,18 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - open
    * - R13
      - switch drops in the bottom stack
-     - the sizing code's switch-drop line and the gain rows after trim
+     - ``make sizing`` sizes the sense and force switches (95 and 11 um at 0.15 um) at the
+       worst point and prints their drop at every point, 28.6 mV at worst (ss_hot) against
+       30 mV. The switch cells and the gain rows after trim are still open
        (open:cell:iamp_switch, open:cell:switch)
-     - open
+     - covered on the schematic, open for the cells
    * - R14
      - the noise budget misses half the current-source terms
-     - the cross-check of the sizing code's noise figure against the noise bench at tt
-       (open:bench:noise)
-     - open
+     - ``make sizing`` integrates the output noise at G=10 from 1 Hz with every device in
+       the schematic (0.42 to 0.53 mVrms) and prints the share of M4, M2, the M1 pair, I1,
+       I5, M9, R1 and R2 at tt. The cross-check against the noise bench waits for that
+       bench (open:bench:noise)
+     - covered on the schematic, open for the bench
    * - R15
      - one resistor row sets the block's width
      - the split arrays (open:cell:iamp_r1, open:cell:iamp_r2, open:cell:iamp_vcm) and the
@@ -104,9 +118,12 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - open
    * - R16
      - a third high-impedance node in the follower loop
-     - the sizing code's phase and gain margin lines on the schematic and on the extracted
-       netlist (open:cell:iamp_loop, open:cell:iamp_nmirror)
-     - open
+     - ``make sizing`` prints the loop margins with the break at the gates of M2 and M4 at
+       G=1, G=100 and in common mode at every point, all met (61.4 degrees at worst, G=100
+       at x_ss_hot_low). The G=100 follower still peaks by up to 2.1 dB near 1 MHz
+       (open:budget:follower_peaking_g100), and the margins on the extracted netlist wait
+       for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
+     - covered on the schematic, open for the layout
    * - R17
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and
