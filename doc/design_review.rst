@@ -119,11 +119,13 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R16
      - a third high-impedance node in the follower loop
      - ``make sizing`` prints the loop margins with the break at the gates of M2 and M4 at
-       G=1, G=100 and in common mode at every point, all met (61.4 degrees at worst, G=100
-       at x_ss_hot_low). The G=100 follower still peaks by up to 2.1 dB near 1 MHz
-       (open:budget:follower_peaking_g100), and the margins on the extracted netlist wait
-       for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
-     - covered on the schematic, open for the layout
+       G=1, G=100 and in common mode at every point. The phase margins are met (60.8
+       degrees at worst, G=100 at x_ss_hot_low), but the gain margin at G=1 and in common
+       mode is 3.1 to 7.9 dB against 10 dB (open:budget:follower_gain_margin_g1,
+       open:budget:follower_gain_margin_cm), and the G=100 follower peaks by up to 2.1 dB
+       near 1 MHz (open:budget:follower_peaking_g100). The margins on the extracted
+       netlist wait for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
+     - open
    * - R17
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and

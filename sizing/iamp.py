@@ -399,8 +399,9 @@ def double_injection(voltage_rows, current_rows):
     """T(f) from a voltage and a current injection at one break, as (f, complex T) rows.
 
     Each row holds f, v(gda), f, v(ga), f, i(vja) as real and imaginary parts. With the
-    voltage injected, Tv = -v(gda)/v(ga); with one ampere injected into ga, i(vja) flows
-    into M9's side and the rest into the gates, so Ti = -i(vja)/(1 - i(vja)).
+    voltage injected, Tv = -v(gda)/v(ga). With one ampere injected into ga, the current
+    returned by M9's side is -i(vja) and the gates take 1 - i(vja), so
+    Ti = i(vja)/(1 - i(vja)).
     """
     if len(voltage_rows) != len(current_rows):
         raise spice.SimError("the two injections were swept at different frequencies")
@@ -410,7 +411,7 @@ def double_injection(voltage_rows, current_rows):
             raise spice.SimError("a loop sweep row is short or its frequencies differ")
         tv = -complex(v[1], v[2]) / complex(v[4], v[5])
         back = complex(i[7], i[8])
-        ti = -back / (1 - back)
+        ti = back / (1 - back)
         rows.append((v[0], (tv * ti - 1) / (tv + ti + 2)))
     return rows
 

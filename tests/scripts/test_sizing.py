@@ -114,11 +114,37 @@ class DoubleInjection(unittest.TestCase):
             # rows as the benches write them: v(gda), v(ga) and i(vja)
             v_ga = 1.0
             v_gda = -tv * v_ga
-            back = ti / (ti - 1)
+            back = ti / (1 + ti)
             voltage = [[1e3, v_gda.real, v_gda.imag, 1e3, v_ga, 0.0, 1e3, 0.0, 0.0]]
             current = [[1e3, 0.0, 0.0, 1e3, 0.0, 0.0, 1e3, back.real, back.imag]]
             (_, found), = iamp.double_injection(voltage, current)
             self.assertAlmostEqual(abs(found - loop), 0.0, delta=1e-9)
+
+    def test_against_a_loop_of_known_gain_in_ngspice(self):
+        """A loop built from ideal elements, broken at a node loaded on both sides, whose
+        true loop gain is A gm Rn / (1 + s Rn Cn) x Zl / (Zl + Zs)."""
+        folder = tempfile.mkdtemp()
+        try:
+            for rs, rl in ((1e3, 1e6), (1e5, 1e3), (1e4, 1e4)):
+                rows = {}
+                for injection, volts, amps in (("voltage", 1, 0), ("current", 0, 1)):
+                    deck = "\n".join([
+                        "* loop of known gain",
+                        "g1 n 0 x 0 1m", "rn n 0 100k", "cn n 0 1p", "e1 e 0 n 0 10",
+                        f"rs e y {rs:g}", f"rl x 0 {rl:g}", "cl x 0 1p",
+                        f"vj x y dc 0 ac {volts}", f"ij 0 x dc 0 ac {amps}",
+                        ".control", "set num_threads=1", "ac dec 10 1k 1g",
+                        f"wrdata {injection}.dat v(y) v(x) i(vj)", ".endc", ".end", "",
+                    ])
+                    spice.run(deck, folder, injection)
+                    rows[injection] = iamp.read_rows(os.path.join(folder, f"{injection}.dat"))
+                for f, found in iamp.double_injection(rows["voltage"], rows["current"]):
+                    s = 2j * math.pi * f
+                    zl = 1 / (1 / rl + s * 1e-12)
+                    expected = 1e-3 * 1e5 / (1 + s * 1e5 * 1e-12) * 10 * zl / (zl + rs)
+                    self.assertLess(abs(found - expected) / abs(expected), 1e-3, f"{f:g} Hz, Zs {rs:g}, Zl {rl:g}")
+        finally:
+            shutil.rmtree(folder)
 
     def test_short_rows_or_different_sweeps_fail(self):
         with self.assertRaises(spice.SimError):
