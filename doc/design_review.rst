@@ -21,7 +21,7 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - bottom of the input swing; VICM chosen inside the window
      - ``make sizing`` prints the VICM window (1.144 to 1.248 V, both ends at ss_hot) and
        the bottom-of-swing line at 3 corners and 4 crossings, with the switch drops in the
-       stack; VICM = 1.20 V keeps 56 mV at ss_hot. Its G=1 transient gives THD of -59.7 dB
+       stack; VICM = 1.20 V keeps 56 mV at ss_hot. Its G=1 transient gives THD of -60.9 dB
        or better at every point. The thd bench at the crossings is still to run
        (open:bench:thd, open:study:crossings)
      - covered on the schematic, open for the benches
@@ -35,7 +35,7 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R3
      - follower output impedance and gain drift at G=100
      - ``make sizing`` prints the follower output impedance per side at 100 kHz at every
-       point (0.10 to 1.04 Ohm, worst at x_ss_cold, limit 2 Ohm), and
+       point (0.09 to 1.00 Ohm, worst at x_ss_cold, limit 2 Ohm), and
        ``tests/scripts/test_sizing.py`` holds the hand model to ngspice at tt. The gain_g100
        row after trim is still open (iamp:spec:gain_g100)
      - covered on the schematic, open for the row
@@ -64,7 +64,7 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R7
      - M2 and M4 at different drain voltages
      - M8 and M7 share vcas in the conveyor schematic; the G=1 transient of ``make sizing``
-       gives THD from -73.5 dB to -59.7 dB over 3 corners and 4 crossings against the
+       gives THD from -70.9 dB to -60.9 dB over 3 corners and 4 crossings against the
        -56 dB target. The thd_g1 row is still open (iamp:spec:thd_g1)
      - covered on the schematic, open for the row
    * - R8
@@ -107,7 +107,7 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R14
      - the noise budget misses half the current-source terms
      - ``make sizing`` integrates the output noise at G=10 from 1 Hz with every device in
-       the schematic (0.42 to 0.53 mVrms) and prints the share of M4, M2, the M1 pair, I1,
+       the schematic (0.42 to 0.54 mVrms) and prints the share of M4, M2, the M1 pair, I1,
        I5, M9, R1 and R2 at tt. The cross-check against the noise bench waits for that
        bench (open:bench:noise)
      - covered on the schematic, open for the bench
@@ -119,13 +119,13 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
    * - R16
      - a third high-impedance node in the follower loop
      - ``make sizing`` prints the loop margins with the break at the gates of M2 and M4 at
-       G=1, G=100 and in common mode at every point. The phase margins are met (60.8
-       degrees at worst, G=100 at x_ss_hot_low), but the gain margin at G=1 and in common
-       mode is 3.1 to 7.9 dB against 10 dB (open:budget:follower_gain_margin_g1,
-       open:budget:follower_gain_margin_cm), and the G=100 follower peaks by up to 2.1 dB
-       near 1 MHz (open:budget:follower_peaking_g100). The margins on the extracted
-       netlist wait for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
-     - open
+       G=1, G=100 and in common mode at every point, measured by double injection and
+       checked against a loop of known gain in ``tests/scripts/test_sizing.py``: at least
+       63.4 degrees and 12.5 dB. A capacitor at M9's node holds the gain margin. The G=100
+       follower still peaks by up to 1.9 dB near 1 MHz
+       (open:budget:follower_peaking_g100), and the margins on the extracted netlist wait
+       for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
+     - covered on the schematic, open for the layout
    * - R17
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and

@@ -68,11 +68,15 @@ BIAS_REF = 40e-6  # into the pfet and nfet bias diodes of the benches
 R_UNIT = 5000.0
 R2_HALF_UNITS = 1
 R1_UNITS = {1: ("series", 2), 10: ("parallel", 5), 100: ("parallel", 50)}
-R_TEE_UNITS = ("series", 2)  # from the T-network's middle to vss
+R_TEE_UNITS = ("series", 3)  # from the T-network's middle to vss
 R_SERIES_UNITS = ("series", 1)  # T-network to p
 R_DEGEN_UNITS = ("series", 1)  # M3's source degeneration
 C_TEE_UNITS = 7  # MiM units in each T-network capacitor
 C_UNIT_SIDE = 20.0  # um, square MiM unit
+# MiM units from M9's node to vss. They roll the loop off above its crossover, where the
+# T-network's capacitors are shorts; without them the G=1 and common-mode loops keep only
+# 3 to 8 dB of gain margin.
+C_MIRROR_UNITS = 4
 
 FINGER_GRID = 0.5  # um, widths are rounded up to it per finger
 M1_L = 1.0
@@ -207,6 +211,9 @@ def schematic(devices, unit_l, switches):
     for k in range(C_TEE_UNITS):
         out.append(f"xcp_{k} tee tp sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}")
     out += resistor_lines("rtee", "tee", "vss", R_TEE_UNITS, unit_l, "vss", "tee_")
+    out.append("* roll-off at M9's node")
+    for k in range(C_MIRROR_UNITS):
+        out.append(f"xcg_{k} gd vss sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}")
     out += resistor_lines("rser", "tp", "p", R_SERIES_UNITS, unit_l, "vss", "tp_")
     out += [".ends conveyor_side", ""]
 
@@ -552,7 +559,8 @@ def hand_zout(point, tables, devices, frequency=1e5):
     admittance("s3", "gd", m3.gds)
     admittance("s3", None, 1 / value_of(R_DEGEN_UNITS))
     admittance("q", None, s * m3.cgg)
-    admittance("gd", None, m9.gm + m9.gds + s * (m9.cgg + m2.cgg + m4.cgg))
+    c_mirror = C_MIRROR_UNITS * 2e-15 * C_UNIT_SIDE ** 2
+    admittance("gd", None, m9.gm + m9.gds + s * (m9.cgg + m2.cgg + m4.cgg + c_mirror))
     # M2 pulls from xs through its cascode
     transconductance("xs", None, "gd", None, m2.gm)
 
@@ -698,6 +706,7 @@ def main(argv):
     for gain, units in R1_UNITS.items():
         print(f"  R1 at G={gain}: {units[1]} units in {units[0]}, {value_of(units):.0f} Ohm")
     print(f"  R2: two halves of {R2_HALF_UNITS} unit, {2 * R2_HALF_UNITS * R_UNIT:.0f} Ohm")
+    print(f"  M9's node: {C_MIRROR_UNITS} MiM units to vss")
     print(f"  T-network: {C_TEE_UNITS} MiM units of {C_UNIT_SIDE:g} x {C_UNIT_SIDE:g} um per capacitor, "
           f"{value_of(R_TEE_UNITS):.0f} Ohm to vss, {value_of(R_SERIES_UNITS):.0f} Ohm to p; "
           f"M3 degeneration {value_of(R_DEGEN_UNITS):.0f} Ohm")
