@@ -69,9 +69,11 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered on the schematic, open for the row
    * - R8
      - the CMFB loop oscillates
-     - the sizing code's CMFB margin line, and the op bench's cm_ripple row
-       (open:bench:op). The CMFB pair and load cells exist and pass DRC and LVS.
-     - open
+     - ``make sizing`` prints the CMFB loop's margins with the break at the I5 gate line at
+       every point (73.8 degrees and 10.6 dB at worst) and a power-up transient at the 3
+       corners with its output common-mode ripple (below 1 uV) and supply current. The op
+       bench's cm_ripple row is still open (open:bench:op)
+     - covered on the schematic, open for the bench
    * - R9
      - a raise-only trim cannot reach the target
      - trim.py's tests and the gain rows after trim (open:bench:gain, iamp:spec:gain_g1,

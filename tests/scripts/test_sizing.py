@@ -252,7 +252,8 @@ class HandAgainstSimulation(unittest.TestCase):
         unit_l = iamp.unit_length(self.folder)
         switches = iamp.size_switches(self.folder, 0.4)
         with open(iamp.SCHEMATIC) as committed:
-            self.assertEqual(committed.read(), iamp.schematic(self.devices, unit_l, switches),
+            support = iamp.choose_support(self.tables, self.devices, unit_l)
+            self.assertEqual(committed.read(), iamp.schematic(self.devices, unit_l, switches, support),
                              "design/iamp/conveyor.spice is stale: run sizing/iamp.py --write")
 
     def test_gain_at_g10(self):
