@@ -7,9 +7,10 @@ both the drawing and the netlist, LVS of every primitive is the test that the tw
 Magic, Netgen and KLayout judge the results through the installed ``signoff`` command; they
 are not part of the library.
 
-So far the library holds the MOS finger strip, the common-centroid pair and the guard ring
-in its p+ and n+ kinds. The mirror, the isolated p-well pocket, the resistor and capacitor
-arrays, the switch and inverter and the tiler are not built yet and stand in
+So far the library draws the MOS finger strip, the common-centroid pair and the guard ring
+in its p+ and n+ kinds. The input quad, the mirror, the switch and inverter and the
+resistor and capacitor arrays are written as netlists only (see "Netlist-only cells"); their
+layout generators, the isolated p-well pocket and the tiler are not built yet and stand in
 ``signoff/pending``.
 
 Building a design
@@ -101,6 +102,117 @@ The subcircuit has one kit device line per group, with ``w`` the width over all 
 dummies are one more device with all four terminals on the ring's net, so LVS drops them as
 shorted on both sides. Ports follow the pin order: drains, gates, sources, then the ring's
 net.
+
+Netlist-only cells
+------------------
+
+The amplifier's schematic needs six more kinds of cell, and we write their subcircuits from
+``prims.toml`` before any of them can be drawn. Each kind is an array of tables next to
+``[[pair]]``, checked in the same way, with every error reported by file, line and key. A
+cell of these kinds gets ``build/spice/<name>.spice`` but no GDS or LEF, and the build
+says so::
+
+   wrote build/spice/iamp_r1.spice (netlist only, no layout generator yet)
+
+A feedback resistor of two strings of two 10 um units from ``outp`` to ``mid``, with two
+dummies, is written as follows.
+
+.. code-block:: toml
+
+   [[resistor_array]]
+   name = "iamp_r1"
+   unit_l = 10.0                 # one unit, um
+   body = "vss"                  # body of every unit, and the dummies
+   dummies = 2
+   branches = [
+     { name = "top", a = "outp", b = "mid", series = 2, parallel = 2 },
+   ]
+
+It gives one instance per unit. Unit ``u`` of string ``k`` is ``xtop_k_u`` and runs from
+node ``u`` to node ``u + 1`` of its string, where node 0 is ``a``, the last node is ``b``
+and the nodes between are named ``top_k_1``, ``top_k_2`` and so on::
+
+   .subckt iamp_r1 outp mid vss
+   xtop_0_0 outp top_0_1 vss sky130_fd_pr__res_high_po_0p35 l=10
+   xtop_0_1 top_0_1 mid vss sky130_fd_pr__res_high_po_0p35 l=10
+   xtop_1_0 outp top_1_1 vss sky130_fd_pr__res_high_po_0p35 l=10
+   xtop_1_1 top_1_1 mid vss sky130_fd_pr__res_high_po_0p35 l=10
+   xdummy_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
+   xdummy_1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
+   .ends iamp_r1
+
+Resistor and capacitor units are never merged into one line with ``m=``, so a single unit
+can be named, and later removed, in LVS or in a trimmed netlist.
+
+Every key is required unless the table says otherwise. Lengths are in um on the 5 nm grid.
+``dummies`` may be 0, and every other count must be at least 1. MOS sizes are held to the
+same model bins as the pair, for each netlisted device. Cell names must be unique over all
+kinds, because they name the files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - keys
+     - ports
+   * - ``[[quad]]``
+     - ``name``, ``device`` (nfet_01v8 only), ``w`` (one finger), ``l``, ``fingers`` (of
+       each device), ``dummies`` (per pocket), ``a`` and ``b`` as ``{ d, g, s }``,
+       ``well`` (the pockets' n-well ring), ``ring`` (outer substrate ring)
+     - drains, gates, sources of a then b, then ``well``, then ``ring``
+   * - ``[[mirror]]``
+     - ``name``, ``device``, ``w`` (one unit finger), ``l``, ``ring``, ``dummies``,
+       ``groups`` as ``[{ name, units, d, g, s }, ...]`` with at least two groups
+     - each group's d, g and s where they first appear, then ``ring``
+   * - ``[[switch]]``
+     - ``name``, ``kind`` (``"nfet"`` or ``"tgate"``), ``l``, ``wn``, ``wp`` (tgate only),
+       ``body`` (``"vss"``, or ``"a"`` for a switch inside an isolated p-well)
+     - ``a b on vss`` for an nfet, ``a b on onb vdd vss`` for a tgate
+   * - ``[[inverter]]``
+     - ``name``, ``wn``, ``wp``, ``l``
+     - ``in out vdd vss``
+   * - ``[[resistor_array]]``
+     - ``name``, ``unit_l`` (at least 0.5 um), ``body``, ``dummies``, ``branches`` as
+       ``[{ name, a, b, series, parallel }, ...]``
+     - every branch end where it first appears, then ``body``
+   * - ``[[mim]]``
+     - ``name``, ``unit_w``, ``unit_l``, ``dummies``, ``dummy_net``, ``groups`` as
+       ``[{ name, units, top, bottom }, ...]``
+     - each group's top and bottom where they first appear, then ``dummy_net``
+
+The devices of each kind are listed below, with MOS nodes in the order d, g, s, b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - devices
+   * - quad
+     - ``xa`` and ``xb``, each with its body on its own source and ``nf = fingers``, and
+       ``xdummy_a`` and ``xdummy_b`` with all four nodes on their side's source
+       (``nf = dummies``, left out when there are none). The pocket junctions are not
+       netlisted.
+   * - mirror
+     - one device ``x<group>`` per group with ``nf = units`` and its body on ``ring``, and
+       ``xdummy`` with all four nodes on ``ring``
+   * - switch
+     - ``xn a on b <body>``, and for a tgate ``xp a onb b vdd``. An nfet switch keeps
+       ``vss`` as its last port even with its body on ``a``.
+   * - inverter
+     - ``xn out in vss vss`` and ``xp out in vdd vdd``
+   * - resistor array
+     - ``sky130_fd_pr__res_high_po_0p35`` units as above, nodes r0, r1 and body
+   * - mim
+     - ``sky130_fd_pr__cap_mim_m3_1`` units ``x<group>_<k>`` written top plate first, and
+       dummies ``xdummy_<k>`` with both plates on ``dummy_net``
+
+The resistor's 0.5 um is the shortest body that the kit's Magic device generator draws for
+this resistor (``lmin`` in ``libs.tech/magic/sky130A.tcl``). The model itself takes any
+length. The capacitor model's first terminal is the capm top plate, reached on met4, and
+its second is the met3 bottom plate. Magic extracts the device in that order and Netgen
+does not swap the two, so the order matters for LVS. A mirror or capacitor group may not be
+named ``dummy``, because its instances would take the dummies' names, and no node between
+resistor units may share its name with a port.
 
 The finger strip
 ----------------

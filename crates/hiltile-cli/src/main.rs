@@ -79,7 +79,11 @@ fn main() -> ExitCode {
         return ExitCode::from(1);
     }
     for output in &outputs {
-        println!("wrote {}", out.join(&output.path).display());
+        let path = out.join(&output.path);
+        match &output.note {
+            Some(note) => println!("wrote {} ({note})", path.display()),
+            None => println!("wrote {}", path.display()),
+        }
     }
     ExitCode::SUCCESS
 }

@@ -35,21 +35,23 @@ fn used_folder(case: &str) -> PathBuf {
     folder
 }
 
-fn run(design: &str, out: &Path) -> (bool, String) {
+/// Exit status, standard output and standard error of one build.
+fn run(design: &str, out: &Path) -> (bool, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_hiltile"))
         .current_dir(root())
         .args(["build", design, "--out"])
         .arg(out)
         .output()
         .unwrap();
-    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+    let text = |bytes: &[u8]| String::from_utf8_lossy(bytes).to_string();
+    (output.status.success(), text(&output.stdout), text(&output.stderr))
 }
 
 fn refused(case: &str, expected: &str) {
     let design = format!("tests/cases/cli/{case}");
     let out = used_folder(case);
     let before = snapshot(&out);
-    let (ok, stderr) = run(&design, &out);
+    let (ok, _, stderr) = run(&design, &out);
     assert!(!ok, "{case}: the build passed");
     let wanted = format!("{design}/prims.toml{expected}");
     assert!(stderr.contains(&wanted), "{case}: wanted '{wanted}' in:\n{stderr}");
@@ -57,13 +59,18 @@ fn refused(case: &str, expected: &str) {
     fs::remove_dir_all(&out).unwrap();
 }
 
-/// Builds a design that must pass into a fresh folder.
-fn built(design: &str, tag: &str) -> PathBuf {
+/// Builds a design that must pass into a fresh folder, and returns the folder and what the
+/// build printed.
+fn built_saying(design: &str, tag: &str) -> (PathBuf, String) {
     let out = std::env::temp_dir().join(format!("hiltile-cli-{}-{tag}", std::process::id()));
     let _ = fs::remove_dir_all(&out);
-    let (ok, stderr) = run(design, &out);
+    let (ok, stdout, stderr) = run(design, &out);
     assert!(ok, "{design}: {stderr}");
-    out
+    (out, stdout)
+}
+
+fn built(design: &str, tag: &str) -> PathBuf {
+    built_saying(design, tag).0
 }
 
 #[test]
@@ -164,6 +171,114 @@ fn good_design_writes_every_view() {
         }
     }
     fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn every_kind_builds_its_netlist() {
+    let (out, stdout) = built_saying("tests/cases/cli/kinds_good", "kinds");
+    let files: Vec<PathBuf> = snapshot(&out).into_keys().collect();
+    let netlist_only = ["k_quad", "k_mirror", "k_tgate", "k_nswitch", "k_inv", "k_res", "k_mim"];
+    let mut expected = vec![PathBuf::from("gds/k_pair.gds"), PathBuf::from("lef/k_pair.lef")];
+    expected.extend(["k_pair"].iter().chain(&netlist_only).map(|cell| PathBuf::from(format!("spice/{cell}.spice"))));
+    expected.sort();
+    assert_eq!(files, expected);
+    for cell in netlist_only {
+        let line = format!("wrote {} (netlist only, no layout generator yet)\n", out.join(format!("spice/{cell}.spice")).display());
+        assert!(stdout.contains(&line), "no '{line}' in:\n{stdout}");
+    }
+
+    let spice = |cell: &str| fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
+    let wanted = [
+        ("k_quad", ".subckt k_quad da db inp inn sa sb vdd vss\n"),
+        ("k_quad", "xa da inp sa sa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4\n"),
+        ("k_quad", "xdummy_b sb sb sb sb sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2\n"),
+        ("k_mirror", ".subckt k_mirror bias tail vdd\n"),
+        ("k_mirror", "xtail tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4\n"),
+        ("k_mirror", "xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2\n"),
+        ("k_tgate", ".subckt k_tgate a b on onb vdd vss\n"),
+        ("k_tgate", "xp a onb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1\n"),
+        ("k_nswitch", ".subckt k_nswitch a b on vss\n"),
+        ("k_nswitch", "xn a on b a sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1\n"),
+        ("k_inv", "xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1\n"),
+        ("k_res", ".subckt k_res outp mid outn vss\n"),
+        ("k_res", "xtop_1_1 top_1_1 mid vss sky130_fd_pr__res_high_po_0p35 l=10\n"),
+        ("k_res", "xdummy_1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=10\n"),
+        ("k_mim", ".subckt k_mim x outp vss\n"),
+        ("k_mim", "xcc_1 x outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"),
+        ("k_mim", "xdummy_0 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n"),
+    ];
+    for (cell, line) in wanted {
+        assert!(spice(cell).contains(line), "{cell}: no '{}'", line.trim_end());
+    }
+    for cell in netlist_only {
+        assert!(!spice(cell).contains(" m="), "{cell} has a multiplier");
+    }
+    fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn quad_of_pfets() {
+    refused("kinds_quad_pfet", ":6: key 'quad[0].device': the quad's devices sit in isolated p-well pockets");
+}
+
+#[test]
+fn quad_total_width_past_the_bins() {
+    refused("kinds_quad_total_past", ":7: key 'quad[0].w': xa and xb would be 4 x 252.505 = 1010.02 um wide");
+}
+
+#[test]
+fn mirror_of_one_group() {
+    refused("kinds_mirror_one_group", ":11: key 'mirror[0].groups': a mirror needs at least two groups, found 1");
+}
+
+#[test]
+fn mirror_group_without_units() {
+    refused("kinds_mirror_missing_units", ":19: key 'mirror[0].groups[1].units': missing");
+}
+
+#[test]
+fn switch_of_unknown_kind() {
+    refused("kinds_switch_bad_kind", ":6: key 'switch[0].kind': unknown switch kind 'pmos'");
+}
+
+#[test]
+fn nfet_switch_with_a_pfet_width() {
+    refused("kinds_switch_nfet_wp", ":9: key 'switch[0].wp': an nfet switch has no pfet");
+}
+
+#[test]
+fn inverter_width_below_the_bins() {
+    refused("kinds_inverter_w_below", ":6: key 'inverter[0].wn': nfet width 0.415 um is outside the 0.42 to 1010 um");
+}
+
+#[test]
+fn resistor_unit_below_the_kit_minimum() {
+    refused("kinds_resistor_short_unit", ":6: key 'resistor_array[0].unit_l': unit length 0.495 um is below the 0.5 um");
+}
+
+#[test]
+fn resistor_branch_of_no_units() {
+    refused("kinds_resistor_zero_series", ":11: key 'resistor_array[0].branches[1].series': expected a positive whole number, found 0");
+}
+
+#[test]
+fn mim_group_of_no_units() {
+    refused("kinds_mim_zero_units", ":11: key 'mim[0].groups[0].units': expected a positive whole number, found 0");
+}
+
+#[test]
+fn mim_unit_off_grid() {
+    refused("kinds_mim_off_grid", ":7: key 'mim[0].unit_l': 5.002 um is not a positive length on the 5 nm grid");
+}
+
+#[test]
+fn one_name_for_two_kinds() {
+    refused("kinds_duplicate_name", ":11: key 'switch[0].name': cell 'k_cell' is defined twice, first on line 5");
+}
+
+#[test]
+fn design_without_cells() {
+    refused("kinds_no_cells", ":1: key '-': no cells; a design lists its cells as [[pair]], [[quad]]");
 }
 
 #[test]

@@ -125,6 +125,16 @@ pub const MOS_MAX_W: Nm = 1_010_000;
 pub const MOS_MIN_L: Nm = 150;
 pub const MOS_MAX_L: Nm = 20_200;
 
+/// High-sheet p+ poly resistor of 0.35 um width, the resistor arrays' unit.
+pub const RES_UNIT_MODEL: &str = "sky130_fd_pr__res_high_po_0p35";
+
+/// Shortest body of that resistor: lmin of sky130_fd_pr__res_high_po_0p35 in the kit's
+/// Magic device generator (libs.tech/magic/sky130A.tcl). The model itself takes any length.
+pub const RES_MIN_L: Nm = 500;
+
+/// MIM capacitor between met3 and capm, the capacitor arrays' unit.
+pub const MIM_UNIT_MODEL: &str = "sky130_fd_pr__cap_mim_m3_1";
+
 /// Kit devices that the generators can draw.
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum MosKind {

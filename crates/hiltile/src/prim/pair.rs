@@ -172,13 +172,8 @@ impl PairParams {
     pub fn subckt(&self) -> Subckt {
         let body = &self.ring_net;
         let dummies = self.pattern.iter().map(|row| row.matches('D').count()).sum::<usize>();
-        let device = |name: &str, t: &Terminals, count: usize| Device {
-            name: name.to_string(),
-            model: self.kind.model().to_string(),
-            nodes: vec![t.d.clone(), t.g.clone(), t.s.clone(), body.clone()],
-            w: self.w * count as Nm,
-            l: self.l,
-            nf: count,
+        let device = |name: &str, t: &Terminals, count: usize| {
+            Device::mos(name, self.kind, [&t.d, &t.g, &t.s, body], self.w * count as Nm, self.l, count)
         };
         let tie = Terminals { d: body.clone(), g: body.clone(), s: body.clone() };
         Subckt {

@@ -1,0 +1,2 @@
+# Test input for the hiltile CLI: a design that lists no cell
+kit = "sky130A"
