@@ -124,23 +124,5 @@ def check_cell(path):
     return out, misses
 
 
-def main(paths):
-    if not paths:
-        print("usage: centroid.py CELL.gds [CELL.gds ...]", file=sys.stderr)
-        return 2
-    status = 0
-    for path in paths:
-        try:
-            out, misses = check_cell(path)
-        except layout.CheckError as error:
-            print(f"centroid cannot check {error}")
-            status = 2
-            continue
-        print("\n".join(out))
-        if misses and status == 0:
-            status = 1
-    return status
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(layout.run("centroid", check_cell, sys.argv[1:]))

@@ -169,23 +169,5 @@ def check_cell(path):
     return out, misses
 
 
-def main(paths):
-    if not paths:
-        print("usage: guardring.py CELL.gds [CELL.gds ...]", file=sys.stderr)
-        return 2
-    status = 0
-    for path in paths:
-        try:
-            out, misses = check_cell(path)
-        except layout.CheckError as error:
-            print(f"guardring cannot check {error}")
-            status = 2
-            continue
-        print("\n".join(out))
-        if misses and status == 0:
-            status = 1
-    return status
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(layout.run("guardring", check_cell, sys.argv[1:]))

@@ -1,6 +1,7 @@
 """Reading a cell's GDS for the layout checks: devices, nets named from labels, tap rings."""
 
 import os
+import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -230,3 +231,22 @@ def closed_rings(tap):
         ring_region = db.Region(polygon)
         rings.append(Ring(len(rings) + 1, polygon, ring_region, hull, hull - ring_region))
     return rings
+
+
+def run(check, check_cell, paths):
+    """Checks every GDS file: exit 0 when all pass, 1 on a miss, 2 when a file cannot be checked."""
+    if not paths:
+        print(f"usage: {check}.py CELL.gds [CELL.gds ...]", file=sys.stderr)
+        return 2
+    status = 0
+    for path in paths:
+        try:
+            out, misses = check_cell(path)
+        except CheckError as error:
+            print(f"{check} cannot check {error}")
+            status = 2
+            continue
+        print("\n".join(out))
+        if misses and status == 0:
+            status = 1
+    return status

@@ -605,25 +605,22 @@ def hand_point(point, tables, devices, switch_ron, ceiling):
     m3 = p.bias(d["m3"].l, d["m3"].w, I1 / MIRROR_K)
     q_node = point.vdd - m3.vgs - I1 / MIRROR_K * value_of(R_DEGEN_UNITS)
     p_node = m6.vgs + m5.vgs
+    # highest VICM at which the top of the swing keeps M1 saturated and the sense switch on
+    vicm_high_m1 = p_node - m1.vdsat - HEADROOM + m1.vgs - SWING
+    vicm_high_switch = ceiling[point.name] + m1.vgs - SWING
     return {
-        "m1_vgs": m1.vgs,
-        "p": p_node,
-        # highest VICM at which the top of the swing keeps M1 saturated and the sense switch on
-        "vicm_high_m1": p_node - m1.vdsat - HEADROOM + m1.vgs - SWING,
-        "vicm_high_switch": ceiling[point.name] + m1.vgs - SWING,
+        "vicm_high_m1": vicm_high_m1,
+        "vicm_high_switch": vicm_high_switch,
+        "vicm_high": min(vicm_high_m1, vicm_high_switch),
         "i1_room": point.vdd - p_node - (i1.vdsat + HEADROOM),
         # lowest VICM at which the bottom of the swing keeps M8 and M2 saturated
         "vicm_low": SWING + m1.vgs + drops + m2.vdsat + m8.vdsat + HEADROOM,
         "drops": drops,
         "q_room": q_node - (m5.vdsat + HEADROOM),
-        "m2_vdsat": m2.vdsat,
-        "m8_vdsat": m8.vdsat,
-        "m1_vdsat": m1.vdsat,
         "out_low_room": point.vdd / 2 - SWING - (m4.vdsat + m7.vdsat + HEADROOM),
         "out_high_room": point.vdd - (point.vdd / 2 + SWING) - (i5.vdsat + HEADROOM),
         "vcas": m8.vgs + m2.vdsat + CASCODE_ROOM,
-        "m7_vgs": m7.vgs,
-    } | {"vicm_high": min(p_node - m1.vdsat - HEADROOM + m1.vgs - SWING, ceiling[point.name] + m1.vgs - SWING)}
+    }
 
 
 def solve(matrix, rhs):
@@ -692,7 +689,7 @@ def hand_zout(point, tables, devices, frequency=1e5):
     # M1: gate on the AC-grounded input, source xs, drain p
     transconductance("p", "xs", None, "xs", m1.gm)
     admittance("p", "xs", m1.gds)
-    admittance("p", None, i1.gds + s * i1.cgg * 0)
+    admittance("p", None, i1.gds)
     # M6 follows p onto l, with its sink
     transconductance(None, "l", "p", "l", m6.gm)
     admittance("l", None, m6.gds + m6s.gds)
@@ -807,8 +804,6 @@ def load_tables():
             key = (kind, point.process, point.temp)
             if key not in tables:
                 tables[key] = gmid.load(f"{kind}_01v8", point.process, int(point.temp))
-    tables[("nfet", "tt", 27)] = gmid.load("nfet_01v8", "tt", 27)
-    tables[("pfet", "tt", 27)] = gmid.load("pfet_01v8", "tt", 27)
     return tables
 
 
