@@ -45,9 +45,9 @@ tables: $(TABLES)
 build/tables/%.csv: sizing/gmid.sh sizing/gmid.sp.in
 	sizing/gmid.sh $* build/tables
 
-# hand sizing of the conveyor with its budget lines at every corner and crossing, kept out
-# of CI; SIZING_JOBS sets how many ngspice runs go at once
-sizing: tables
+# hand sizing of the amplifier with its budget lines at every corner and crossing, kept out
+# of CI; SIZING_JOBS sets how many points run at once
+sizing: tables $(HILTILE)
 	python3 sizing/iamp.py
 
 # pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Hand sizing of the amplifier's current conveyor, with its budget lines at every corner and crossing.
+"""Hand sizing of the amplifier, with its budget lines at every corner and crossing.
 
 usage: sizing/iamp.py [--write] [--quick] [--jobs N] [--out build/sizing]
---write rewrites design/iamp/conveyor.spice; --quick runs the tt corner alone.
+It sizes the conveyor, its bias, CMFB, arrays, switches and trims, writes the cells as
+prims.toml, builds them with hiltile, and simulates the whole block built from them.
+--write rewrites design/iamp/prims.toml and design/iamp/iamp.spice; without it both must
+equal what the sizing gives. --quick runs the tt corner alone.
 The exit status is 1 when a line misses its limit and 2 when a table or a run fails.
 """
 
@@ -15,13 +18,17 @@ import sys
 from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import block  # noqa: E402
 import budget  # noqa: E402
 import gmid  # noqa: E402
 import spice  # noqa: E402
+import trimplan  # noqa: E402
 from budget import Line  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-SCHEMATIC = os.path.join(ROOT, "design", "iamp", "conveyor.spice")
+PRIMS = os.path.join(ROOT, "design", "iamp", "prims.toml")
+IAMP = os.path.join(ROOT, "design", "iamp", "iamp.spice")
+HILTILE = os.path.join(ROOT, "target", "debug", "hiltile")
 
 CORNERS = [
     spice.Point("tt", "tt", 1.8, 27),
@@ -50,16 +57,14 @@ ZOUT_MAX = 2.0  # follower output impedance per side at 100 kHz, Ohm
 PHASE_MARGIN = 60.0
 GAIN_MARGIN = 10.0
 PEAKING_MAX = 1.0  # closed-loop follower peaking, dB
-GAIN_ERROR = 0.3  # untrimmed gain against R2/R1 at tt, dB
+GAIN_ERROR = 0.3  # gain at code 4 against R2 over R1 at code 4, at tt, dB
 THD_TARGET = -56.0
 NOISE_MAX = 1.0e-3  # Vrms at G=10, 1 Hz to 10 MHz
 IDD_MAX = 1.5e-3
-# the rest of the block: CMFB, VCM divider and the bias block's own branches
-IDD_OTHERS = 0.06e-3
 
 # CMFB, VCM divider and bias block
 IREF = 10e-6
-CMFB_TAIL = 14e-6
+CMFB_TAIL = 10e-6  # two units of the nfet bias line
 CMFB_PAIR_FINGER = 5.0  # um, four fingers a side, L = 1 um
 CMFB_LOAD_FINGER = 2.0
 CMFB_CAP_UNITS = 6  # MiM units from the centre tap to the I5 gate line
@@ -78,8 +83,9 @@ BIAS_REF = 40e-6  # into the pfet and nfet bias diodes of the benches
 
 # Resistors: every value is a count of one res_high_po_0p35 unit
 R_UNIT = 5000.0
-R2_HALF_UNITS = 1
-R1_UNITS = {1: ("series", 2), 10: ("parallel", 5), 100: ("parallel", 50)}
+# each half of R2 is 3 strings of 3 units: one unit's value with a ninth of its mismatch
+R2_HALF = trimplan.Form(3, 3)
+GAINS = (1, 10, 100)
 R_TEE_UNITS = ("series", 3)  # from the T-network's middle to vss
 R_SERIES_UNITS = ("series", 1)  # T-network to p
 R_DEGEN_UNITS = ("series", 1)  # M3's source degeneration
@@ -89,6 +95,36 @@ C_UNIT_SIDE = 20.0  # um, square MiM unit
 # T-network's capacitors are shorts; without them the G=1 and common-mode loops keep only
 # 3 to 8 dB of gain margin.
 C_MIRROR_UNITS = 4
+
+# Trim (design review R9): the step's design target leaves room below the 0.2 dB limit
+TRIM_STEP_DESIGN = 0.17
+TRIM_STEP_MAX = 0.2
+TRIM_WINDOW = 0.5  # the gain rows' half width, dB
+# trim switch on-resistance against its most significant bit at its worst over the swing:
+# tight at G=1, where R1 carries the whole 0.8 Vpp and a moving resistance bends the gain,
+# looser where R1 sees a tenth or a hundredth of it and only the drift counts
+TRIM_RON_SHARE = {1: 0.01, 10: 0.05, 100: 0.05}
+
+# Switches and their drivers
+SWITCH_L = 0.15
+INV_IN = (0.42, 0.84)  # wn, wp: the first inverter, a light load on the control input
+INV_DRIVE = (1.0, 2.0)  # the inverter that drives a line of switch gates
+GATE_TAU_MAX = 20e-9  # gate line time constant at ss, -40 C, 1.62 V: far inside a gain change
+COX = 8.4e-3  # F/m2, 3.9 x 8.854e-12 F/m over the kit's 4.1 nm gate oxide
+GATE_OVERLAP = 0.3e-9  # F/m of width for both overlaps together
+
+# Bias units: the nfet line mirrors iref at M6's sink density, the pfet line at I1's
+NBIAS_UNIT = 1.25  # um at L = 1 um
+NBIAS_UNIT_CURRENT = 5e-6
+
+# Area estimate of the arrays (design review R15): resistor bodies 0.35 um wide on a
+# 0.7 um pitch, above the 0.21 um the kit's Magic rules ask between resistor bodies, with
+# 2.16 um heads at each end; MiM units on their side plus 1.2 um, the bottom-plate spacing
+RES_PITCH = 0.7
+RES_HEAD = 2.16
+RING_ALLOWANCE = 3.0  # um on each side of an array for its guard ring
+MIM_SPACE = 1.2
+AREA_STRETCH = 30000.0  # um2, the stretch row, printed only
 
 FINGER_GRID = 0.5  # um, widths are rounded up to it per finger
 M1_L = 1.0
@@ -105,6 +141,10 @@ class Device:
     l: float
     nf: int
     role: str
+
+    @property
+    def finger(self):
+        return round(self.w / self.nf, 4)
 
 
 def fingers_for(w_total, finger_max=50.0):
@@ -134,8 +174,10 @@ def choose(tables):
     p = tables[("pfet", "tt", 27)]
     devices = {}
 
-    def add(name, kind, w, l, role):
+    def add(name, kind, w, l, role, least_fingers=1):
         nf, w_total = fingers_for(w)
+        if nf < least_fingers:
+            nf, w_total = fingers_for(w, finger_max=w / least_fingers + 1e-9)
         devices[name] = Device(name, kind, w_total, l, nf, role)
 
     # M1 deep in weak inversion for gm and a low Vgs at the bottom of the swing
@@ -151,9 +193,10 @@ def choose(tables):
     p_cold = tables[("pfet", "ss", -40)]
     p_top = 1.62 - p_cold.bias(1.0, devices["i1"].w, I1).vdsat - HEADROOM - P_ROOM
     w_shift = smallest_width(n_cold, 0.5, I_LEVEL, lambda b: 2 * b.vgs <= p_top)
-    add("m6", "nfet", w_shift, 0.5, "level shift p to l, isolated p-well, body on source")
+    # two fingers a side, so that M6a and M6b can cross in their pockets, and M5 likewise
+    add("m6", "nfet", w_shift, 0.5, "level shift p to l, isolated p-well, body on source", least_fingers=2)
     add("m6s", "nfet", 10.0 * I_LEVEL / BIAS_REF, 1.0, "sink of M6")
-    add("m5", "nfet", devices["m6"].w, 0.5, "common source, l to q")
+    add("m5", "nfet", devices["m6"].w, 0.5, "common source, l to q", least_fingers=2)
     add("m5l", "pfet", devices["i1"].w * I_STAGE / I1, SOURCE_L, "load of M5")
     # M3's Vsg and its degeneration drop set q, which must leave M5 saturated at ss, -40 C
     add("m3", "pfet", smallest_width(p, 0.5, I1 / MIRROR_K, lambda b: b.gm_id >= M3_GM_ID), 0.5, "common source, q to g, degenerated")
@@ -170,279 +213,60 @@ def choose(tables):
 
 
 def reference_widths(devices):
-    """Widths of the benches' bias diodes, so that BIAS_REF sets every current."""
+    """Widths of the hand model's bias diodes, so that BIAS_REF sets every current."""
     return devices["i1"].w * BIAS_REF / I1, devices["m6s"].w * BIAS_REF / I_LEVEL
 
 
 @dataclass
 class Support:
-    """Sizes of the CMFB, the VCM divider and the bias block, W and L in um."""
+    """Unit counts of the bias lines, the vcas diode and the VCM divider's unit, W and L in um."""
 
-    vbn_diode: float
-    vbp_sink: float
-    vbp_diode: float
-    vcas_source: float
-    vcas_diode: float
-    cmfb_tail: float
+    nbias_units: dict
+    pbias_unit: float
+    pbias_units: dict
+    vcas_half_w: float
     vcm_l: float
 
 
+def whole_units(current, unit_current, what):
+    units = current / unit_current
+    if abs(units - round(units)) > 1e-6 or round(units) < 1:
+        raise ValueError(f"{what}: {current * 1e6:g} uA is not a whole number of {unit_current * 1e6:g} uA units")
+    return int(round(units))
+
+
 def choose_support(tables, devices, unit_l):
-    """The bias block mirrors iref at the sinks' current density; vcas is a diode whose Vgs
-    at tt puts M2's drain a Vdsat plus CASCODE_ROOM above ground."""
+    """The nfet bias line mirrors iref in units at M6's sink density, the pfet line in half
+    fingers of I1 at I1's density; vcas is a diode whose Vgs at tt puts M2's drain a Vdsat
+    plus CASCODE_ROOM above ground."""
     n = tables[("nfet", "tt", 27)]
-    density_n = I_LEVEL / devices["m6s"].w
+    if abs(I_LEVEL / devices["m6s"].w - NBIAS_UNIT_CURRENT / NBIAS_UNIT) > 1e-3 * I_LEVEL / devices["m6s"].w:
+        raise ValueError("M6's sink is not at the nfet bias line's current density")
+    nbias = {name: whole_units(current, NBIAS_UNIT_CURRENT, name) for name, current in (
+        ("diode", IREF), ("vbpsink", BIAS_REF), ("m6sa", I_LEVEL), ("m6sb", I_LEVEL), ("cmfbtail", CMFB_TAIL))}
+    pbias_unit = devices["i1"].finger / 2
+    unit_current = I1 * pbias_unit / devices["i1"].w
+    pbias = {name: whole_units(current, unit_current, name) for name, current in (
+        ("diode", BIAS_REF), ("m5la", I_STAGE), ("m5lb", I_STAGE), ("vcassrc", CASCODE_BIAS))}
     m8 = n.bias(devices["m8"].l, devices["m8"].w, I1 + R1_PEAK)
     m2 = n.bias(devices["m2"].l, devices["m2"].w, I1 + R1_PEAK)
     target = m8.vgs + m2.vdsat + CASCODE_ROOM
-    vcas_diode = round(CASCODE_BIAS / n.id_density(VCAS_L, target) / FINGER_GRID) * FINGER_GRID
+    vcas_half = round(CASCODE_BIAS / n.id_density(VCAS_L, target) / 2 / FINGER_GRID) * FINGER_GRID
     r_half = 1.8 / VCM_CURRENT / 2
     slope = R_UNIT / unit_l  # Ohm per um, close enough to choose a length
     return Support(
-        vbn_diode=IREF / density_n,
-        vbp_sink=BIAS_REF / density_n,
-        vbp_diode=devices["i1"].w * BIAS_REF / I1,
-        vcas_source=devices["i1"].w * CASCODE_BIAS / I1,
-        vcas_diode=max(vcas_diode, 0.5),
-        cmfb_tail=CMFB_TAIL / density_n,
+        nbias_units=nbias,
+        pbias_unit=pbias_unit,
+        pbias_units=pbias,
+        vcas_half_w=max(vcas_half, 0.5),
         vcm_l=round(r_half / slope / 0.005) * 0.005,
     )
-
-
-def support_lines(devices, support):
-    """The CMFB, its capacitor, the VCM divider and the bias block as kit devices."""
-    sp = support
-    nfet = "sky130_fd_pr__nfet_01v8"
-    pfet = "sky130_fd_pr__pfet_01v8"
-    pair_w = 4 * CMFB_PAIR_FINGER
-    load_w = 4 * CMFB_LOAD_FINGER
-    out = [
-        "* CMFB: the pair compares the R2 centre tap cm with vcm; the mirror's output drives I5's gates",
-        ".subckt iamp_cmfb cm vcm out vbn vdd vss",
-        f"xpa da cm tail vss {nfet} w={pair_w:g} l=1 nf=4",
-        f"xpb out vcm tail vss {nfet} w={pair_w:g} l=1 nf=4",
-        f"xla da da vdd vdd {pfet} w={load_w:g} l=1 nf=4",
-        f"xlb out da vdd vdd {pfet} w={load_w:g} l=1 nf=4",
-        f"xtail tail vbn vss vss {nfet} w={sp.cmfb_tail:.4g} l=1 nf=1",
-        ".ends iamp_cmfb",
-        "",
-        "* CMFB compensation from the centre tap to the I5 gate line, on I5's side of the loop",
-        ".subckt iamp_cmfb_cap cm gate",
-    ]
-    out += [f"xcc_{k} gate cm sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}" for k in range(CMFB_CAP_UNITS)]
-    out += [
-        ".ends iamp_cmfb_cap",
-        "",
-        "* VCM at vdd/2 from a divider with a long unit of its own",
-        ".subckt iamp_vcm vcm vdd vss",
-        f"xru vdd vcm vss sky130_fd_pr__res_high_po_0p35 l={sp.vcm_l:.3f}",
-        f"xrl vcm vss vss sky130_fd_pr__res_high_po_0p35 l={sp.vcm_l:.3f}",
-        ".ends iamp_vcm",
-        "",
-        "* bias block: iref flows into the vbn diode, vbn sinks the pfet line's current, and vcas",
-        "* is a diode on a pfet source",
-        ".subckt iamp_bias vbn vbp vcas vdd vss",
-        f"xbn vbn vbn vss vss {nfet} w={sp.vbn_diode:.4g} l=1 nf=1",
-        f"xbs vbp vbn vss vss {nfet} w={sp.vbp_sink:.4g} l=1 nf=1",
-        f"xbp vbp vbp vdd vdd {pfet} w={sp.vbp_diode:.4g} l={SOURCE_L:g} nf=1",
-        f"xcs vcas vbp vdd vdd {pfet} w={sp.vcas_source:.4g} l={SOURCE_L:g} nf=1",
-        f"xcd vcas vcas vss vss {nfet} w={sp.vcas_diode:.4g} l={VCAS_L:g} nf=1",
-        ".ends iamp_bias",
-        "",
-    ]
-    return out
-
-
-def resistor_lines(name, a, b, units, unit_l, body, prefix):
-    mode, count = units
-    lines = []
-    if mode == "series":
-        nodes = [a] + [f"{prefix}{k}" for k in range(1, count)] + [b]
-        for k in range(count):
-            lines.append(f"x{name}_{k} {nodes[k]} {nodes[k + 1]} {body} sky130_fd_pr__res_high_po_0p35 l={unit_l:.3f}")
-    else:
-        for k in range(count):
-            lines.append(f"x{name}_{k} {a} {b} {body} sky130_fd_pr__res_high_po_0p35 l={unit_l:.3f}")
-    return lines
-
-
-def schematic(devices, unit_l, switches, support):
-    """The conveyor's subcircuits, with its CMFB, VCM divider and bias block, kit devices only."""
-    d = devices
-
-    def mos(name, drain, gate, source, body):
-        dev = d[name]
-        model = "sky130_fd_pr__nfet_01v8" if dev.kind == "nfet" else "sky130_fd_pr__pfet_01v8"
-        return f"x{name} {drain} {gate} {source} {body} {model} w={dev.w:g} l={dev.l:g} nf={dev.nf}"
-
-    out = [
-        "* generated by sizing/iamp.py: the amplifier's current conveyor with its CMFB and bias, kit devices only",
-        "* one side of the conveyor; gd is M9's diode and gm the gates of M2 and M4",
-        ".subckt conveyor_side vin xs xf out gd gm vbp vbn vcas vcmfb vdd vss",
-        mos("m1", "p", "vin", "xs", "xs"),
-        mos("i1", "p", "vbp", "vdd", "vdd"),
-        mos("m6", "vdd", "p", "l", "l"),
-        mos("m6s", "l", "vbn", "vss", "vss"),
-        mos("m5", "q", "l", "vss", "vss"),
-        mos("m5l", "q", "vbp", "vdd", "vdd"),
-        mos("m3", "gd", "q", "s3", "vdd"),
-    ]
-    out += resistor_lines("rdeg", "vdd", "s3", R_DEGEN_UNITS, unit_l, "vss", "s3_")
-    out += [
-        mos("m9", "gd", "gd", "vss", "vss"),
-        mos("m2", "d2", "gm", "vss", "vss"),
-        mos("m8", "xf", "vcas", "d2", "vss"),
-        mos("m4", "d4", "gm", "vss", "vss"),
-        mos("m7", "out", "vcas", "d4", "vss"),
-        mos("i5", "out", "vcmfb", "vdd", "vdd"),
-        "* T-network from q to p: two MiM capacitors, a resistor to vss from the middle, a series resistor to p",
-    ]
-    for k in range(C_TEE_UNITS):
-        out.append(f"xcq_{k} q tee sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}")
-    for k in range(C_TEE_UNITS):
-        out.append(f"xcp_{k} tee tp sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}")
-    out += resistor_lines("rtee", "tee", "vss", R_TEE_UNITS, unit_l, "vss", "tee_")
-    out.append("* roll-off at M9's node")
-    for k in range(C_MIRROR_UNITS):
-        out.append(f"xcg_{k} gd vss sky130_fd_pr__cap_mim_m3_1 w={C_UNIT_SIDE:g} l={C_UNIT_SIDE:g}")
-    out += resistor_lines("rser", "tp", "p", R_SERIES_UNITS, unit_l, "vss", "tp_")
-    out += [".ends conveyor_side", ""]
-
-    out += [
-        "* both sides; side a follows vinp and drives voutn, side b follows vinn and drives voutp",
-        ".subckt iamp_conveyor vinp vinn xsa xfa xsb xfb voutp voutn vbp vbn vcas vcmfb vdd vss",
-        "xa vinp xsa xfa voutn ga ga vbp vbn vcas vcmfb vdd vss conveyor_side",
-        "xb vinn xsb xfb voutp gb gb vbp vbn vcas vcmfb vdd vss conveyor_side",
-        ".ends iamp_conveyor",
-        "",
-    ]
-
-    sense_w, force_w = switches
-    for gain, units in R1_UNITS.items():
-        out += [
-            f"* R1 for G={gain} with its sense and force switches on each side; ra and rb are its terminals",
-            f".subckt conveyor_r1_g{gain} xsa xfa xsb xfb ra rb on vss",
-            f"xssa xsa on ra xsa sky130_fd_pr__nfet_01v8 w={sense_w:g} l=0.15 nf={fingers_for(sense_w, 10)[0]}",
-            f"xsfa xfa on ra vss sky130_fd_pr__nfet_01v8 w={force_w:g} l=0.15 nf={fingers_for(force_w, 10)[0]}",
-            f"xssb xsb on rb xsb sky130_fd_pr__nfet_01v8 w={sense_w:g} l=0.15 nf={fingers_for(sense_w, 10)[0]}",
-            f"xsfb xfb on rb vss sky130_fd_pr__nfet_01v8 w={force_w:g} l=0.15 nf={fingers_for(force_w, 10)[0]}",
-        ]
-        out += resistor_lines("r1", "ra", "rb", units, unit_l, "vss", "r1_")
-        out += [f".ends conveyor_r1_g{gain}", ""]
-
-    out += ["* R2 as two halves with a centre tap", ".subckt conveyor_r2 outa cm outb vss"]
-    out += resistor_lines("r2a", "outa", "cm", ("series", R2_HALF_UNITS), unit_l, "vss", "r2a_")
-    out += resistor_lines("r2b", "cm", "outb", ("series", R2_HALF_UNITS), unit_l, "vss", "r2b_")
-    out += [".ends conveyor_r2", ""]
-    out += support_lines(devices, support)
-    return "\n".join(out)
 
 
 def value_of(units):
     mode, count = units
     return R_UNIT * count if mode == "series" else R_UNIT / count
 
-
-# Benches on the schematic ------------------------------------------------------------
-
-
-def bench(point, vicm, vcas, gain, body, control, break_loop=None, references=(1.0, 1.0)):
-    """A deck with the conveyor, R1 at `gain`, R2, bias from ideal currents and an ideal CMFB."""
-    ref_p, ref_n = references
-    ga, gb = ("ga", "gb") if break_loop is None else ("gda", "gdb")
-    lines = [
-        f"* conveyor sizing bench at {point.name}, G={gain}",
-        spice.header(point),
-        f".include {SCHEMATIC}",
-        "vdd vdd 0 {supply}",
-        f"xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={ref_p:.4g} l={SOURCE_L:g} nf=1",
-        f"ibp vbp 0 {BIAS_REF:g}",
-        f"xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w={ref_n:.4g} l=1 nf=1",
-        f"ibn vdd vbn {BIAS_REF:g}",
-        f"vcas vcas 0 {vcas:.4f}",
-        f"xa vinp xsa xfa voutn {ga} ga vbp vbn vcas vcmfb vdd 0 conveyor_side",
-        f"xb vinn xsb xfb voutp {gb} gb vbp vbn vcas vcmfb vdd 0 conveyor_side",
-        f"xr1 xsa xfa xsb xfb ra rb vdd 0 conveyor_r1_g{gain}",
-        "xr2 voutn cm voutp 0 conveyor_r2",
-        "cla voutn 0 1.5p",
-        "clb voutp 0 1.5p",
-        "* Ideal CMFB: the I5 gate line starts from the bias line that gives I1 and follows the centre",
-        "* tap's error from vdd/2. A gain much above 5 makes this loop ring in the transient.",
-        "bcmfb vcmfb 0 v = v(vbp) + 5 * (v(cm) - v(vdd) / 2)",
-    ]
-    if break_loop is not None:
-        kind, injection = break_loop
-        sign_b = "1" if kind == "cm" else "-1"
-        volts, amps = ("1", "0") if injection == "voltage" else ("0", "1")
-        lines += [
-            f"vja ga gda dc 0 ac {volts}", f"vjb gb gdb dc 0 ac {sign_b if volts == '1' else '0'}",
-            f"ija 0 ga dc 0 ac {amps}", f"ijb 0 gb dc 0 ac {sign_b if amps == '1' else '0'}",
-        ]
-    lines += [body.format(vicm=vicm), ".control", "set num_threads=1", control, ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-INPUTS_DC = "vip vinp 0 dc {vicm}\nvin vinn 0 dc {vicm}"
-
-
-def bench_full(point, gain, body, control, vicm, cmfb_break=None, supply=None):
-    """A deck with the conveyor fed by its own bias block, CMFB and VCM divider from an ideal iref."""
-    out = "cmo" if cmfb_break else "vcmfb"
-    lines = [
-        f"* amplifier sizing bench at {point.name}, G={gain}, own bias and CMFB",
-        spice.header(point),
-        f".include {SCHEMATIC}",
-        supply or "vdd vdd 0 {supply}",
-        f"iref vdd vbn {IREF:g}" if supply is None else f"iref vdd vbn pwl(0 0 1u {IREF:g})",
-        "xbias vbn vbp vcas vdd 0 iamp_bias",
-        "xvcm vcm vdd 0 iamp_vcm",
-        f"xcmfb cm vcm {out} vbn vdd 0 iamp_cmfb",
-        "xcc cm vcmfb iamp_cmfb_cap",
-        "xa vinp xsa xfa voutn ga ga vbp vbn vcas vcmfb vdd 0 conveyor_side",
-        "xb vinn xsb xfb voutp gb gb vbp vbn vcas vcmfb vdd 0 conveyor_side",
-        f"xr1 xsa xfa xsb xfb ra rb vdd 0 conveyor_r1_g{gain}",
-        "xr2 voutn cm voutp 0 conveyor_r2",
-        "cla voutn 0 1.5p",
-        "clb voutp 0 1.5p",
-    ]
-    if cmfb_break:
-        volts, amps = ("1", "0") if cmfb_break == "voltage" else ("0", "1")
-        lines += [f"vj vcmfb cmo dc 0 ac {volts}", f"ij 0 vcmfb dc 0 ac {amps}"]
-    lines += [body.format(vicm=vicm), ".control", "set num_threads=1", control, ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def sim_full_point(point, vicm, folder, power_up):
-    """CMFB loop margins, the block's supply current at each gain and, where asked, power-up."""
-    here = os.path.join(folder, point.name)
-    figures = {}
-    runs = {}
-    for injection in ("voltage", "current"):
-        name = f"cmfb_{injection}"
-        control = f"ac dec 40 10 1g\nwrdata {name}.dat v(cmo) v(vcmfb) i(vj)"
-        spice.run(bench_full(point, 10, INPUTS_DC, control, vicm, cmfb_break=injection), here, name)
-        runs[injection] = read_rows(os.path.join(here, f"{name}.dat"))
-    figures["cmfb"] = budget.loop_margins(double_injection(runs["voltage"], runs["current"]))
-    for gain in R1_UNITS:
-        control = "op\nlet idd = -i(vdd)\nlet cm_error = v(cm) - v(vdd) / 2\nprint idd cm_error"
-        found = spice.values(spice.run(bench_full(point, gain, INPUTS_DC, control, vicm), here, f"block_g{gain}"),
-                             ["idd", "cm_error"])
-        figures[f"block_idd_g{gain}"] = found["idd"]
-        figures[f"cm_error_g{gain}"] = found["cm_error"]
-    if power_up:
-        control = (
-            "option method=gear\ntran 2n 10u 0 2n\nlet idd = -i(vdd)\n"
-            "meas tran cm_high max v(cm) from=6u to=10u\nmeas tran cm_low min v(cm) from=6u to=10u\n"
-            "meas tran idd_mean avg idd from=6u to=10u\nmeas tran cm_end find v(cm) at=10u\n"
-            f"let ripple = cm_high - cm_low\nlet settled = cm_end - {point.vdd / 2:g}\nprint ripple idd_mean settled"
-        )
-        supply = "vdd vdd 0 pwl(0 0 1u {supply})"
-        text = spice.run(bench_full(point, 10, INPUTS_DC, control, vicm, supply=supply), here, "power_up")
-        found = spice.values(text, ["ripple", "idd_mean", "settled"])
-        figures["ripple"] = found["ripple"]
-        figures["power_up_idd"] = found["idd_mean"]
-        figures["power_up_settled"] = found["settled"]
-    return point.name, figures
 
 
 def read_rows(path):
@@ -460,71 +284,13 @@ def read_rows(path):
     return rows
 
 
-def sim_point(point, vicm, vcas, folder, references):
-    """Every simulated figure of one point."""
-    here = os.path.join(folder, point.name)
-    figures = {}
-
-    # untrimmed gain at 100 kHz and the supply current, at each gain
-    for gain in R1_UNITS:
-        body = "vip vinp 0 dc {vicm} ac 0.5\nvin vinn 0 dc {vicm} ac -0.5"
-        control = "op\nprint i(vdd)\nac lin 1 100k 100k\nlet g = vdb(voutp) - vdb(voutn)\nlet gdb = db(mag(v(voutp) - v(voutn)))\nprint gdb"
-        text = spice.run(bench(point, vicm, vcas, gain, body, control, references=references), here, f"gain_g{gain}")
-        found = spice.values(text, ["i(vdd)", "gdb"])
-        figures[f"gain_g{gain}_db"] = found["gdb"]
-        figures[f"idd_g{gain}"] = -found["i(vdd)"] - 2 * BIAS_REF
-
-    # Loop gain with the break at the gates of M2 and M4, by Middlebrook's double injection:
-    # above about 20 MHz the gate line's capacitance is no longer a light load on M9's
-    # diode, and a voltage injection alone reads a loop gain that is not there.
-    for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10)):
-        kind = "cm" if mode == "cm" else "dm"
-        runs = {}
-        for injection in ("voltage", "current"):
-            name = f"loop_{mode}_{injection}"
-            control = f"ac dec 40 1k 1g\nwrdata {name}.dat v(gda) v(ga) i(vja)"
-            deck = bench(point, vicm, vcas, gain, INPUTS_DC, control, break_loop=(kind, injection), references=references)
-            spice.run(deck, here, name)
-            runs[injection] = read_rows(os.path.join(here, f"{name}.dat"))
-        figures[f"loop_{mode}"] = budget.loop_margins(double_injection(runs["voltage"], runs["current"]))
-
-    # closed-loop follower transfer, vin to the R1 terminals, as a second look at the margins
-    for gain in (1, 100):
-        body = "vip vinp 0 dc {vicm} ac 0.5\nvin vinn 0 dc {vicm} ac -0.5"
-        control = (
-            "ac dec 40 1k 1g\nlet h = db(mag(v(ra) - v(rb)))\nlet low = h[0]\n"
-            "let peak = maximum(h) - low\nprint peak"
-        )
-        text = spice.run(bench(point, vicm, vcas, gain, body, control, references=references), here, f"follower_g{gain}")
-        figures[f"peaking_g{gain}"] = spice.values(text, ["peak"])["peak"]
-
-    # follower output impedance per side at 100 kHz, at the R1 terminal, G=100
-    body = INPUTS_DC + "\niz 0 ra dc 0 ac 1"
-    control = "ac lin 1 100k 100k\nlet z = mag(v(ra))\nprint z"
-    text = spice.run(bench(point, vicm, vcas, 100, body, control, references=references), here, "zout")
-    figures["zout"] = spice.values(text, ["z"])["z"]
-
-    # differential output noise at G=10, 1 Hz to 10 MHz
-    body = "vd dm 0 dc 0 ac 1\nvic ic 0 dc {vicm}\nep vinp ic dm 0 0.5\nen vinn ic dm 0 -0.5"
-    control = "noise v(voutp, voutn) vd dec 20 1 10meg 1\nsetplot noise2\nprint all"
-    text = spice.run(bench(point, vicm, vcas, 10, body, control, references=references), here, "noise")
-    figures["noise"] = spice.values(text, ["onoise_total"])["onoise_total"]
-    figures["noise_parts"] = noise_parts(text)
-
-    # G=1 transient: 1 MHz, 0.8 Vpp differential about VICM
-    body = "vip vinp 0 dc {vicm} sin({vicm} 0.2 1meg)\nvin vinn 0 dc {vicm} sin({vicm} -0.2 1meg)"
-    control = (
-        "option method=gear\ntran 2n 6u 0 2n\nlet vd = v(voutp) - v(voutn)\nlinearize vd\nfourier 1meg vd"
-    )
-    text = spice.run(bench(point, vicm, vcas, 1, body, control, references=references), here, "thd")
-    figures["thd_db"] = fourier_thd(text)
-    return point.name, figures
-
 
 NOISE_GROUPS = [
-    ("M4 a and b", r"\.x[ab]\.xm4\."), ("M2 a and b", r"\.x[ab]\.xm2\."), ("M1 pair", r"\.x[ab]\.xm1\."),
-    ("I1 a and b", r"\.x[ab]\.xi1\."), ("I5 a and b", r"\.x[ab]\.xi5\."), ("M9 a and b", r"\.x[ab]\.xm9\."),
-    ("cascodes M8 and M7", r"\.x[ab]\.xm[78]\."), ("R1 and its switches", r"\.xr1\."), ("R2", r"\.xr2\."),
+    ("M4 a and b", r"\.xnmirror\.xm4[ab]\."), ("M2 a and b", r"\.xnmirror\.xm2[ab]\."),
+    ("M1 pair", r"\.xinquad\.x[ab]\."), ("I1 a and b", r"\.xpmirror\.xi1[ab]\."),
+    ("I5 a and b", r"\.xpmirror\.xi5[ab]\."), ("M9 a and b", r"\.xnmirror\.xm9[ab]\."),
+    ("cascodes M8 and M7", r"\.xcascode\."), ("bias lines and vcas", r"\.x(nbias|pbias|vcas)\."),
+    ("CMFB", r"\.xcmfb(pair|load)\."), ("R1 and its switches", r"\.x(r1|s[sft]\w*_g\d+)\."), ("R2", r"\.xr2\."),
 ]
 
 
@@ -557,9 +323,10 @@ def noise_parts(text):
 def double_injection(voltage_rows, current_rows):
     """T(f) from a voltage and a current injection at one break, as (f, complex T) rows.
 
-    Each row holds f, v(gda), f, v(ga), f, i(vja) as real and imaginary parts. With the
-    voltage injected, Tv = -v(gda)/v(ga). With one ampere injected into ga, the current
-    returned by M9's side is -i(vja) and the gates take 1 - i(vja), so
+    Each row holds f, v(gda), f, v(gma), f, i(vja) as real and imaginary parts: gda is M9's
+    side of the break and gma the gate line of M2 and M4 (for the CMFB, cmo and vcmfb).
+    With the voltage injected, Tv = -v(gda)/v(gma). With one ampere injected into gma, the
+    current returned by M9's side is -i(vja) and the gates take 1 - i(vja), so
     Ti = i(vja)/(1 - i(vja)).
     """
     if len(voltage_rows) != len(current_rows):
@@ -584,6 +351,7 @@ def fourier_thd(text):
 
 
 # Hand lines from the tables ------------------------------------------------------------
+
 
 
 def hand_point(point, tables, devices, switch_ron, ceiling):
@@ -620,6 +388,7 @@ def hand_point(point, tables, devices, switch_ron, ceiling):
         "out_low_room": point.vdd / 2 - SWING - (m4.vdsat + m7.vdsat + HEADROOM),
         "out_high_room": point.vdd - (point.vdd / 2 + SWING) - (i5.vdsat + HEADROOM),
         "vcas": m8.vgs + m2.vdsat + CASCODE_ROOM,
+        "m1_vgs": m1.vgs,
     }
 
 
@@ -718,16 +487,15 @@ def hand_zout(point, tables, devices, frequency=1e5):
     return abs(solve(y, rhs)[index["xs"]])
 
 
-def hand_gain_db(zout, gain, tables, devices):
-    """Untrimmed gain: R2/R1 with both followers' output impedance in series with R1, M1's
-    own follower loss, and I5's output conductance across each half of R2."""
+def hand_gain_db(zout, r1, tables, devices):
+    """Untrimmed gain with R1 of r1 Ohm: R2/R1 with both followers' output impedance in
+    series with R1, M1's own follower loss, and I5's output conductance across each half of R2."""
     n = tables[("nfet", "tt", 27)]
     p = tables[("pfet", "tt", 27)]
     m1 = n.bias(devices["m1"].l, devices["m1"].w, I1)
     i5 = p.bias(devices["i5"].l, devices["i5"].w, I1)
     follower = m1.gm / (m1.gm + m1.gds)
-    half = 1 / (1 / (R2_HALF_UNITS * R_UNIT) + i5.gds)
-    r1 = value_of(R1_UNITS[gain])
+    half = 1 / (1 / (R_UNIT * R2_HALF.series / R2_HALF.parallel) + i5.gds)
     return 20 * math.log10(follower * 2 * half / (r1 + 2 * zout))
 
 
@@ -786,7 +554,7 @@ def unit_length(folder):
 
 
 def size_switches(folder, node):
-    """Switch widths that hold the bottom-stack drops to SWITCH_DROP at every point."""
+    """Sense and force switch widths that hold the bottom-stack drops to SWITCH_DROP at every point."""
     found = {point.name: switch_resistance(point, (10.0, 10.0), node, folder) for point in POINTS}
     _, sense_r = budget.worst({name: r[0] for name, r in found.items()}, "max")
     _, force_r = budget.worst({name: r[1] for name, r in found.items()}, "max")
@@ -795,6 +563,29 @@ def size_switches(folder, node):
     sense_w = math.ceil(10.0 * sense_r * I1 / SENSE_DROP)
     force_w = math.ceil(10.0 * force_r * (I1 + R1_PEAK) / (SWITCH_DROP - SENSE_DROP))
     return float(sense_w), float(force_w)
+
+
+def tgate_resistance(point, wn, wp, node, folder):
+    """On-resistance of a transmission gate with both terminals near `node` volts."""
+    lines = [f"* transmission gate at {point.name}", spice.header(point), "vdd vdd 0 {supply}",
+             f"vs s 0 {node:.4f}", "vd d s 1m",
+             f"xn d vdd s 0 sky130_fd_pr__nfet_01v8 w={wn:g} l={SWITCH_L:g} nf=1",
+             f"xp d 0 s vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={SWITCH_L:g} nf=1",
+             ".control", "set num_threads=1", "op", "let r = 1m / abs(i(vd))", "print r", ".endc", ".end", ""]
+    text = spice.run("\n".join(lines), os.path.join(folder, point.name), f"tgate_{node:.3f}")
+    return spice.values(text, ["r"])["r"]
+
+
+def trim_switch_widths(trims, tgate_r10):
+    """Each gain's trim transmission gate, nfet W and pfet 2 W: at most TRIM_RON_SHARE of its
+    most significant bit, from the resistance of a 10/20 um gate at the worst point and the
+    worst voltage over the swing; its change over the swing bends the gain."""
+    widths = {}
+    for gain, trim in trims.items():
+        msb = R_UNIT * trim.bits[2].series / trim.bits[2].parallel
+        wn = max(0.5, math.ceil(2 * 10.0 * tgate_r10 / (TRIM_RON_SHARE[gain] * msb)) / 2)
+        widths[gain] = (wn, 2 * wn)
+    return widths
 
 
 def load_tables():
@@ -807,9 +598,315 @@ def load_tables():
     return tables
 
 
+
+
+# Benches on the whole block --------------------------------------------------------------
+
+
+@dataclass
+class Build:
+    """One build of the cells from prims.toml, and the top level written for it."""
+
+    cells: str  # folder of the cells' subcircuits
+    ports: dict
+    iamp: str  # path of the top level
+    prims_text: str
+    iamp_text: str
+
+
+def build_block(sizes, folder):
+    prims_text = block.prims_toml(sizes)
+    cells = block.write_cells(prims_text, folder, HILTILE)
+    ports = block.read_ports(cells)
+    iamp_text = block.iamp_spice(ports)
+    path = os.path.join(folder, "iamp.spice")
+    with open(path, "w") as out:
+        out.write(iamp_text)
+    return Build(cells, ports, path, prims_text, iamp_text)
+
+
+def control_sources(gain, code, ramp=False):
+    """Gain select and trim code as 1.8 V logic; with ramp they follow the supply's ramp."""
+    high = "pwl(0 0 1u {supply})" if ramp else "dc {supply}"
+    lines = []
+    for g in GAINS:
+        lines.append(f"vg{g} g{g} 0 {high if g == gain else 'dc 0'}")
+    for k in range(3):
+        lines.append(f"vtrim{k} trim{k} 0 {high if code >> k & 1 else 'dc 0'}")
+    return lines
+
+
+AC_INPUTS = "vip vinp 0 dc {vicm} ac 0.5\nvin vinn 0 dc {vicm} ac -0.5"
+INPUTS_DC = "vip vinp 0 dc {vicm}\nvin vinn 0 dc {vicm}"
+
+
+def deck(point, build, vicm, body, control, gain=10, code=trimplan.MID_CODE, joins=None, power_up=False):
+    """A deck of the whole block with an ideal iref. Without joins it instantiates the top
+    level; with joins it writes the block's instances flat, so that a bench can reach an
+    inner net or break a loop where a join is left out."""
+    lines = [f"* sizing bench at {point.name}: {point.describe()}, G={gain}, trim code {code}", spice.header(point)]
+    lines += block.includes(build.cells, build.ports)
+    if power_up:
+        lines += ["vdd vdd 0 pwl(0 0 1u {supply})", f"iref vdd iref pwl(0 0 1u {IREF:g})"]
+    else:
+        lines += ["vdd vdd 0 {supply}", f"iref vdd iref {IREF:g}"]
+    lines.append("vgnd vss 0 0")
+    lines += control_sources(gain, code, ramp=power_up)
+    if joins is None:
+        lines += [f".include {build.iamp}", "xiamp " + " ".join(block.PORTS) + " iamp"]
+    else:
+        lines += block.block_lines(build.ports, joins)
+    lines += ["cla voutn 0 1.5p", "clb voutp 0 1.5p", body.format(vicm=vicm),
+              ".control", "set num_threads=1", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def levels(gain, code, vdd):
+    """alter lines that set the gain select and the trim code."""
+    lines = []
+    for g in GAINS:
+        lines.append(f"alter vg{g} dc = {vdd if g == gain else 0:g}")
+    for k in range(3):
+        lines.append(f"alter vtrim{k} dc = {vdd if code >> k & 1 else 0:g}")
+    return lines
+
+
+def sweep_codes(point, build, vicm, folder, name):
+    """Gain at 100 kHz at every gain and trim code, and the supply current and the output
+    common mode at each gain with code 4."""
+    control = []
+    for gain in GAINS:
+        for code in trimplan.CODES:
+            control += levels(gain, code, point.vdd)
+            control += ["ac lin 1 100k 100k", f"let g{gain}c{code} = db(mag(v(voutp) - v(voutn)))", f"print g{gain}c{code}"]
+        control += levels(gain, trimplan.MID_CODE, point.vdd)
+        control += ["op", f"let idd{gain} = -i(vdd)", f"let cme{gain} = v(xiamp.cm) - {point.vdd / 2:g}", f"print idd{gain} cme{gain}"]
+    text = spice.run(deck(point, build, vicm, AC_INPUTS, "\n".join(control)), folder, name)
+    names = [f"g{gain}c{code}" for gain in GAINS for code in trimplan.CODES]
+    names += [f"idd{gain}" for gain in GAINS] + [f"cme{gain}" for gain in GAINS]
+    found = spice.values(text, names)
+    gains = {gain: [found[f"g{gain}c{code}"] for code in trimplan.CODES] for gain in GAINS}
+    return gains, {gain: found[f"idd{gain}"] for gain in GAINS}, {gain: found[f"cme{gain}"] for gain in GAINS}
+
+
+def trim_point(point):
+    """The point's process and passives at 27 C and 1.8 V, where the trim is done."""
+    return spice.Point(point.name, point.process, 1.8, 27, point.passives)
+
+
+def loop_sweep(point, build, vicm, folder, mode, gain):
+    """Double injection at the break of the follower loops (dm or cm) or of the CMFB loop."""
+    runs = {}
+    for injection in ("voltage", "current"):
+        volts, amps = ("1", "0") if injection == "voltage" else ("0", "1")
+        name = f"loop_{mode}_g{gain}_{injection}"
+        if mode == "cmfb":
+            joins = {key: value for key, value in block.JOINS.items() if key != "cmo"}
+            body = INPUTS_DC + f"\nvj vcmfb cmo dc 0 ac {volts}\nij 0 vcmfb dc 0 ac {amps}"
+            probe = "v(cmo) v(vcmfb) i(vj)"
+        else:
+            joins = {key: value for key, value in block.JOINS.items() if key not in ("gma", "gmb")}
+            sign = "1" if mode == "cm" else "-1"
+            body = INPUTS_DC + (
+                f"\nvja gma gda dc 0 ac {volts}\nvjb gmb gdb dc 0 ac {sign if volts == '1' else '0'}"
+                f"\nija 0 gma dc 0 ac {amps}\nijb 0 gmb dc 0 ac {sign if amps == '1' else '0'}"
+            )
+            probe = "v(gda) v(gma) i(vja)"
+        control = f"ac dec 40 1k 1g\nwrdata {name}.dat {probe}"
+        spice.run(deck(point, build, vicm, body, control, gain=gain, joins=joins), folder, name)
+        runs[injection] = read_rows(os.path.join(folder, f"{name}.dat"))
+    return budget.loop_margins(double_injection(runs["voltage"], runs["current"]))
+
+
+def sim_point(point, vicm, build, root, power_up):
+    """Every simulated figure of one point, on the whole block."""
+    folder = os.path.join(root, point.name)
+    f = {}
+    f["gains"], f["idd"], f["cm_error"] = sweep_codes(point, build, vicm, folder, "codes")
+    f["gains27"], _, _ = sweep_codes(trim_point(point), build, vicm, folder, "codes_27c")
+    for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10), ("cmfb", 10)):
+        f[f"loop_{mode}"] = loop_sweep(point, build, vicm, folder, "dm" if mode in ("g1", "g100") else mode, gain)
+
+    # closed-loop follower transfer, vin to the R1 terminals, as a second look at the margins
+    for gain in (1, 100):
+        control = (
+            f"ac dec 40 1k 1g\nlet h = db(mag(v(r1a_g{gain}) - v(r1b_g{gain})))\nlet low = h[0]\n"
+            "let peak = maximum(h) - low\nprint peak"
+        )
+        text = spice.run(deck(point, build, vicm, AC_INPUTS, control, gain=gain, joins=block.JOINS), folder, f"follower_g{gain}")
+        f[f"peaking_g{gain}"] = spice.values(text, ["peak"])["peak"]
+
+    # follower output impedance per side at 100 kHz, at the R1 terminal, G=100
+    body = INPUTS_DC + "\niz 0 r1a_g100 dc 0 ac 1"
+    control = "ac lin 1 100k 100k\nlet z = mag(v(r1a_g100))\nprint z"
+    text = spice.run(deck(point, build, vicm, body, control, gain=100, joins=block.JOINS), folder, "zout")
+    f["zout"] = spice.values(text, ["z"])["z"]
+
+    # differential output noise at G=10, 1 Hz to 10 MHz
+    body = "vd dm 0 dc 0 ac 1\nvic ic 0 dc {vicm}\nep vinp ic dm 0 0.5\nen vinn ic dm 0 -0.5"
+    control = "noise v(voutp, voutn) vd dec 20 1 10meg 1\nsetplot noise2\nprint all"
+    text = spice.run(deck(point, build, vicm, body, control, gain=10), folder, "noise")
+    f["noise"] = spice.values(text, ["onoise_total"])["onoise_total"]
+    f["noise_parts"] = noise_parts(text)
+
+    # G=1 transient: 1 MHz, 0.8 Vpp differential about VICM
+    body = "vip vinp 0 dc {vicm} sin({vicm} 0.2 1meg)\nvin vinn 0 dc {vicm} sin({vicm} -0.2 1meg)"
+    control = "option method=gear\ntran 2n 6u 0 2n\nlet vd = v(voutp) - v(voutn)\nlinearize vd\nfourier 1meg vd"
+    text = spice.run(deck(point, build, vicm, body, control, gain=1), folder, "thd")
+    f["thd_db"] = fourier_thd(text)
+
+    if power_up:
+        control = (
+            "option method=gear\ntran 2n 10u 0 2n\nlet idd = -i(vdd)\n"
+            "meas tran cm_high max v(xiamp.cm) from=6u to=10u\nmeas tran cm_low min v(xiamp.cm) from=6u to=10u\n"
+            "meas tran idd_mean avg idd from=6u to=10u\nmeas tran cm_end find v(xiamp.cm) at=10u\n"
+            f"let ripple = cm_high - cm_low\nlet settled = cm_end - {point.vdd / 2:g}\nprint ripple idd_mean settled"
+        )
+        text = spice.run(deck(point, build, vicm, INPUTS_DC, control, gain=10, power_up=True), folder, "power_up")
+        found = spice.values(text, ["ripple", "idd_mean", "settled"])
+        f["ripple"], f["power_up_idd"], f["power_up_settled"] = found["ripple"], found["idd_mean"], found["settled"]
+    return point.name, f
+
+
+# Sizes of the block ---------------------------------------------------------------------
+
+
+def r2_total():
+    return 2 * R_UNIT * R2_HALF.series / R2_HALF.parallel
+
+
+def make_sizes(devices, unit_l, switches, support, trims, trim_w):
+    return block.Sizes(
+        devices=devices, unit_l=unit_l, vcm_l=support.vcm_l, r2_half=(R2_HALF.series, R2_HALF.parallel), trims=trims,
+        loop_units={"rdeg": R_DEGEN_UNITS[1], "rtee": R_TEE_UNITS[1], "rser": R_SERIES_UNITS[1]},
+        sense_w=switches[0], force_w=switches[1], trim_w=trim_w, inv_in=INV_IN, inv_drive=INV_DRIVE, switch_l=SWITCH_L,
+        nbias_unit=NBIAS_UNIT, nbias_units=support.nbias_units, pbias_unit=support.pbias_unit,
+        pbias_units=support.pbias_units, vcas_half_w=support.vcas_half_w, vcas_l=VCAS_L,
+        cmfb_pair_finger=CMFB_PAIR_FINGER, cmfb_load_finger=CMFB_LOAD_FINGER, mim_side=C_UNIT_SIDE,
+        mim_units={"cq": C_TEE_UNITS, "cp": C_TEE_UNITS, "cg": C_MIRROR_UNITS, "cc": CMFB_CAP_UNITS},
+    )
+
+
+def draw_trims(devices, unit_l, switches, support, vicm, folder, passes=2):
+    """Each R1 branch drawn from the block's simulated transfer at tt (design review R9):
+    the first plan takes R2/R1 as exact; each pass simulates the gain at code 4 and scales
+    the conductance that code 4 must give by what is missing."""
+    tt = CORNERS[0]
+    needed = {gain: gain / r2_total() for gain in GAINS}
+    history = []
+    for attempt in range(passes):
+        trims = {gain: trimplan.plan(gain, needed[gain], R_UNIT, TRIM_STEP_DESIGN) for gain in GAINS}
+        sizes = make_sizes(devices, unit_l, switches, support, trims, trim_switch_widths(trims, switches[2]))
+        here = os.path.join(folder, f"trim_pass{attempt}")
+        build = build_block(sizes, here)
+        gains, _, _ = sweep_codes(tt, build, vicm, os.path.join(here, "tt"), "codes")
+        for gain in GAINS:
+            branch_g, bits_g = trims[gain].conductances(R_UNIT)
+            mid = trimplan.code_conductance(branch_g, bits_g, trimplan.MID_CODE)
+            history.append((attempt, gain, gains[gain][trimplan.MID_CODE]))
+            needed[gain] = mid * 10 ** ((20 * math.log10(gain) - gains[gain][trimplan.MID_CODE]) / 20)
+    trims = {gain: trimplan.plan(gain, needed[gain], R_UNIT, TRIM_STEP_DESIGN) for gain in GAINS}
+    return trims, history
+
+
+def driver_resistance(point, wp, folder):
+    """On-resistance of the driving inverter's pfet, gate low and drain near vdd."""
+    lines = [f"* driver resistance at {point.name}", spice.header(point), "vdd vdd 0 {supply}", "vg g 0 0",
+             "vd d vdd -1m", f"xp d g vdd vdd sky130_fd_pr__pfet_01v8 w={wp:g} l={SWITCH_L:g} nf=1",
+             ".control", "set num_threads=1", "op", "let r = 1m / abs(i(vd))", "print r", ".endc", ".end", ""]
+    return spice.values(spice.run("\n".join(lines), os.path.join(folder, point.name), "driver"), ["r"])["r"]
+
+
+def gate_lines(sizes):
+    """Width of switch gates on each driven line: a gain line drives two sense and two force
+    switches, a trim line one trim switch of every gain."""
+    lines = {f"g{gain}": 2 * (sizes.sense_w + sizes.force_w) for gain in GAINS}
+    for k in range(3):
+        lines[f"trim{k}"] = sum(wn for wn, _ in sizes.trim_w.values())
+        lines[f"trim{k} complement"] = sum(wp for _, wp in sizes.trim_w.values())
+    return lines
+
+
+def resistor_area(units, unit_l):
+    width = (units + 2) * RES_PITCH + 2 * RING_ALLOWANCE
+    height = unit_l + 2 * RES_HEAD + 2 * RING_ALLOWANCE
+    return width, height
+
+
+def mim_area(units):
+    side = math.ceil(math.sqrt(units)) + 2  # with the ring of dummies
+    pitch = C_UNIT_SIDE + MIM_SPACE
+    return side * pitch + 2 * RING_ALLOWANCE
+
+
+def trim_lines(name, gain, at27, own, three_sigma, step_mismatch):
+    """The trim's lines at one point and gain, from the gain at the 8 codes at 27 C and 1.8 V
+    with the point's process and passives (at27) and at its own temperature and supply (own).
+    The code is the one closest to the target at 27 C, as a production trim picks it."""
+    target = 20 * math.log10(gain)
+    steps = trimplan.steps_db(at27)
+    if len(own) != 8:
+        raise trimplan.PlanError(f"a trim has 8 codes, not {len(own)}")
+    step = max(steps)
+    code = trimplan.best_code(at27, target)
+    drift = own[code] - at27[code]
+    mid = trimplan.MID_CODE
+    offset = at27[mid] - target
+    note = f"3 sigma {three_sigma:.3f} dB plus offset {offset:+.3f} dB"
+    value = step / 2 + abs(drift) + step_mismatch
+    lines = [
+        Line(f"trim step G={gain}", name, step, TRIM_STEP_MAX, "max", "dB", "largest of the 7, at 27 C"),
+        Line(f"trim reach below code 4 G={gain}", name, at27[mid] - at27[0], three_sigma + max(offset, 0.0), "min", "dB", note),
+        Line(f"trim reach above code 4 G={gain}", name, at27[7] - at27[mid], three_sigma + max(-offset, 0.0), "min", "dB", note),
+        Line(f"trim: step/2 + drift + mismatch G={gain}", name, value, TRIM_WINDOW, "max", "dB",
+             f"step/2 {step / 2:.3f}, drift {drift:+.3f} at code {code}, mismatch {step_mismatch:.4f}"),
+        Line(f"gain after trim G={gain}", name, abs(own[code] - target), TRIM_WINDOW, "max", "dB",
+             f"{own[code]:.3f} dB at code {code}, no mismatch"),
+    ]
+    if name == "tt":
+        local = steps[mid - 1] if offset > 0 else steps[mid]
+        lines.append(Line(f"nominal gain at code 4 G={gain}", name, abs(offset), local / 2, "max", "dB",
+                          "within half a step of the target, so code 4 is the tt code"))
+    return lines
+
+
+def size_block(tables, folder):
+    """Every size, from the tables and the sizing runs, and the block built from them. The
+    headroom figures and VICM come from every point, so a run at tt alone draws the same block."""
+    points = POINTS
+    devices = choose(tables)
+    unit_l = unit_length(folder)
+    # the bottom of the swing puts the switches' sources near 0.4 V
+    switches = size_switches(folder, 0.4)
+    support = choose_support(tables, devices, unit_l)
+    ron = {point.name: switch_resistance(point, switches[:2], 0.4, folder) for point in points}
+    ceiling = {point.name: sense_ceiling(point, switches[0], folder) for point in points}
+    hand = {point.name: hand_point(point, tables, devices, ron, ceiling) for point in points}
+    # VICM: the middle of the window that every point allows
+    low = budget.worst({name: h["vicm_low"] for name, h in hand.items()}, "max")
+    high = budget.worst({name: h["vicm_high"] for name, h in hand.items()}, "min")
+    vicm = round((low[1] + high[1]) / 2, 2)
+    # the trim switches sit at the R1 terminals, which span VICM -+ SWING - Vgs(M1) at each point
+    tgate_r = {}
+    for point in points:
+        middle = vicm - hand[point.name]["m1_vgs"]
+        for k in range(5):
+            node = middle - SWING + SWING * k / 2
+            tgate_r[f"{point.name} {node:.3f} V"] = tgate_resistance(point, 10.0, 20.0, node, folder)
+    top_r10 = budget.worst(tgate_r, "max")
+    xs_bottom = vicm - SWING - max(h["m1_vgs"] for h in hand.values())
+    xs_top = vicm + SWING - min(h["m1_vgs"] for h in hand.values())
+    switches = (switches[0], switches[1], top_r10[1])
+    trims, history = draw_trims(devices, unit_l, switches, support, vicm, folder)
+    sizes = make_sizes(devices, unit_l, switches, support, trims, trim_switch_widths(trims, switches[2]))
+    build = build_block(sizes, os.path.join(folder, "block"))
+    return {"devices": devices, "unit_l": unit_l, "support": support, "hand": hand, "low": low, "high": high,
+            "vicm": vicm, "xs_range": (xs_bottom, xs_top), "top_r10": top_r10, "trims": trims, "history": history, "sizes": sizes, "build": build}
+
+
 def main(argv):
-    parser = argparse.ArgumentParser(description="Hand sizing of the conveyor")
-    parser.add_argument("--write", action="store_true", help="rewrite design/iamp/conveyor.spice")
+    parser = argparse.ArgumentParser(description="Hand sizing of the amplifier")
+    parser.add_argument("--write", action="store_true", help="rewrite design/iamp/prims.toml and design/iamp/iamp.spice")
     parser.add_argument("--quick", action="store_true", help="tt alone")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIZING_JOBS", "2")))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "sizing"))
@@ -822,47 +919,90 @@ def main(argv):
         print(f"sizing: {error}")
         return 2
     try:
-        devices = choose(tables)
-        unit_l = unit_length(args.out)
-        # the bottom of the swing puts the switches' sources near 0.4 V
-        switches = size_switches(args.out, 0.4)
-        support = choose_support(tables, devices, unit_l)
-        text = schematic(devices, unit_l, switches, support)
-        if args.write:
-            with open(SCHEMATIC, "w") as out:
-                out.write(text)
-        elif not os.path.isfile(SCHEMATIC) or open(SCHEMATIC).read() != text:
-            print(f"sizing: {os.path.relpath(SCHEMATIC, ROOT)} differs from the sizes chosen here; run sizing/iamp.py --write")
-            return 2
-
-        ron = {point.name: switch_resistance(point, switches, 0.4, args.out) for point in points}
-        ceiling = {point.name: sense_ceiling(point, switches[0], args.out) for point in points}
-        hand = {point.name: hand_point(point, tables, devices, ron, ceiling) for point in points}
-    except (gmid.TableError, spice.SimError) as error:
+        block_sizes = size_block(tables, args.out)
+        driver = {point.name: driver_resistance(point, INV_DRIVE[1], args.out) for point in points}
+        mismatch = trimplan.resistor_mismatch(block_sizes["unit_l"])
+        slope = trimplan.vth_slope("nfet_01v8")
+    except (gmid.TableError, spice.SimError, block.BlockError, trimplan.PlanError, ValueError) as error:
         print(f"sizing: {error}")
         return 2
-
-    # VICM: the middle of the window that every point allows
-    low_point, low = budget.worst({name: h["vicm_low"] for name, h in hand.items()}, "max")
-    high_point, high = budget.worst({name: h["vicm_high"] for name, h in hand.items()}, "min")
-    vicm = round((low + high) / 2, 2)
+    devices, unit_l, support, hand, vicm, trims, history, sizes, build = (
+        block_sizes[key] for key in ("devices", "unit_l", "support", "hand", "vicm", "trims", "history", "sizes", "build"))
+    (low_point, low), (high_point, high) = block_sizes["low"], block_sizes["high"]
+    for path, text in ((PRIMS, build.prims_text), (IAMP, build.iamp_text)):
+        if args.write:
+            with open(path, "w") as out:
+                out.write(text)
+        elif not os.path.isfile(path) or open(path).read() != text:
+            print(f"sizing: {os.path.relpath(path, ROOT)} differs from the sizes chosen here; run sizing/iamp.py --write")
+            return 2
 
     print("Devices per side (W and L in um)")
     for dev in devices.values():
         print(f"  {dev.name:<4} {dev.kind} W {dev.w:7.2f} L {dev.l:4.2f} nf {dev.nf:<3} {dev.role}")
     print(f"  resistor unit res_high_po_0p35 l = {unit_l:.3f} um for {R_UNIT:.0f} Ohm at tt")
-    for gain, units in R1_UNITS.items():
-        print(f"  R1 at G={gain}: {units[1]} units in {units[0]}, {value_of(units):.0f} Ohm")
-    print(f"  R2: two halves of {R2_HALF_UNITS} unit, {2 * R2_HALF_UNITS * R_UNIT:.0f} Ohm")
+    print(f"  R2: two halves of {R2_HALF.series} x {R2_HALF.parallel} units, {r2_total():.0f} Ohm")
     print(f"  M9's node: {C_MIRROR_UNITS} MiM units to vss")
     print(f"  T-network: {C_TEE_UNITS} MiM units of {C_UNIT_SIDE:g} x {C_UNIT_SIDE:g} um per capacitor, "
           f"{value_of(R_TEE_UNITS):.0f} Ohm to vss, {value_of(R_SERIES_UNITS):.0f} Ohm to p; "
           f"M3 degeneration {value_of(R_DEGEN_UNITS):.0f} Ohm")
-    print(f"  switches: sense W {switches[0]:g} um, force W {switches[1]:g} um, L 0.15 um, nfet, gate on vdd")
+    print(f"  switches, nfet, L {SWITCH_L:g} um: sense W {sizes.sense_w:g} um (body on xs), force W {sizes.force_w:g} um, "
+          "trim transmission gates " + ", ".join(f"G={g} Wn/Wp {w[0]:g}/{w[1]:g} um" for g, w in sizes.trim_w.items())
+          + ", each at most " + "/".join(f"{100 * v:g}" for v in TRIM_RON_SHARE.values()) + f" % of its largest bit from {block_sizes['xs_range'][0]:.3f} to "
+          f"{block_sizes['xs_range'][1]:.3f} V; a 10/20 um gate is {block_sizes['top_r10'][1]:.0f} Ohm at worst ({block_sizes['top_r10'][0]})")
+    print(f"  inverters, L {SWITCH_L:g} um: first Wn/Wp {INV_IN[0]:g}/{INV_IN[1]:g} um, driver {INV_DRIVE[0]:g}/{INV_DRIVE[1]:g} um; "
+          "R2 is fixed in this release and has no switch")
+    print(f"  nfet bias line, units of {NBIAS_UNIT:g}/1 um at {NBIAS_UNIT_CURRENT * 1e6:g} uA: "
+          + ", ".join(f"{k} {v}" for k, v in support.nbias_units.items()))
+    print(f"  pfet bias line, units of {support.pbias_unit:g}/{SOURCE_L:g} um: "
+          + ", ".join(f"{k} {v}" for k, v in support.pbias_units.items())
+          + f"; vcas diode two halves of {support.vcas_half_w:g}/{VCAS_L:g} um")
+    print(f"  CMFB: pair 4 x {CMFB_PAIR_FINGER:g}/1 um, load 4 x {CMFB_LOAD_FINGER:g}/1 um, tail {CMFB_TAIL * 1e6:g} uA, "
+          f"{CMFB_CAP_UNITS} MiM units; VCM divider two units of l = {support.vcm_l:.3f} um")
     print(f"VICM window {low:.3f} V ({low_point}) to {high:.3f} V ({high_point}); VICM = {vicm:.2f} V")
     zout_hand = hand_zout(CORNERS[0], tables, devices)
     print(f"hand model at tt: follower output impedance {zout_hand:.3f} Ohm at 100 kHz, "
-          f"untrimmed gain at G=10 {hand_gain_db(zout_hand, 10, tables, devices):.3f} dB")
+          f"gain at G=10 with R1 = 1 kOhm {hand_gain_db(zout_hand, 1000.0, tables, devices):.3f} dB")
+
+    print("R1 and its trim, each a count of the unit; bit k is switched by trim k")
+    for gain in GAINS:
+        t = trims[gain]
+        bits = ", ".join(f"{b.series} x {b.parallel}" for b in t.bits)
+        print(f"  G={gain:<3} branch {t.branch.series} x {t.branch.parallel} (series x parallel), bits {bits}, {t.units} units")
+    for attempt, gain, value in history:
+        print(f"  drawing pass {attempt}: G={gain} gain at code 4, tt, {value:.3f} dB")
+    n_tt = tables[("nfet", "tt", 27)]
+    m2_tt = n_tt.bias(devices["m2"].l, devices["m2"].w, I1)
+    copy = trimplan.copy_sigma(m2_tt.gm_id, devices["m2"].w, devices["m2"].l, slope)
+    print(f"hand mismatch: resistor unit sigma {100 * mismatch.unit_sigma:.2f} % (body {100 * mismatch.body_sigma:.2f} %, "
+          f"head {100 * mismatch.head_sigma:.2f} %, body share {100 * mismatch.body_share:.1f} %); "
+          f"M4 against M2 {100 * copy:.2f} % per side")
+    three_sigma = {}
+    step_mismatch = {}
+    for gain in GAINS:
+        sigma = trimplan.gain_sigma(mismatch.unit_sigma, trims[gain].branch, R2_HALF, copy)
+        three_sigma[gain] = trimplan.db(1 + 3 * sigma)
+        step_mismatch[gain] = trimplan.db(1 + 3 * trimplan.largest_step_sigma(trims[gain], R_UNIT, mismatch.unit_sigma)) / 2
+        print(f"  G={gain}: gain sigma {100 * sigma:.2f} %, 3 sigma {three_sigma[gain]:.3f} dB; "
+              f"3 sigma of the code 3 to 4 step, halved, {step_mismatch[gain]:.4f} dB")
+
+    print("Array areas, estimated from unit counts (design review R15)")
+    area_total = 0.0
+    for name, units, length in (("iamp_r1", sum(t.units for t in trims.values()), unit_l),
+                                ("iamp_r2", 2 * R2_HALF.units, unit_l),
+                                ("iamp_rloop", 2 * (R_DEGEN_UNITS[1] + R_TEE_UNITS[1] + R_SERIES_UNITS[1]), unit_l),
+                                ("iamp_vcm", 2, support.vcm_l)):
+        width, height = resistor_area(units, length)
+        area_total += width * height
+        print(f"  {name:<11} {units:4d} units in one row: {width:6.1f} x {height:5.1f} um, {width * height:8.0f} um2")
+    for gain in GAINS:
+        t = trims[gain]
+        print(f"    of which G={gain}: branch {t.branch.units} units, trim {t.units - t.branch.units} units")
+    mim_units = 2 * (2 * C_TEE_UNITS + C_MIRROR_UNITS) + CMFB_CAP_UNITS
+    side = mim_area(mim_units)
+    area_total += side * side
+    print(f"  iamp_comp   {mim_units:4d} MiM units with a ring of dummies: {side:6.1f} x {side:5.1f} um, {side * side:8.0f} um2")
+    print(f"  arrays alone {area_total:.0f} um2 against the stretch area of {AREA_STRETCH:.0f} um2 for the whole block (printed only)")
     print()
 
     lines = []
@@ -880,12 +1020,16 @@ def main(argv):
             Line("output node: room below", name, h["out_low_room"], 0.0, "min", "V"),
             Line("output node: room above", name, h["out_high_room"], 0.0, "min", "V"),
         ]
+        for line_name, width in gate_lines(sizes).items():
+            tau = driver[name] * width * 1e-6 * (SWITCH_L * 1e-6 * COX + GATE_OVERLAP)
+            lines.append(Line(f"switch gate line {line_name}: R x C", name, tau * 1e9, GATE_TAU_MAX * 1e9, "max", "ns",
+                              f"driver pfet {driver[name]:.0f} Ohm, {width:g} um of gates"))
 
-    vcas = {point.name: hand[point.name]["vcas"] for point in points}
     results = {}
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(sim_point, point, vicm, vcas[point.name], args.out, reference_widths(devices)) for point in points]
+            futures = [pool.submit(sim_point, point, vicm, build, os.path.join(args.out, "points"), point in CORNERS)
+                       for point in points]
             for future in futures:
                 name, figures = future.result()
                 results[name] = figures
@@ -893,48 +1037,29 @@ def main(argv):
         print(f"sizing: {error}")
         return 2
 
-    full = {}
-    try:
-        with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(sim_full_point, point, vicm, args.out, point in CORNERS) for point in points]
-            for future in futures:
-                name, figures = future.result()
-                full[name] = figures
-    except (spice.SimError, ValueError) as error:
-        print(f"sizing: {error}")
-        return 2
-
     for point in points:
         f = results[point.name]
         name = point.name
-        for mode, label in (("g1", "G=1"), ("g100", "G=100"), ("cm", "common mode")):
+        for mode, label in (("g1", "G=1"), ("g100", "G=100"), ("cm", "common mode"), ("cmfb", "CMFB")):
             m = f[f"loop_{mode}"]
             note = f"crossover {m.crossover_hz / 1e6:.1f} MHz, loop gain {m.dc_db:.0f} dB"
-            lines.append(Line(f"follower loop {label}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
-            lines.append(Line(f"follower loop {label}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
+            loop = "CMFB loop" if mode == "cmfb" else f"follower loop {label}"
+            lines.append(Line(f"{loop}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
+            lines.append(Line(f"{loop}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
         lines.append(Line("follower output impedance 100 kHz", name, f["zout"], ZOUT_MAX, "max", "Ohm"))
         for gain in (1, 100):
             # a second-order loop with 60 degrees of phase margin peaks by about 0.3 dB when closed
             lines.append(Line(f"closed-loop follower peaking G={gain}", name, f[f"peaking_g{gain}"], PEAKING_MAX, "max", "dB",
                               "vin to the R1 terminals, 1 kHz to 1 GHz"))
-        worst_idd = max(f[f"idd_g{g}"] for g in R1_UNITS)
-        lines.append(Line("conveyor supply current", name, worst_idd * 1e3, (IDD_MAX - IDD_OTHERS) * 1e3, "max", "mA",
-                          "worst gain; the limit keeps 0.06 mA for the rest of the block"))
-        g = full[name]
-        m = g["cmfb"]
-        note = f"crossover {m.crossover_hz / 1e6:.1f} MHz, loop gain {m.dc_db:.0f} dB"
-        lines.append(Line("CMFB loop: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
-        lines.append(Line("CMFB loop: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
-        worst_cm = max(abs(g[f"cm_error_g{gain}"]) for gain in R1_UNITS)
-        lines.append(Line("output common mode against vdd/2", name, worst_cm * 1e3, CM_ERROR_MAX * 1e3, "max", "mV",
-                          "own bias and CMFB, worst gain"))
-        block = max(g[f"block_idd_g{gain}"] for gain in R1_UNITS)
-        lines.append(Line("block supply current with iref", name, block * 1e3, IDD_MAX * 1e3, "max", "mA",
-                          "G=" + "/".join(f"{g[f'block_idd_g{gain}'] * 1e3:.3f}" for gain in R1_UNITS) + " mA"))
-        if "ripple" in g:
-            lines.append(Line("power-up: output common-mode ripple", name, g["ripple"] * 1e3, RIPPLE_MAX * 1e3, "max", "mV",
-                              f"6 to 10 us after a 1 us ramp, {g['power_up_idd'] * 1e3:.3f} mA"))
-            lines.append(Line("power-up: settled common mode error", name, abs(g["power_up_settled"]) * 1e3,
+        for gain in GAINS:
+            lines.append(Line(f"block supply current G={gain}", name, f["idd"][gain] * 1e3, IDD_MAX * 1e3, "max", "mA",
+                              "with iref, trim code 4"))
+        worst_cm = max(abs(f["cm_error"][gain]) for gain in GAINS)
+        lines.append(Line("output common mode against vdd/2", name, worst_cm * 1e3, CM_ERROR_MAX * 1e3, "max", "mV", "worst gain"))
+        if "ripple" in f:
+            lines.append(Line("power-up: output common-mode ripple", name, f["ripple"] * 1e3, RIPPLE_MAX * 1e3, "max", "mV",
+                              f"6 to 10 us after a 1 us ramp, {f['power_up_idd'] * 1e3:.3f} mA"))
+            lines.append(Line("power-up: settled common mode error", name, abs(f["power_up_settled"]) * 1e3,
                               CM_ERROR_MAX * 1e3, "max", "mV"))
         lines.append(Line("output noise G=10, 1 Hz-10 MHz", name, f["noise"] * 1e3, NOISE_MAX * 1e3, "max", "mVrms"))
         if name == "tt":
@@ -942,15 +1067,22 @@ def main(argv):
             for label, value in f["noise_parts"].items():
                 print(f"  {label:<22} {value * 1e3:7.4f} mVrms, {100 * value ** 2 / f['noise'] ** 2:5.1f} % of the power")
         lines.append(Line("THD G=1, 1 MHz, 0.8 Vpp", name, f["thd_db"], THD_TARGET, "max", "dB"))
-        if name == "tt":
-            for gain in R1_UNITS:
-                ideal = 20 * math.log10(2 * R2_HALF_UNITS * R_UNIT / value_of(R1_UNITS[gain]))
-                error = f[f"gain_g{gain}_db"] - ideal
-                lines.append(Line(f"untrimmed gain error G={gain}", name, abs(error), GAIN_ERROR, "max", "dB",
-                                  f"gain {f[f'gain_g{gain}_db']:.3f} dB against {ideal:.1f}"))
-        else:
-            for gain in R1_UNITS:
-                print(f"  untrimmed gain G={gain} at {name}: {f[f'gain_g{gain}_db']:.3f} dB")
+
+        # the trim at 27 C and 1.8 V with the point's process and passives, then the gain at
+        # the point's own temperature and supply with that code
+        for gain in GAINS:
+            try:
+                lines += trim_lines(name, gain, f["gains27"][gain], f["gains"][gain], three_sigma[gain], step_mismatch[gain])
+            except trimplan.PlanError as error:
+                print(f"sizing: G={gain} at {name}: {error}")
+                return 2
+            if name == "tt":
+                branch_g, bits_g = trims[gain].conductances(R_UNIT)
+                mid = trimplan.code_conductance(branch_g, bits_g, trimplan.MID_CODE)
+                ideal = 20 * math.log10(r2_total() * mid)
+                own = f["gains"][gain][trimplan.MID_CODE]
+                lines.append(Line(f"gain at code 4 against R2/R1 G={gain}", name, abs(own - ideal), GAIN_ERROR,
+                                  "max", "dB", f"{own:.3f} dB against {ideal:.3f}"))
 
     print()
     for line in lines:

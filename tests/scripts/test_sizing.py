@@ -1,21 +1,26 @@
 #!/usr/bin/env python3
-"""Tests of the sizing code: budget lines, worst-case picks, loop margins, run outputs, and
-the hand model against a plain ngspice AC run of the schematic at tt."""
+"""Tests of the sizing code: budget lines, worst-case picks, loop margins, run outputs, the
+trim plan and its lines, the hand mismatch against the kit's mismatch in ngspice, the top
+level's instances, and the hand model against plain ngspice AC runs of the block at tt."""
 
 import cmath
 import math
 import os
 import shutil
+import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
+import block  # noqa: E402
 import budget  # noqa: E402
 import gmid  # noqa: E402
 import iamp  # noqa: E402
 import spice  # noqa: E402
+import trimplan  # noqa: E402
 
 
 class Lines(unittest.TestCase):
@@ -185,9 +190,9 @@ class RunOutputs(unittest.TestCase):
             iamp.noise_parts("onoise_total = 4.7e-04\n")
         parts = iamp.noise_parts(
             "onoise_total = 5e-04\n"
-            "onoise_total.m.xa.xm4.msky130_fd_pr__nfet_01v8 = 3e-04\n"
-            "onoise_total.m.xa.xm4.msky130_fd_pr__nfet_01v8.1overf = 2e-04\n"
-            "onoise_total.m.xb.xm4.msky130_fd_pr__nfet_01v8 = 4e-04\n"
+            "onoise_total.m.xiamp.xnmirror.xm4a.msky130_fd_pr__nfet_01v8 = 3e-04\n"
+            "onoise_total.m.xiamp.xnmirror.xm4a.msky130_fd_pr__nfet_01v8.1overf = 2e-04\n"
+            "onoise_total.m.xiamp.xnmirror.xm4b.msky130_fd_pr__nfet_01v8 = 4e-04\n"
         )
         self.assertAlmostEqual(parts["M4 a and b"], 5e-04)
 
@@ -216,8 +221,30 @@ class Tables(unittest.TestCase):
         self.assertRegex(str(caught.exception), r"not_a_number\.csv:\d+")
 
 
+def committed_build(folder):
+    """The cells of the committed prims.toml, built by hiltile, and the committed top level."""
+    subprocess.run([iamp.HILTILE, "build", os.path.dirname(iamp.PRIMS), "--out", folder], check=True, capture_output=True)
+    cells = os.path.join(folder, "spice")
+    with open(iamp.PRIMS) as prims, open(iamp.IAMP) as top:
+        return iamp.Build(cells, block.read_ports(cells), iamp.IAMP, prims.read(), top.read())
+
+
+def code4_r1(gain):
+    """R1 at G=gain and trim code 4, from the committed prims.toml read as TOML."""
+    with open(iamp.PRIMS, "rb") as source:
+        design = tomllib.load(source)
+    array = next(cell for cell in design["resistor_array"] if cell["name"] == "iamp_r1")
+    branches = {branch["name"]: branch for branch in array["branches"]}
+    conductance = 0.0
+    for name in (f"g{gain}", f"g{gain}_t2"):
+        branch = branches[name]
+        conductance += branch["parallel"] / (branch["series"] * iamp.R_UNIT)
+    return 1 / conductance
+
+
 class HandAgainstSimulation(unittest.TestCase):
-    """The hand model's output impedance and G=10 gain against a plain AC run at tt.
+    """The hand model's output impedance and G=10 gain against plain AC runs of the whole
+    block, built from the committed prims.toml, at tt.
 
     The tables hold Vds = 0.9 V, where M2, M3 and M5 sit at 0.2 to 0.5 V in the circuit,
     so the hand model reads their gain high and the impedance low by about a third. The
@@ -229,41 +256,260 @@ class HandAgainstSimulation(unittest.TestCase):
         cls.tables = iamp.load_tables()
         cls.devices = iamp.choose(cls.tables)
         cls.folder = tempfile.mkdtemp()
+        cls.build = committed_build(os.path.join(cls.folder, "cells"))
 
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
-    def simulate(self, gain, body, control, name):
-        point = iamp.CORNERS[0]
-        deck = iamp.bench(point, 1.2, 1.0, gain, body, control, references=iamp.reference_widths(self.devices))
+    def simulate(self, gain, body, control, name, joins=None):
+        deck = iamp.deck(iamp.CORNERS[0], self.build, 1.2, body, control, gain=gain, joins=joins)
         return spice.run(deck, self.folder, name)
 
     def test_output_impedance(self):
         hand = iamp.hand_zout(iamp.CORNERS[0], self.tables, self.devices)
-        text = self.simulate(100, iamp.INPUTS_DC + "\niz 0 ra dc 0 ac 1", "ac lin 1 100k 100k\nlet z = mag(v(ra))\nprint z", "zout")
+        body = iamp.INPUTS_DC + "\niz 0 r1a_g100 dc 0 ac 1"
+        text = self.simulate(100, body, "ac lin 1 100k 100k\nlet z = mag(v(r1a_g100))\nprint z", "zout", joins=block.JOINS)
         simulated = spice.values(text, ["z"])["z"]
         ratio = hand / simulated
         self.assertTrue(0.55 <= ratio <= 1.25, f"hand {hand:.4f} Ohm against ngspice {simulated:.4f} Ohm")
         self.assertFalse(0.55 <= 2 * ratio <= 1.25)
         self.assertFalse(0.55 <= ratio / 2 <= 1.25)
 
-    def test_the_committed_schematic_has_the_chosen_sizes(self):
-        unit_l = iamp.unit_length(self.folder)
-        switches = iamp.size_switches(self.folder, 0.4)
-        with open(iamp.SCHEMATIC) as committed:
-            support = iamp.choose_support(self.tables, self.devices, unit_l)
-            self.assertEqual(committed.read(), iamp.schematic(self.devices, unit_l, switches, support),
-                             "design/iamp/conveyor.spice is stale: run sizing/iamp.py --write")
-
     def test_gain_at_g10(self):
         hand_z = iamp.hand_zout(iamp.CORNERS[0], self.tables, self.devices)
-        hand = iamp.hand_gain_db(hand_z, 10, self.tables, self.devices)
-        body = "vip vinp 0 dc {vicm} ac 0.5\nvin vinn 0 dc {vicm} ac -0.5"
-        text = self.simulate(10, body, "ac lin 1 100k 100k\nlet gdb = db(mag(v(voutp) - v(voutn)))\nprint gdb", "gain")
+        hand = iamp.hand_gain_db(hand_z, code4_r1(10), self.tables, self.devices)
+        text = self.simulate(10, iamp.AC_INPUTS, "ac lin 1 100k 100k\nlet gdb = db(mag(v(voutp) - v(voutn)))\nprint gdb", "gain")
         simulated = spice.values(text, ["gdb"])["gdb"]
         # a factor of 2 is 6 dB
         self.assertLess(abs(hand - simulated), 0.5, f"hand {hand:.3f} dB against ngspice {simulated:.3f} dB")
+
+    def test_the_top_level_instantiates_every_cell_of_prims_toml(self):
+        self.assertEqual(self.build.iamp_text, block.iamp_spice(self.build.ports),
+                         "design/iamp/iamp.spice is stale: run sizing/iamp.py --write")
+        used = {line.split()[-1] for line in self.build.iamp_text.splitlines() if line.startswith("x")}
+        self.assertEqual(used, set(self.build.ports))
+
+
+class CommittedSizes(unittest.TestCase):
+    """The committed prims.toml and iamp.spice are what the sizing code draws now."""
+
+    def test_the_sizing_draws_the_committed_files(self):
+        folder = tempfile.mkdtemp()
+        try:
+            drawn = iamp.size_block(iamp.load_tables(), folder)["build"]
+        finally:
+            shutil.rmtree(folder)
+        with open(iamp.PRIMS) as prims:
+            self.assertEqual(prims.read(), drawn.prims_text, "design/iamp/prims.toml is stale: run sizing/iamp.py --write")
+        with open(iamp.IAMP) as top:
+            self.assertEqual(top.read(), drawn.iamp_text, "design/iamp/iamp.spice is stale: run sizing/iamp.py --write")
+
+
+class TrimPlan(unittest.TestCase):
+    UNIT = 5000.0
+
+    def test_bits_double_from_a_string_or_a_parallel_group(self):
+        forms = [(f.series, f.parallel) for f in trimplan.bit_forms(trimplan.Form(12, 1))]
+        self.assertEqual(forms, [(12, 1), (6, 1), (3, 1)])
+        forms = [(f.series, f.parallel) for f in trimplan.bit_forms(trimplan.Form(2, 1))]
+        self.assertEqual(forms, [(2, 1), (1, 1), (1, 2)])
+        forms = [(f.series, f.parallel) for f in trimplan.bit_forms(trimplan.Form(1, 3))]
+        self.assertEqual(forms, [(1, 3), (1, 6), (1, 12)])
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.bit_forms(trimplan.Form(6, 1))
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.bit_forms(trimplan.Form(2, 2))
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.Form(0, 3)
+
+    def test_bit0_just_past_the_step_gives_way_to_a_finer_one(self):
+        # one parallel unit (0.2 mS) on a 9.8 mS branch steps by 0.1755 dB at code 0
+        g0 = 1 / self.UNIT
+        needed = 9.8e-3 + trimplan.MID_CODE * g0
+        step = 20 * math.log10(1 + g0 / 9.8e-3)
+        self.assertEqual(trimplan.choose_bit0(needed, self.UNIT, step + 1e-6), trimplan.Form(1, 1))
+        self.assertEqual(trimplan.choose_bit0(needed, self.UNIT, step - 1e-6), trimplan.Form(2, 1))
+
+    def test_the_branch_puts_the_target_at_code_4(self):
+        trim = trimplan.plan(10, 1.0e-3, self.UNIT, 0.17)
+        branch_g, bits_g = trim.conductances(self.UNIT)
+        mid = trimplan.code_conductance(branch_g, bits_g, trimplan.MID_CODE)
+        self.assertLessEqual(abs(mid - 1.0e-3), bits_g[0] / 4)
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.code_conductance(branch_g, bits_g, 8)
+
+    def test_steps_need_8_rising_codes(self):
+        rising = [0.1 * k for k in range(8)]
+        self.assertEqual(len(trimplan.steps_db(rising)), 7)
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.steps_db(rising[:7])
+        falling = rising[:]
+        falling[5], falling[6] = falling[6], falling[5]
+        with self.assertRaises(trimplan.PlanError):
+            trimplan.steps_db(falling)
+
+    def test_best_code_in_both_orders_and_on_a_tie(self):
+        gains = [-0.6, -0.4, -0.2, -0.05, 0.12, 0.3, 0.5, 0.7]
+        self.assertEqual(trimplan.best_code(gains, 0.0), 3)
+        self.assertEqual(trimplan.best_code([-g for g in reversed(gains)], 0.0), 4)
+        self.assertEqual(trimplan.best_code([-0.3, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1], 0.0), 1)
+
+
+class TrimLines(unittest.TestCase):
+    """The trim's lines from made-up code sweeps."""
+
+    @staticmethod
+    def sweep(first, step):
+        return [first + step * code for code in range(8)]
+
+    def lines(self, at27, own, three_sigma=0.2, step_mismatch=0.01, name="ss_hot"):
+        return {line.name.split(" G=")[0]: line for line in iamp.trim_lines(name, 10, at27, own, three_sigma, step_mismatch)}
+
+    def test_a_drift_just_past_the_window_misses(self):
+        at27 = self.sweep(19.4, 0.15)  # code 4 at 20.0 dB
+        step = 0.15
+        edge = iamp.TRIM_WINDOW - step / 2 - 0.01
+        ok = self.lines(at27, [g + edge - 1e-4 for g in at27])
+        self.assertTrue(ok["trim: step/2 + drift + mismatch"].met)
+        past = self.lines(at27, [g + edge + 1e-4 for g in at27])
+        self.assertFalse(past["trim: step/2 + drift + mismatch"].met)
+        # the same drift downwards
+        self.assertFalse(self.lines(at27, [g - edge - 1e-4 for g in at27])["trim: step/2 + drift + mismatch"].met)
+
+    def test_a_step_just_past_its_limit_misses(self):
+        self.assertTrue(self.lines(self.sweep(19.3, 0.2 - 1e-4), self.sweep(19.3, 0.2))["trim step"].met)
+        self.assertFalse(self.lines(self.sweep(19.3, 0.2 + 1e-4), self.sweep(19.3, 0.2))["trim step"].met)
+
+    def test_the_reach_holds_the_offset_in_its_own_direction(self):
+        # code 4 reads 0.1 dB high: the reach below must cover 3 sigma plus 0.1 dB
+        at27 = self.sweep(19.5, 0.15)
+        below = self.lines(at27, at27)["trim reach below code 4"]
+        self.assertAlmostEqual(below.limit, 0.3)
+        self.assertTrue(below.met)
+        self.assertFalse(self.lines(at27, at27, three_sigma=0.61)["trim reach below code 4"].met)
+        above = self.lines(at27, at27)["trim reach above code 4"]
+        self.assertAlmostEqual(above.limit, 0.2)
+        low = self.sweep(19.3, 0.15)  # code 4 reads 0.1 dB low
+        self.assertAlmostEqual(self.lines(low, low)["trim reach above code 4"].limit, 0.3)
+
+    def test_a_short_or_flat_sweep_fails(self):
+        at27 = self.sweep(19.4, 0.15)
+        with self.assertRaises(trimplan.PlanError):
+            iamp.trim_lines("tt", 10, at27[:7], at27, 0.2, 0.01)
+        with self.assertRaises(trimplan.PlanError):
+            iamp.trim_lines("tt", 10, at27, at27[:7], 0.2, 0.01)
+        with self.assertRaises(trimplan.PlanError):
+            iamp.trim_lines("tt", 10, [20.0] * 8, at27, 0.2, 0.01)
+
+
+class Mismatch(unittest.TestCase):
+    """Hand mismatch from the kit's constants against the kit's own mismatch in ngspice: one
+    deck with 100 instances, each with its own draw, at tt_mm."""
+
+    def sample(self, lines, control, count):
+        folder = tempfile.mkdtemp()
+        try:
+            deck = ["* mismatch sample", f".lib {spice.library()} tt_mm", ".option seed=11", *lines, ".control",
+                    "set num_threads=1", "op", f"let r = vector({count})", *control,
+                    "let m = mean(r)", "let s = sqrt(mean((r - m) * (r - m)))", "print m s", ".endc", ".end", ""]
+            text = spice.run("\n".join(deck), folder, "mc")
+        finally:
+            shutil.rmtree(folder)
+        found = spice.values(text, ["m", "s"])
+        return found["s"] / found["m"]
+
+    def test_resistor_unit_sigma(self):
+        unit_l = 4.055
+        hand = trimplan.resistor_mismatch(unit_l).unit_sigma
+        lines = []
+        for k in range(100):
+            lines += [f"v{k} a{k} 0 1", f"x{k} a{k} 0 0 sky130_fd_pr__res_high_po_0p35 l={unit_l}"]
+        control = [f"let r[{k}] = -1 / i(v{k})" for k in range(100)]
+        simulated = self.sample(lines, control, 100)
+        # 100 draws hold the sigma to about 7 %; a factor of 2 falls far outside
+        self.assertTrue(0.75 <= hand / simulated <= 1.33, f"hand {hand:.4f} against ngspice {simulated:.4f}")
+
+    def test_mirror_copy_sigma(self):
+        # M2's size at its current: one device's current spread is the copy's over sqrt(2)
+        w, l, current = 87.0, 1.0, 120e-6
+        table = gmid.load("nfet_01v8", "tt", 27)
+        bias = table.bias(l, w, current)
+        hand = trimplan.copy_sigma(bias.gm_id, w, l, trimplan.vth_slope("nfet_01v8")) / math.sqrt(2)
+        lines = [f"vg g 0 {bias.vgs:.4f}"]
+        for k in range(100):
+            lines += [f"v{k} d{k} 0 0.9", f"x{k} d{k} g 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf=6"]
+        control = [f"let r[{k}] = -i(v{k})" for k in range(100)]
+        simulated = self.sample(lines, control, 100)
+        self.assertTrue(0.6 <= hand / simulated <= 1.6, f"hand {hand:.4f} against ngspice {simulated:.4f}")
+
+    def test_a_missing_kit_or_constant_fails(self):
+        old = os.environ.get("PDK_ROOT")
+        os.environ["PDK_ROOT"] = "/nonexistent/nokit"
+        try:
+            with self.assertRaises(trimplan.PlanError):
+                trimplan.resistor_mismatch(4.055)
+        finally:
+            os.environ["PDK_ROOT"] = old
+        folder = tempfile.mkdtemp()
+        try:
+            path = os.path.join(folder, "garbled.spice")
+            with open(path, "w") as out:
+                out.write("+ rhead_ps = {seven}\n")
+            with self.assertRaises(trimplan.PlanError):
+                trimplan.kit_constant(path, "rhead_ps")
+            with self.assertRaises(trimplan.PlanError):
+                trimplan.kit_constant(path, "rsheet")
+        finally:
+            shutil.rmtree(folder)
+
+    def test_gain_sigma_by_hand(self):
+        # R2 of 2 x 9 units, R1 of 50 units, copy 0.8 % per side
+        sigma = trimplan.gain_sigma(0.02, trimplan.Form(1, 50), trimplan.Form(3, 3), 0.008)
+        self.assertAlmostEqual(sigma, math.sqrt((0.02 / math.sqrt(18)) ** 2 + (0.02 / math.sqrt(50)) ** 2 + 0.008 ** 2 / 2))
+
+
+class Block(unittest.TestCase):
+    """The top level from cells' ports, and its failures."""
+
+    PORTS = {cell: ["a", "b"] for cell in block.NAMED_CELLS}
+
+    def test_a_cell_missing_from_the_build_fails(self):
+        ports = dict(self.PORTS)
+        del ports["iamp_r1"]
+        with self.assertRaises(block.BlockError):
+            block.block_lines(ports)
+
+    def test_an_unconnected_port_fails(self):
+        with self.assertRaises(block.BlockError):
+            block.instance("x", "iamp_sense", {"iamp_sense": ["a", "b", "on", "vss"]}, {"a": "xsa", "b": "r1a_g1"}, {})
+
+    def test_joins_rename_nets_and_a_break_leaves_them_apart(self):
+        ports = {"iamp_nmirror": ["gda", "gma", "vss"]}
+        joined = block.instance("nmirror", "iamp_nmirror", ports, {"gda": "gda", "gma": "gma", "vss": "vss"}, block.JOINS)
+        self.assertEqual(joined, "xnmirror gda gda vss iamp_nmirror")
+        broken = block.instance("nmirror", "iamp_nmirror", ports, {"gda": "gda", "gma": "gma", "vss": "vss"}, {})
+        self.assertEqual(broken, "xnmirror gda gma vss iamp_nmirror")
+
+    def test_a_netlist_without_a_subckt_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            with open(os.path.join(folder, "iamp_r1.spice"), "w") as out:
+                out.write("* no subcircuit here\n")
+            with self.assertRaises(block.BlockError):
+                block.read_ports(folder)
+            os.remove(os.path.join(folder, "iamp_r1.spice"))
+            with self.assertRaises(block.BlockError):
+                block.read_ports(folder)
+        finally:
+            shutil.rmtree(folder)
+
+    def test_a_device_that_is_not_whole_units_fails(self):
+        with self.assertRaises(block.BlockError):
+            block.mirror_units(iamp.Device("m2", "nfet", 87.0, 1.0, 6, ""), 14.0)
+        self.assertEqual(block.mirror_units(iamp.Device("m2", "nfet", 87.0, 1.0, 6, ""), 14.5), 6)
+        with self.assertRaises(ValueError):
+            iamp.whole_units(14e-6, 5e-6, "tail")
 
 
 if __name__ == "__main__":

@@ -443,6 +443,16 @@ impl<'a> Reader<'a> {
         }
     }
 
+    /// Each side of a quad sits in pockets tied to its own source, so the sources and the
+    /// gates must differ; a shared drain, as in a pair of source followers, is allowed.
+    fn distinct_pockets(&mut self, a: &Option<Terminals>, b: &Option<Terminals>, at: usize, path: &str) {
+        if let (Some(a), Some(b)) = (a, b) {
+            if a.s == b.s || a.g == b.g {
+                self.fail(at, path, "groups a and b of a quad must differ in source and gate");
+            }
+        }
+    }
+
     fn quad(&mut self, table: &DeTable<'a>, at: usize, path: &str) -> Option<QuadParams> {
         self.only(table, path, &["name", "device", "w", "l", "fingers", "dummies", "a", "b", "well", "ring"]);
         let name = self.cell_name(table, at, path);
@@ -458,7 +468,7 @@ impl<'a> Reader<'a> {
         let dummies = self.dummies(table, at, path);
         let a = self.terminals(table, at, path, "a");
         let b = self.terminals(table, at, path, "b");
-        self.distinct_groups(&a, &b, at, path);
+        self.distinct_pockets(&a, &b, at, path);
         let well = self.net(table, at, path, "well");
         let ring = self.net(table, at, path, "ring");
         let (w, w_offset) = w?;
@@ -942,7 +952,12 @@ b = { d = "db", g = "gb", s = "s" }
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../design/iamp");
         let design = Design::load(&dir).unwrap();
         let names: Vec<&str> = design.cells.iter().map(|c| c.name()).collect();
-        assert_eq!(names, vec!["iamp_cmfbpair", "iamp_cmfbload"]);
+        // the first cells and one of each kind that the amplifier needs; the whole list is
+        // written by sizing/iamp.py
+        for name in ["iamp_cmfbpair", "iamp_cmfbload", "iamp_inquad", "iamp_nmirror", "iamp_r1", "iamp_comp", "iamp_sense",
+                     "iamp_trimsw_g1", "iamp_invdrive"] {
+            assert!(names.contains(&name), "{name} is not in design/iamp/prims.toml");
+        }
     }
 
     #[test]
@@ -985,6 +1000,24 @@ b = { d = "db", g = "gb", s = "s" }
         assert_eq!(found[0].key, "pair[0].b.d");
         let same = errors(&GOOD.replace("d = \"db\", g = \"gb\"", "d = \"da\", g = \"gb\""));
         assert!(same[0].message.contains("must differ"));
+    }
+
+    #[test]
+    fn a_quad_may_share_its_drain_but_not_its_source() {
+        let quad = |a: &str, b: &str| {
+            format!(
+                "kit = \"sky130A\"\n[[quad]]\nname = \"q\"\ndevice = \"nfet_01v8\"\nw = 4.0\nl = 0.5\nfingers = 2\n\
+                 dummies = 2\na = {a}\nb = {b}\nwell = \"vdd\"\nring = \"vss\"\n"
+            )
+        };
+        let followers = quad("{ d = \"vdd\", g = \"pa\", s = \"la\" }", "{ d = \"vdd\", g = \"pb\", s = \"lb\" }");
+        assert!(Design::parse("t.toml", &followers).is_ok());
+        let one_source = quad("{ d = \"da\", g = \"pa\", s = \"l\" }", "{ d = \"db\", g = \"pb\", s = \"l\" }");
+        let found = errors(&one_source);
+        assert_eq!(found.len(), 1);
+        assert!(found[0].message.contains("differ in source and gate"), "{}", found[0]);
+        let one_gate = quad("{ d = \"da\", g = \"p\", s = \"la\" }", "{ d = \"db\", g = \"p\", s = \"lb\" }");
+        assert!(errors(&one_gate)[0].message.contains("differ in source and gate"));
     }
 
     const KINDS_GOOD: &str = include_str!("../../../tests/cases/cli/kinds_good/prims.toml");

@@ -22,7 +22,7 @@ line and the key while nothing is written.
 ```
 make          # builds every cell and runs the sign-off
 make test     # runs the tests
-make sizing   # hand sizing of the conveyor at every corner and crossing (not run by CI)
+make sizing   # hand sizing of the amplifier at every corner and crossing (not run by CI)
 ```
 
 The layout checks need a Python that can import `klayout.db`. Make takes `$PYTHON`, else
@@ -57,8 +57,8 @@ that failed stands in `signoff/pending` with its reason. The specification is
 |---|---|
 | `crates/hiltile` | the library: geometry, layers and rules, devices, primitives, netlist, GDS and LEF export |
 | `crates/hiltile-cli` | the `hiltile` binary |
-| `design/iamp` | the amplifier's primitive list (`prims.toml`) and the conveyor's schematic (`conveyor.spice`, written by the sizing code) |
-| `sizing` | hand sizing as code: gm/Id sweep decks (`make tables`), `iamp.py` and the model-bin probe |
+| `design/iamp` | the amplifier's primitive cells (`prims.toml`) and its top level (`iamp.spice`), both written by `sizing/iamp.py --write` |
+| `sizing` | hand sizing as code: gm/Id sweep decks (`make tables`), `iamp.py` with the block's cells (`block.py`) and the R1 trims (`trimplan.py`), and the model-bin probe |
 | `views` | committed LEF and SPICE of every cell, equal to the rebuilt ones |
 | `signoff` | sign-off configuration, the locked specification and the open list |
 | `checks` | own layout checks in KLayout Python: common centroid and guard rings |
