@@ -29,6 +29,7 @@ test: variants checks tables
 	$(PYTHON) tests/scripts/checks.py
 	python3 tests/scripts/test_gmid.py
 	python3 tests/scripts/test_sizing.py
+	python3 tests/scripts/test_benches.py
 	bash tests/scripts/m1_vgs.sh
 	bash tests/scripts/mos_bins.sh
 	sizing/mos_bins.sh build/mos_bins

@@ -29,9 +29,16 @@ mkdir -p "$work"
 sed -e "s|@DEVICE@|$device|g" -e "s|@PROCESS@|$process|g" -e "s|@TEMP@|$temp|g" \
     -e "s|@SIGN@|$sign|g" -e "s|@LIB@|$lib|g" "$template" >"$work/gmid.sp"
 
+# the kit's start-up file, as signoff runs ngspice with it
+init="$(dirname "$lib")/spinit"
+[ -f "$init" ] || fail "no ngspice start-up file at $init"
+cp "$init" "$work/.spiceinit"
+
 # ngspice exits 0 after most deck errors, so the log and the data are checked as well
 ( cd "$work" && ngspice -b gmid.sp >ngspice.log 2>&1 ) \
     || fail "ngspice failed, see $work/ngspice.log"
+grep -q "Compatibility modes selected: hs a" "$work/ngspice.log" \
+    || fail "ngspice did not take the kit's start-up file, see $work/ngspice.log"
 if grep -qi '\berror\b' "$work/ngspice.log"; then
     grep -i '\berror\b' "$work/ngspice.log" | head -n 5 >&2
     fail "ngspice reported errors, see $work/ngspice.log"

@@ -7,6 +7,8 @@ lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$lib" ] || { echo "no model library at $lib" >&2; exit 1; }
 work=${1:-build/m1_vgs}
 mkdir -p "$work"
+# the kit's start-up file, as signoff runs ngspice with it
+cp "$(dirname "$lib")/spinit" "$work/.spiceinit"
 printf '%-8s %6s %10s %10s\n' process temp m1_vgs_v i1_vsg_v
 for process in tt ss ff sf fs; do
     for temp in -40 27 85; do
@@ -40,7 +42,7 @@ print vsg
 .endc
 .end
 DECK
-        out=$(ngspice -b "$deck" 2>&1)
+        out=$(cd "$work" && ngspice -b "$(basename "$deck")" 2>&1)
         vgs=$(echo "$out" | awk '/^vgs *=/ {print $3}')
         vsg=$(echo "$out" | awk '/^vsg *=/ {print $3}')
         [ -n "$vgs" ] && [ -n "$vsg" ] || { echo "$out" | tail -20 >&2; echo "no result for $process $temp" >&2; exit 1; }

@@ -6,6 +6,8 @@ lib="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -f "$lib" ] || { echo "no model library at $lib" >&2; exit 1; }
 work=${1:-build/mos_bins}
 mkdir -p "$work"
+# the kit's start-up file, as signoff runs ngspice with it
+cp "$(dirname "$lib")/spinit" "$work/.spiceinit"
 
 # bounds in nm as the library draws to them
 tech=${TECH_RS:-crates/hiltile/src/tech.rs}
@@ -23,7 +25,9 @@ um() {
     awk -v nm="$1" 'BEGIN { text = sprintf("%.3f", nm / 1000); sub(/0+$/, "", text); sub(/\.$/, "", text); print text }'
 }
 
-# each bound and one 5 nm step past it; nf = 2 shows that the bin follows the total width
+# each bound and one 5 nm step past it, under the kit's start-up file, where a bin's upper
+# edge is exclusive; nf = 2 shows that the bin follows the finger width, so hiltile's bound on
+# a device's total width is its own and stricter than the kit's
 # w l nf expected
 points=(
     "1 $(um "$min_l") 1 model"
@@ -35,8 +39,8 @@ points=(
     "$(um $((min_w - 5))) 1 1 none"
     "$(um $((max_w + 5))) 1 1 none"
     "$(um "$max_w") 1 2 model"
-    "$(um $((max_w + 10))) 1 2 none"
-    "$(um $((2 * min_w - 10))) 1 2 model"
+    "$(um $((2 * min_w))) 1 2 model"
+    "$(um $((2 * min_w - 10))) 1 2 none"
 )
 
 write_deck() {
@@ -80,7 +84,7 @@ for point in "${points[@]}"; do
     for device in nfet pfet; do
         name="${device}_w${w}_l${l}_nf${nf}"
         write_deck "$device" "$w" "$l" "$nf" "$work/$name.sp"
-        ngspice -b "$work/$name.sp" >"$work/$name.log" 2>&1 &
+        (cd "$work" && ngspice -b "$name.sp" >"$name.log" 2>&1) &
     done
     wait
 

@@ -66,9 +66,22 @@ def header(point):
     return "\n".join(model_lines(point) + [f".option temp={point.temp}", f".param supply={point.vdd}"])
 
 
+def kit_init():
+    """The kit's ngspice start-up lines (HSPICE compatibility, which the kit's models assume).
+    signoff runs ngspice with them, so every sizing run does too."""
+    path = os.path.join(os.path.dirname(library()), "spinit")
+    if not os.path.isfile(path):
+        raise SimError(f"no ngspice start-up file at {path}")
+    with open(path) as init:
+        return init.read()
+
+
 def run(deck, folder, name):
-    """Runs one deck in batch mode with one thread and returns its output."""
+    """Runs one deck in batch mode with one thread, under the kit's start-up file, and
+    returns its output."""
     os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(kit_init())
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as out:
         out.write(deck)
@@ -84,6 +97,8 @@ def run(deck, folder, name):
     # ngspice exits 0 after most of these, and drops a line it cannot read with a warning
     trouble = r"^Error|error:|singular matrix|Timestep too small|no such vector|not a valid|ignored!|unknown subckt|failed!"
     bad = [line for line in text.splitlines() if re.search(trouble, line, re.I)]
+    if "Compatibility modes selected: hs a" not in text:
+        bad.append("ngspice did not take the kit's start-up file (no 'Compatibility modes selected: hs a')")
     if done.returncode != 0 or bad:
         first = bad[0] if bad else f"exit status {done.returncode}"
         raise SimError(f"{path}: {first.strip()}")

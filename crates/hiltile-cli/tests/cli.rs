@@ -120,12 +120,12 @@ fn garbled_toml() {
 
 #[test]
 fn finger_width_below_the_bins() {
-    refused("size_w_below", ":8: key 'pair[0].w': finger width 0.415 um is outside the 0.42 to 1010 um");
+    refused("size_w_below", ":8: key 'pair[0].w': finger width 0.415 um is outside the 0.42 to 1009.995 um");
 }
 
 #[test]
 fn finger_width_past_the_bins() {
-    refused("size_w_past", ":8: key 'pair[0].w': finger width 1010.005 um is outside the 0.42 to 1010 um");
+    refused("size_w_past", ":8: key 'pair[0].w': finger width 1010 um is outside the 0.42 to 1009.995 um");
 }
 
 #[test]
@@ -135,12 +135,12 @@ fn finger_width_of_1e9_um() {
 
 #[test]
 fn gate_length_below_the_bins() {
-    refused("size_l_below", ":9: key 'pair[0].l': gate length 0.145 um is outside the 0.15 to 20.2 um");
+    refused("size_l_below", ":9: key 'pair[0].l': gate length 0.145 um is outside the 0.15 to 20.195 um");
 }
 
 #[test]
 fn gate_length_past_the_bins() {
-    refused("size_l_past", ":9: key 'pair[0].l': gate length 20.205 um is outside the 0.15 to 20.2 um");
+    refused("size_l_past", ":9: key 'pair[0].l': gate length 20.2 um is outside the 0.15 to 20.195 um");
 }
 
 #[test]
@@ -154,9 +154,9 @@ fn sizes_at_the_bounds_build() {
     let out = built("tests/cases/cli/size_at_bounds", "bounds");
     let spice = |cell: &str| fs::read_to_string(out.join(format!("spice/{cell}.spice"))).unwrap();
     assert!(spice("b_min").contains("w=0.84 l=0.15 nf=2"));
-    assert!(spice("b_long").contains("w=0.84 l=20.2 nf=2"));
-    assert!(spice("b_wide").contains("xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1010 l=0.15 nf=2"));
-    assert!(spice("b_dummies").contains("xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1010 l=0.15 nf=4"));
+    assert!(spice("b_long").contains("w=0.84 l=20.195 nf=2"));
+    assert!(spice("b_wide").contains("xdummy vss vss vss vss sky130_fd_pr__nfet_01v8 w=1009.99 l=0.15 nf=2"));
+    assert!(spice("b_dummies").contains("xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1009.98 l=0.15 nf=4"));
     fs::remove_dir_all(&out).unwrap();
 }
 
@@ -248,7 +248,7 @@ fn nfet_switch_with_a_pfet_width() {
 
 #[test]
 fn inverter_width_below_the_bins() {
-    refused("kinds_inverter_w_below", ":6: key 'inverter[0].wn': nfet width 0.415 um is outside the 0.42 to 1010 um");
+    refused("kinds_inverter_w_below", ":6: key 'inverter[0].wn': nfet width 0.415 um is outside the 0.42 to 1009.995 um");
 }
 
 #[test]

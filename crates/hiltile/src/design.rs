@@ -1081,7 +1081,7 @@ b = { d = "db", g = "gb", s = "s" }
         refused("wn = 0.5\nbody", "wn = 0.5\nwp = 1.0\nbody", "switch[1].wp", "an nfet switch has no pfet");
         refused("body = \"a\"", "body = \"b\"", "switch[1].body", "unknown body 'b'");
         refused("wn = 1.0\nwp = 2.0", "wn = 1.0\nwp = 1011", "switch[0].wp", "pfet width 1011 um is outside");
-        refused("l = 0.15\n\n[[resistor", "l = 0.145\n\n[[resistor", "inverter[0].l", "the 0.15 to 20.2 um that the model library bins for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8");
+        refused("l = 0.15\n\n[[resistor", "l = 0.145\n\n[[resistor", "inverter[0].l", "the 0.15 to 20.195 um that the model library bins for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8");
         refused("unit_l = 10.0", "unit_l = 0.495", "resistor_array[0].unit_l", "below the 0.5 um");
         refused("series = 1, parallel = 1", "series = 1, parallel = 0", "resistor_array[0].branches[1].parallel", "positive whole number");
         refused("b = \"mid\", series = 2", "b = \"top_0_1\", series = 2", "resistor_array[0].branches[0].name", "inner node 'top_0_1'");

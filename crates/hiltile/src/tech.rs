@@ -115,15 +115,17 @@ pub const M2_ENC_VIA1_DIR: Nm = 85; // m2.5, in one direction
 pub const MET2_PITCH: Nm = 460;
 
 /// Width and length bounds of the 1.8 V devices' model bins in the combined library
-/// (nshort_model and pshort_model, 48 bins each, no holes between), which ngspice holds
-/// inclusive at both ends; sizing/mos_bins.sh reads these four and probes each with ngspice.
+/// (nshort_model and pshort_model, 48 bins each, no holes between). Under the kit's ngspice
+/// start-up file, which signoff uses, a bin's upper edge is exclusive, so the upper bounds
+/// sit one grid step below 1010 and 20.2 um; sizing/mos_bins.sh reads these four and probes
+/// each with ngspice.
 ///
-/// ngspice picks a bin by an instance's total width, not by its finger width, so the width
-/// bound holds for each netlisted device: fingers times finger width.
+/// With that start-up file ngspice picks a bin by the finger width. The width bound is also
+/// held for each netlisted device's total width, which is stricter than the kit.
 pub const MOS_MIN_W: Nm = 420;
-pub const MOS_MAX_W: Nm = 1_010_000;
+pub const MOS_MAX_W: Nm = 1_009_995;
 pub const MOS_MIN_L: Nm = 150;
-pub const MOS_MAX_L: Nm = 20_200;
+pub const MOS_MAX_L: Nm = 20_195;
 
 /// High-sheet p+ poly resistor of 0.35 um width, the resistor arrays' unit.
 pub const RES_UNIT_MODEL: &str = "sky130_fd_pr__res_high_po_0p35";

@@ -97,7 +97,7 @@ name = "v_n_l_max"
 device = "nfet_01v8"
 well = "substrate"
 w = 0.42
-l = 20.2
+l = 20.195
 fingers = 2
 pattern = ["DABBAD"]
 ring = "vss"

@@ -20,19 +20,19 @@ name = "b_long"
 device = "pfet_01v8"
 well = "nwell"
 w = 0.42
-l = 20.2
+l = 20.195
 fingers = 2
 pattern = ["DABBAD"]
 ring = "vdd"
 a = { d = "da", g = "ga", s = "s" }
 b = { d = "db", g = "gb", s = "s" }
 
-# xa, xb and xdummy each 2 x 505 um wide
+# xa, xb and xdummy each 2 x 504.995 um wide
 [[pair]]
 name = "b_wide"
 device = "nfet_01v8"
 well = "substrate"
-w = 505
+w = 504.995
 l = 0.15
 fingers = 2
 pattern = ["DABBAD"]
@@ -40,12 +40,12 @@ ring = "vss"
 a = { d = "da", g = "ga", s = "s" }
 b = { d = "db", g = "gb", s = "s" }
 
-# xdummy 4 x 252.5 um wide
+# xdummy 4 x 252.495 um wide
 [[pair]]
 name = "b_dummies"
 device = "pfet_01v8"
 well = "nwell"
-w = 252.5
+w = 252.495
 l = 0.15
 fingers = 2
 pattern = ["DABD", "DBAD"]

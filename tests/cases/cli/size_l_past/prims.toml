@@ -6,7 +6,7 @@ name = "p"
 device = "nfet_01v8"
 well = "substrate"
 w = 2
-l = 20.205
+l = 20.2
 fingers = 2
 pattern = ["DABBAD"]
 ring = "vss"

@@ -5,7 +5,7 @@ kit = "sky130A"
 name = "p"
 device = "pfet_01v8"
 well = "nwell"
-w = 1010.005
+w = 1010
 l = 0.5
 fingers = 2
 pattern = ["DABBAD"]

@@ -1,0 +1,31 @@
+* cmrr: differential and common-mode gain at 100 kHz, G=10
+.param vicm = 1.2
+.param sign = -1
+xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+vip vinp 0 dc {vicm} ac 0.5
+vin vinn 0 dc {vicm} ac {0.5 * sign}
+vg1 g1 0 0
+vg10 g10 0 {vdd}
+vg100 g100 0 0
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 {vdd}
+cla voutn 0 1.5p
+clb voutp 0 1.5p
+
+.control
+set num_threads=1
+ac lin 1 100k 100k
+let ad = mag(v(voutp) - v(voutn))
+print ad
+set differential = $&ad
+alterparam sign = 1
+reset
+ac lin 1 100k 100k
+let acm = mag(v(voutp) - v(voutn))
+let cmrr_g10_db = db($differential / acm)
+print acm cmrr_g10_db
+.endc
+.end

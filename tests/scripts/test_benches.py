@@ -1,0 +1,189 @@
+#!/usr/bin/env python3
+"""Tests of the bench scripts: the trim's code pick and report, the THD reader, and their
+cross-checks against plain ngspice runs of the block at tt."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "sizing"))
+import block  # noqa: E402
+import iamp  # noqa: E402
+import spice  # noqa: E402
+import thd  # noqa: E402
+import trim  # noqa: E402
+import trimplan  # noqa: E402
+
+
+def sweep(first, step):
+    return [first + step * code for code in range(8)]
+
+
+class Pick(unittest.TestCase):
+    def at27(self, order):
+        gains = {1: sweep(-0.62, 0.16), 10: sweep(19.41, 0.15), 100: sweep(39.66, 0.09)}
+        table = {}
+        for gain in order:
+            for code in reversed(range(8)) if gain == 10 else range(8):
+                table[(gain, code)] = gains[gain][code]
+        return table
+
+    def test_unequal_gains_in_both_orders_pick_the_same_code(self):
+        first = trim.pick(self.at27((1, 10, 100)))
+        second = trim.pick(self.at27((100, 10, 1)))
+        self.assertEqual(first, second)
+        # G=1: -0.62 + 0.16 k is closest to 0 at k = 4 (0.02); G=10: 19.41 + 0.15 k at k = 4 (20.01)
+        self.assertEqual(first, {1: 4, 10: 4, 100: 4})
+
+    def test_a_code_missing_from_the_sweep_fails(self):
+        table = self.at27((1, 10, 100))
+        del table[(10, 7)]
+        with self.assertRaises(trim.TrimError):
+            trim.pick(table)
+
+    def test_a_gain_just_outside_the_window_is_reported_as_it_is(self):
+        chosen = {1: 4, 10: 7, 100: 0}
+        at27 = {(1, 4): 0.01, (10, 7): 20.3, (100, 0): 39.6}
+        own = {(1, 4): -0.02, (10, 7): 20.5012, (100, 0): 39.4987}
+        lines = trim.report(chosen, at27, own)
+        self.assertIn("gain_g10_db = 20.5012", lines)
+        self.assertIn("gain_g100_db = 39.4987", lines)
+        self.assertIn("code_g10 = 7", lines)
+
+
+class TrimInputs(unittest.TestCase):
+    HEADER = "* tt\n.include models.spice\n.temp 85\n.param vdd=1.62\n"
+
+    def test_the_trim_header_keeps_the_process_and_moves_temperature_and_supply(self):
+        text = trim.header_at(self.HEADER, 27, 1.8)
+        self.assertIn(".temp 27\n", text)
+        self.assertIn(".param vdd=1.8\n", text)
+        self.assertIn(".include models.spice", text)
+        self.assertEqual(trim.supply_of(text), 1.8)
+
+    def test_a_header_without_temperature_or_supply_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.header_at(self.HEADER.replace(".temp 85\n", ""), 27, 1.8)
+        with self.assertRaises(trim.TrimError):
+            trim.header_at(self.HEADER.replace(".param vdd=1.62\n", ""), 27, 1.8)
+        with self.assertRaises(trim.TrimError):
+            trim.supply_of("* nothing\n")
+
+    def test_missing_or_garbled_simulation_output_fails(self):
+        runs = [(10, 3), (10, 4)]
+        self.assertEqual(trim.gains_from("g10c3 = 1.99e+01\ng10c4 = 2.01e+01\n", runs), {(10, 3): 19.9, (10, 4): 20.1})
+        with self.assertRaises(trim.TrimError):
+            trim.gains_from("g10c3 = 1.99e+01\n", runs)
+        with self.assertRaises(trim.TrimError):
+            trim.gains_from("g10c3 = 1.99e+01\ng10c4 = nan\n", runs)
+
+    def test_the_script_fails_outside_signoff(self):
+        env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "trim.py")], env=env, capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("SIGNOFF_HEADER", done.stderr)
+
+
+class ThdReader(unittest.TestCase):
+    def wave(self, third=0.01, periods=6, points=500):
+        step = 1e-6 / points
+        times = [k * step for k in range(periods * points + 1)]
+        values = [math.sin(2 * math.pi * 1e6 * t) + third * math.sin(3 * 2 * math.pi * 1e6 * t) for t in times]
+        return times, values
+
+    def test_a_known_third_harmonic(self):
+        times, values = self.wave(0.01)
+        self.assertAlmostEqual(thd.thd_db(times, values), -40.0, delta=0.05)
+        times, values = self.wave(0.001)
+        self.assertAlmostEqual(thd.thd_db(times, values), -60.0, delta=0.05)
+
+    def test_short_uneven_or_garbled_waves_fail(self):
+        times, values = self.wave(0.01, periods=3)
+        with self.assertRaises(thd.WaveError):
+            thd.thd_db(times, values)
+        times, values = self.wave(0.01)
+        times[100] += 1e-10
+        times[200] += 3e-10
+        with self.assertRaises(thd.WaveError):
+            thd.thd_db(times, values)
+        folder = tempfile.mkdtemp()
+        try:
+            path = os.path.join(folder, thd.WAVE)
+            with open(path, "w") as out:
+                out.write("0 0.1\n1e-9 zero\n")
+            with self.assertRaises(thd.WaveError):
+                thd.read_wave(path)
+            with self.assertRaises(thd.WaveError):
+                thd.read_wave(os.path.join(folder, "missing.dat"))
+            self.assertNotEqual(thd.main([folder + "/none"]), 0)
+        finally:
+            shutil.rmtree(folder)
+
+
+def committed_cells(folder):
+    subprocess.run([iamp.HILTILE, "build", os.path.dirname(iamp.PRIMS), "--out", folder], check=True, capture_output=True)
+    return os.path.join(folder, "spice")
+
+
+class AgainstPlainRuns(unittest.TestCase):
+    """The bench scripts against plain ngspice runs of the committed block at tt."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.cells = committed_cells(os.path.join(cls.folder, "cells"))
+        cls.ports = block.read_ports(cls.cells)
+        cls.netlist = os.path.join(cls.folder, "netlist.spice")
+        with open(cls.netlist, "w") as out:
+            for cell in sorted(cls.ports):
+                with open(os.path.join(cls.cells, cell + ".spice")) as source:
+                    out.write(source.read())
+            with open(iamp.IAMP) as source:
+                out.write(source.read())
+        point = iamp.CORNERS[0]
+        cls.header = "\n".join(spice.model_lines(point) + [".temp 27", ".param vdd=1.8", ""])
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def sizing_sweep(self):
+        build = iamp.Build(self.cells, self.ports, iamp.IAMP, "", "")
+        gains, _, _ = iamp.sweep_codes(iamp.CORNERS[0], build, trim.VICM, os.path.join(self.folder, "sizing"), "codes")
+        return gains
+
+    def test_trim_gain_and_code_against_the_sizing_sweep(self):
+        runs = [(gain, code) for gain in trim.GAINS for code in trimplan.CODES]
+        text = spice.run(trim.deck(self.header, self.netlist, runs), os.path.join(self.folder, "trim"), "sweep")
+        found = trim.gains_from(text, runs)
+        plain = self.sizing_sweep()
+        for gain in trim.GAINS:
+            for code in trimplan.CODES:
+                # a factor of 2 is 6 dB; the two decks differ only in how the sources are set
+                self.assertAlmostEqual(found[(gain, code)], plain[gain][code], delta=0.01)
+            self.assertEqual(trim.pick(found)[gain], trimplan.best_code(plain[gain], trim.target_db(gain)))
+
+    def test_thd_against_ngspice_fourier(self):
+        with open(os.path.join(ROOT, "benches", "thd.sp")) as source:
+            body = source.read().split("\n", 1)[1]
+        deck = "\n".join(["* thd cross-check", self.header, f".include {self.netlist}", body])
+        here = os.path.join(self.folder, "thd")
+        text = spice.run(deck, here, "thd")
+        found = re.search(r"THD:\s*([0-9.eE+-]+)\s*%", text)
+        self.assertIsNotNone(found, "ngspice printed no fourier THD")
+        fourier = 20 * math.log10(float(found.group(1)) / 100)
+        times, values = thd.read_wave(os.path.join(here, thd.WAVE))
+        ours = thd.thd_db(times, values)
+        # over 4 periods against ngspice's last period, so not equal; a factor of 2 is 6 dB
+        self.assertLess(abs(ours - fourier), 2.0, f"thd.py {ours:.2f} dB against fourier {fourier:.2f} dB")
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
