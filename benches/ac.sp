@@ -1,5 +1,5 @@
 * ac: differential gain at G=10 from 1 kHz to 1 GHz and its -3 dB bandwidth
-.param vicm = 1.2
+.param vicm = 1.19
 xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp
 vdd vdd 0 {vdd}
 iref vdd iref 10u

@@ -1,5 +1,5 @@
 * cmrr: differential and common-mode gain at 100 kHz, G=10
-.param vicm = 1.2
+.param vicm = 1.19
 .param sign = -1
 xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp
 vdd vdd 0 {vdd}

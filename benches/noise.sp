@@ -1,5 +1,5 @@
 * noise: differential output noise at G=10, integrated from 1 Hz to 10 MHz
-.param vicm = 1.2
+.param vicm = 1.19
 xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp
 vdd vdd 0 {vdd}
 iref vdd iref 10u

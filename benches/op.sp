@@ -1,6 +1,6 @@
 * op: power-up transient at G=10, then the gain steps to G=1 at 10 us and to G=100 at 20 us;
 * the supply current is read in each setting, the output common-mode ripple after power-up
-.param vicm = 1.2
+.param vicm = 1.19
 xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd iref pwl(0 0 1u 10u)

@@ -21,7 +21,7 @@ import trimplan  # noqa: E402
 GAINS = (1, 10, 100)
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-VICM = 1.2
+VICM = 1.19
 IREF = 10e-6
 
 

@@ -499,6 +499,58 @@ def hand_gain_db(zout, r1, tables, devices):
     return 20 * math.log10(follower * 2 * half / (r1 + 2 * zout))
 
 
+BOLTZMANN_T = 1.380649e-23 * 300.15  # J at 27 C
+NOISE_BAND = (1.0, 10e6)
+
+
+def device_noise(point, dev, current, vds, vgs, folder):
+    """Drain current noise of one device, A rms over NOISE_BAND, flicker included, from a
+    noise run of the device alone with its gate at vgs and its drain at vds."""
+    model = f"sky130_fd_pr__{dev.kind}_01v8"
+    if dev.kind == "nfet":
+        body = [f"vsup sup 0 {vds:.4f}", "vsense sup d 0", f"vg g 0 dc {vgs:.4f} ac 1",
+                f"x1 d g 0 0 {model} w={dev.w:g} l={dev.l:g} nf={dev.nf}"]
+    else:
+        body = [f"vdd s 0 {point.vdd:g}", f"vsup sup 0 {point.vdd - vds:.4f}", "vsense d sup 0",
+                f"vg g 0 dc {point.vdd - vgs:.4f} ac 1", f"x1 d g s s {model} w={dev.w:g} l={dev.l:g} nf={dev.nf}"]
+    lines = [f"* {dev.name} drain noise at {point.name}", spice.header(point), *body, "h1 out 0 vsense 1",
+             ".control", "set num_threads=1", "op", "let id = abs(i(vsense))", "print id",
+             f"noise v(out) vg dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1", "setplot noise2", "print onoise_total",
+             ".endc", ".end", ""]
+    text = spice.run("\n".join(lines), os.path.join(folder, point.name), f"noise_{dev.name}")
+    found = spice.values(text, ["id", "onoise_total"])
+    if abs(found["id"] - current) > 0.2 * current:
+        raise spice.SimError(f"{dev.name} draws {found['id'] * 1e6:.1f} uA in its noise run, not {current * 1e6:.0f} uA")
+    return found["onoise_total"]
+
+
+def hand_noise(point, tables, devices, r1, folder):
+    """Output noise at G=10 by the budget of design review R14: the current noise of I1, M2,
+    I5 and M4 of each side reaches its output in full across half of R2, plus R2's and R1's
+    thermal noise and M1's noise referred to the input. Vrms over NOISE_BAND, by part."""
+    n = tables[("nfet", point.process, point.temp)]
+    p = tables[("pfet", point.process, point.temp)]
+    half = R_UNIT * R2_HALF.series / R2_HALF.parallel
+    band = NOISE_BAND[1] - NOISE_BAND[0]
+    # drain voltages at rest, from the block at tt: I1 and M1 about 0.5 V, M2 and M4 about
+    # 0.27 V under their cascodes, I5 at the output's vdd/2
+    bias = {"i1": (p, 0.5), "m2": (n, 0.27), "i5": (p, point.vdd / 2), "m4": (n, 0.27), "m1": (n, 0.7)}
+    parts = {}
+    for name, (table, vds) in bias.items():
+        dev = devices[name]
+        vgs = table.bias(dev.l, dev.w, I1).vgs
+        current = device_noise(point, dev, I1, vds, vgs, folder)
+        if name == "m1":
+            gain = 2 * half / r1
+            parts["M1 pair"] = math.sqrt(2) * gain * current / table.bias(dev.l, dev.w, I1).gm
+        else:
+            parts[f"{name.upper()} a and b"] = math.sqrt(2) * half * current
+    parts["R2"] = math.sqrt(2 * 4 * BOLTZMANN_T * half * band)
+    parts["R1"] = math.sqrt(4 * BOLTZMANN_T / r1 * band) * 2 * half
+    parts["total"] = math.sqrt(sum(v * v for v in parts.values()))
+    return parts
+
+
 def switch_resistance(point, widths, node, folder):
     """On-resistance of the sense and force switches with their source at `node` volts."""
     lines = [f"* switch resistance at {point.name}", spice.header(point), "vdd on 0 {supply}"]
@@ -1066,6 +1118,17 @@ def main(argv):
             print("output noise at G=10, tt, by device group (1 Hz to 10 MHz, flicker included):")
             for label, value in f["noise_parts"].items():
                 print(f"  {label:<22} {value * 1e3:7.4f} mVrms, {100 * value ** 2 / f['noise'] ** 2:5.1f} % of the power")
+            branch_g, bits_g = trims[10].conductances(R_UNIT)
+            r1 = 1 / trimplan.code_conductance(branch_g, bits_g, trimplan.MID_CODE)
+            try:
+                hand_parts = hand_noise(point, tables, devices, r1, args.out)
+            except (spice.SimError, gmid.TableError) as error:
+                print(f"sizing: {error}")
+                return 2
+            print("hand noise budget at G=10, tt (design review R14), each device's noise from a run of it alone:")
+            for label, value in hand_parts.items():
+                print(f"  {label:<22} {value * 1e3:7.4f} mVrms")
+            print(f"  against the block's {f['noise'] * 1e3:.4f} mVrms: hand / simulated = {hand_parts['total'] / f['noise']:.3f}")
         lines.append(Line("THD G=1, 1 MHz, 0.8 Vpp", name, f["thd_db"], THD_TARGET, "max", "dB"))
 
         # the trim at 27 C and 1.8 V with the point's process and passives, then the gain at

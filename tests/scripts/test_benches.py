@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import block  # noqa: E402
 import iamp  # noqa: E402
+import plots  # noqa: E402
 import spice  # noqa: E402
 import thd  # noqa: E402
 import trim  # noqa: E402
@@ -123,6 +124,51 @@ class ThdReader(unittest.TestCase):
             with self.assertRaises(thd.WaveError):
                 thd.read_wave(os.path.join(folder, "missing.dat"))
             self.assertNotEqual(thd.main([folder + "/none"]), 0)
+        finally:
+            shutil.rmtree(folder)
+
+
+class Plots(unittest.TestCase):
+    """The plot script on made-up run folders."""
+
+    def write_runs(self, folder, skip=None):
+        for corner in plots.CORNERS:
+            if corner == skip:
+                continue
+            for bench, name, rows in (
+                ("ac", "ac_g10.dat", [(10 ** (3 + k / 10), 20 - k / 10) for k in range(60)]),
+                ("noise", "noise_g10.dat", [(10 ** (k / 10), 1e-7 / (1 + k)) for k in range(70)]),
+            ):
+                os.makedirs(os.path.join(folder, bench, corner), exist_ok=True)
+                with open(os.path.join(folder, bench, corner, name), "w") as out:
+                    out.writelines(f"{x:.6e} {y:.6e}\n" for x, y in rows)
+            os.makedirs(os.path.join(folder, "thd", corner), exist_ok=True)
+            with open(os.path.join(folder, "thd", corner, thd.WAVE), "w") as out:
+                for k in range(6 * 200 + 1):
+                    t = k * 5e-9
+                    out.write(f"{t:.6e} {math.sin(2 * math.pi * 1e6 * t) + 0.001 * math.sin(6 * math.pi * 1e6 * t):.9e}\n")
+
+    def test_three_images_from_complete_runs(self):
+        folder = tempfile.mkdtemp()
+        try:
+            self.write_runs(os.path.join(folder, "runs"))
+            self.assertEqual(plots.main([os.path.join(folder, "runs"), os.path.join(folder, "out")]), 0)
+            for name in ("gain_g10.svg", "noise_g10.svg", "thd_g1.svg"):
+                with open(os.path.join(folder, "out", name)) as image:
+                    self.assertIn("<polyline" if name != "thd_g1.svg" else "stroke-width=\"5\"", image.read())
+        finally:
+            shutil.rmtree(folder)
+
+    def test_a_missing_corner_or_garbled_data_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            self.write_runs(os.path.join(folder, "runs"), skip="ss_hot")
+            self.assertNotEqual(plots.main([os.path.join(folder, "runs"), os.path.join(folder, "out")]), 0)
+            self.assertFalse(os.path.exists(os.path.join(folder, "out")))
+            self.write_runs(os.path.join(folder, "runs"))
+            with open(os.path.join(folder, "runs", "noise", "tt", "noise_g10.dat"), "a") as out:
+                out.write("1e8 -1e-9\n")
+            self.assertNotEqual(plots.main([os.path.join(folder, "runs"), os.path.join(folder, "out")]), 0)
         finally:
             shutil.rmtree(folder)
 

@@ -284,6 +284,16 @@ class HandAgainstSimulation(unittest.TestCase):
         # a factor of 2 is 6 dB
         self.assertLess(abs(hand - simulated), 0.5, f"hand {hand:.3f} dB against ngspice {simulated:.3f} dB")
 
+    def test_noise_budget(self):
+        r1 = code4_r1(10)
+        hand = iamp.hand_noise(iamp.CORNERS[0], self.tables, self.devices, r1, self.folder)["total"]
+        body = "vd dm 0 dc 0 ac 1\nvic ic 0 dc {vicm}\nep vinp ic dm 0 0.5\nen vinn ic dm 0 -0.5"
+        control = "noise v(voutp, voutn) vd dec 20 1 10meg 1\nsetplot noise2\nprint onoise_total"
+        simulated = spice.values(self.simulate(10, body, control, "noise"), ["onoise_total"])["onoise_total"]
+        # the budget leaves out M9 and the bias lines, a few % of the power; a factor of 2 falls outside
+        ratio = hand / simulated
+        self.assertTrue(0.7 <= ratio <= 1.3, f"hand {hand * 1e3:.4f} mVrms against ngspice {simulated * 1e3:.4f} mVrms")
+
     def test_the_top_level_instantiates_every_cell_of_prims_toml(self):
         self.assertEqual(self.build.iamp_text, block.iamp_spice(self.build.ports),
                          "design/iamp/iamp.spice is stale: run sizing/iamp.py --write")
@@ -432,13 +442,14 @@ class Mismatch(unittest.TestCase):
 
     def test_mirror_copy_sigma(self):
         # M2's size at its current: one device's current spread is the copy's over sqrt(2)
-        w, l, current = 87.0, 1.0, 120e-6
         table = gmid.load("nfet_01v8", "tt", 27)
+        m2 = iamp.choose(iamp.load_tables())["m2"]
+        w, l, nf, current = m2.w, m2.l, m2.nf, iamp.I1
         bias = table.bias(l, w, current)
         hand = trimplan.copy_sigma(bias.gm_id, w, l, trimplan.vth_slope("nfet_01v8")) / math.sqrt(2)
         lines = [f"vg g 0 {bias.vgs:.4f}"]
         for k in range(100):
-            lines += [f"v{k} d{k} 0 0.9", f"x{k} d{k} g 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf=6"]
+            lines += [f"v{k} d{k} 0 0.9", f"x{k} d{k} g 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf={nf}"]
         control = [f"let r[{k}] = -i(v{k})" for k in range(100)]
         simulated = self.sample(lines, control, 100)
         self.assertTrue(0.6 <= hand / simulated <= 1.6, f"hand {hand:.4f} against ngspice {simulated:.4f}")
