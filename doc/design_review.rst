@@ -7,7 +7,23 @@ open, and the part stands in ``signoff/pending``. The findings themselves, with 
 failing cases and fixes, are in the design review of the plan under the same ids.
 
 Rust tests are named by their path under ``crates/``. "The sign-off run" is
-``signoff run signoff/iamp.toml``, which CI runs whole.
+``signoff run signoff/iamp.toml``, which CI runs whole. Its benches measure every row of
+the specification on the schematic at tt, ss_hot and ff_cold (the CMRR rows over 30
+mismatch samples at tt), and it ends in SIGNOFF OPEN because every row waits for the
+extracted layout. "The crossing study" is
+``signoff run signoff/crossings.toml --only spec``, run outside CI, which repeats those
+benches at the three corners and adds x_ss_cold, x_ff_hot, x_ss_hot_low, x_ff_cold_high,
+x_sf_cold and x_fs_cold. "The mismatch run" is
+``signoff sim signoff/iamp.toml gain --samples 30 --schematic``, the gain bench over 30
+mismatch samples at tt. The bench figures below come from these three runs. The datasheet,
+"iamp: current-conveyor instrumentation amplifier", gives them in full under Results on the
+schematic. "The sizing run" is one run of
+``python3 sizing/iamp.py --jobs 7 --write`` after ``make tables``, which simulates the whole
+block (its own bias block, CMFB, VCM divider, R1 arrays with switches and trim, and
+inverters, from an ideal 10 uA iref) at the 3 corners tt, ss_hot and ff_cold and the 4
+crossings x_ss_cold, x_ff_hot, x_ss_hot_low and x_ff_cold_high. Its lines are named as the
+sizing code prints them, and ``make sizing`` prints the same lines. These runs, like every
+ngspice run of the project, read the kit's ngspice start-up file.
 
 .. list-table::
    :header-rows: 1
@@ -19,26 +35,33 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - status
    * - R1
      - bottom of the input swing; VICM chosen inside the window
-     - ``make sizing`` prints the VICM window (1.144 to 1.248 V, both ends at ss_hot) and
-       the bottom-of-swing line at 3 corners and 4 crossings, with the switch drops in the
-       stack; VICM = 1.20 V keeps 56 mV at ss_hot. Its G=1 transient gives THD of -60.9 dB
-       or better at every point. The thd bench at the crossings is still to run
-       (open:bench:thd, open:study:crossings)
-     - covered on the schematic, open for the benches
+     - the sizing run prints the VICM window (1.135 to 1.240 V, both ends at ss_hot) and the
+       lines "bottom of swing: VICM window" and "switch drops in the bottom stack" at every
+       point. VICM = 1.19 V keeps 55 mV at ss_hot. Its line "THD G=1, 1 MHz, 0.8 Vpp" gives
+       -62.5 dB or better at every point, the worst at x_ff_hot. With the inputs at 1.19 V,
+       the thd bench gives -66.74 to -64.96 dB at the three corners of the sign-off run and
+       -69.46 to -62.45 dB at the six crossings of the crossing study, against -50 dB. The
+       thd_g1 row stays open until the layout is extracted (iamp:spec:thd_g1)
+     - covered on the schematic, open for the layout
    * - R2
      - body effect in the follower; M1 in an isolated p-well with its body on its source
-     - the conveyor schematic has M1 with its body on its source, and ``make sizing``
-       prints the untrimmed gain at tt within 0.15 dB of R2/R1 at every gain. The input
-       quad with its body pins is not drawn yet (open:cell:iamp_inquad, open:cell:pocket_ring)
-       and the gain bench is not written (open:bench:gain)
+     - iamp_inquad in ``design/iamp/prims.toml`` has M1 with its body on its source, and the
+       line "gain at code 4 against R2/R1" of the sizing run gives 0.129 to 0.138 dB at tt,
+       within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.003,
+       20.006 and 40.040 dB after trim at tt. The input quad with its body pins is not
+       drawn yet (open:cell:iamp_inquad, open:cell:pocket_ring)
      - covered on the schematic, open for the layout
    * - R3
      - follower output impedance and gain drift at G=100
-     - ``make sizing`` prints the follower output impedance per side at 100 kHz at every
-       point (0.09 to 1.00 Ohm, worst at x_ss_cold, limit 2 Ohm), and
-       ``tests/scripts/test_sizing.py`` holds the hand model to ngspice at tt. The gain_g100
-       row after trim is still open (iamp:spec:gain_g100)
-     - covered on the schematic, open for the row
+     - the line "follower output impedance 100 kHz" of the sizing run gives 0.092 to 0.590
+       Ohm per side (worst at x_ss_cold, limit 2 Ohm), and "trim: step/2 + drift + mismatch
+       G=100" counts the drift that follows from it (-0.139 dB at x_ss_cold, 0.192 of 0.5 dB
+       in all). ``tests/scripts/test_sizing.py`` holds the hand model to ngspice on the
+       whole block at tt. The gain_g100 row after trim reads 39.887 to 40.059 dB at the
+       three corners in the sign-off run and 39.840 to 39.981 dB at the six crossings of
+       the crossing study (39.901 dB at x_ss_cold, the lowest at x_fs_cold), and stays open
+       for the layout (iamp:spec:gain_g100)
+     - covered on the schematic, open for the layout
    * - R4
      - shared diffusion across different nets
      - LVS of iamp_cmfbpair and iamp_cmfbload in the sign-off run; the library tests
@@ -57,28 +80,57 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered
    * - R6
      - a pfet Vgs pins p too low at 1.62 V
-     - p sits at Vgs(M6) + Vgs(M5); ``make sizing`` prints vdd - p - Vdsat(I1) at every
-       point (3 mV to spare at x_ss_cold, the thin one) and M1's saturation with the input
-       0.2 V high. The thd bench at ss_hot is still open (open:bench:thd)
-     - covered on the schematic, open for the bench
+     - p sits at Vgs(M6) + Vgs(M5). The sizing run prints "top of swing: vdd - p -
+       Vdsat(I1)" at every point (8.9 mV to spare at x_ss_cold, the thin one) and "top of
+       swing: M1 saturated" with the input 0.2 V high. The thd bench gives -65.27 dB at
+       ss_hot in the sign-off run, and -67.57 dB at x_ss_cold and -62.61 dB at x_sf_cold,
+       where the pfet stacks are tightest, in the crossing study. Every other row is met at
+       both crossings too. The thd_g1 row stays open for the layout (iamp:spec:thd_g1)
+     - covered on the schematic, open for the layout
    * - R7
      - M2 and M4 at different drain voltages
-     - M8 and M7 share vcas in the conveyor schematic; the G=1 transient of ``make sizing``
-       gives THD from -70.9 dB to -60.9 dB over 3 corners and 4 crossings against the
-       -56 dB target. The thd_g1 row is still open (iamp:spec:thd_g1)
-     - covered on the schematic, open for the row
+     - M8 and M7 share vcas in iamp_cascode. The line "THD G=1, 1 MHz, 0.8 Vpp" of the
+       sizing run gives -69.5 dB to -62.5 dB over its 7 points against the -56 dB target.
+       The thd bench gives -66.74 to -64.96 dB at the three corners of the sign-off run and
+       -69.46 to -62.45 dB at the six crossings of the crossing study, against the -50 dB
+       limit. The thd_g1 row stays open until the layout is extracted
+       (iamp:spec:thd_g1)
+     - covered on the schematic, open for the layout
    * - R8
      - the CMFB loop oscillates
-     - ``make sizing`` prints the CMFB loop's margins with the break at the I5 gate line at
-       every point (73.8 degrees and 10.6 dB at worst) and a power-up transient at the 3
-       corners with its output common-mode ripple (below 1 uV) and supply current. The op
-       bench's cm_ripple row is still open (open:bench:op)
-     - covered on the schematic, open for the bench
+     - the lines "CMFB loop: phase margin" and "CMFB loop: gain margin" of
+       ``sizing/iamp.py``, with the break at the I5 gate line on the whole block with its
+       own CMFB and bias. The sizing run gives 77.6 degrees (ff_cold) and 13.2 dB
+       (x_ff_cold_high) at worst over its 7 points. Its lines "power-up: output common-mode
+       ripple" and "power-up: settled common mode error" at tt, ss_hot and ff_cold give 0 mV
+       as printed and 0.96 mV at worst. The op bench of the sign-off run ramps the supply in
+       1 us at G=10 and reads the cm_ripple row (at most 1 mV, our own bound) as 0 mV at the
+       three corners, with the common mode settled 0.73 to 0.96 mV below vdd/2, and as 0 mV
+       at the six crossings of the crossing study. The row
+       stays open until the layout is extracted (iamp:spec:cm_ripple)
+     - covered on the schematic, open for the layout
    * - R9
      - a raise-only trim cannot reach the target
-     - trim.py's tests and the gain rows after trim (open:bench:gain, iamp:spec:gain_g1,
-       gain_g10, gain_g100)
-     - open
+     - each R1 is a branch with three binary-weighted bits across it, with the nominal gain
+       at the middle code 4 (``sizing/trimplan.py``), drawn from the block's simulated gain
+       at tt in two passes. The lines "trim step", "trim reach below code 4", "trim reach
+       above code 4", "trim: step/2 + drift + mismatch" and "gain after trim" of
+       ``sizing/iamp.py`` trim at 27 C and 1.8 V with each point's process and passives and
+       read the gain at the point's own temperature and supply. The sizing run picks code 4
+       at every point except G=100 at ss_hot and x_ff_cold_high (code 3). Its largest step
+       is 0.169 dB, its reach is at least 0.345 dB below and 0.251 dB above code 4 against 3
+       sigma (0.200 to 0.210 dB) plus offset, and step/2 + drift + mismatch is 0.192 dB at
+       worst (G=100, x_ss_cold) against 0.5 dB. The TrimPlan tests of
+       ``tests/scripts/test_sizing.py`` cover the plan and the lines. The gain bench of the
+       sign-off run (``benches/trim.py``) trims the same way and reads -0.069 to 0.032,
+       19.932 to 20.036 and 39.887 to 40.059 dB at the three corners, with the codes of the
+       sizing run. The crossing study reads -0.065 to 0.019, 19.937 to 20.023 and 39.840 to
+       39.981 dB at its six crossings, with code 4 everywhere except G=100 at
+       x_ff_cold_high (code 3). ``tests/scripts/test_benches.py`` holds the bench's gains to
+       the sizing code's own sweep within 0.01 dB, with the same codes, at tt. The mismatch
+       run trims 30 samples and uses codes 2 to 5 only (R21). The gain rows stay open for
+       the layout (iamp:spec:gain_g1, gain_g10, gain_g100)
+     - covered on the schematic, open for the layout
    * - R10
      - the centroid check compares nothing
      - the set is every finger of one type, W and L in the outermost ring, so A and B are
@@ -97,36 +149,62 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered
    * - R12
      - the worst headroom point is run with a bench that cannot see headroom
-     - the crossing study (open:study:crossings)
-     - open
+     - the crossing study, written as ``signoff/crossings.toml``, runs every bench of the
+       specification at x_ss_cold, x_ff_hot, x_ss_hot_low and x_ff_cold_high and at sf and
+       fs at -40 C and 1.62 V. Every row is met on the schematic at all six crossings. At
+       x_ss_cold, the point with the least room above p (8.9 mV), the thd bench reads
+       -67.57 dB. The worst THD of the study is -62.45 dB at x_ff_hot against -50 dB, the
+       narrowest bandwidth 8.14 MHz at x_ff_cold_high, the largest noise 0.520 mVrms at
+       x_ff_hot and the lowest G=100 gain after trim 39.840 dB at x_fs_cold. The rows stay
+       open for the layout
+     - covered on the schematic, open for the layout
    * - R13
      - switch drops in the bottom stack
      - ``make sizing`` sizes the sense and force switches (95 and 11 um at 0.15 um) at the
        worst point and prints their drop at every point, 28.6 mV at worst (ss_hot) against
-       30 mV. The switch cells and the gain rows after trim are still open
-       (open:cell:iamp_switch, open:cell:switch)
+       30 mV. The gain bench simulates the block with these switches at the three corners of
+       the sign-off run and the six of the crossing study (R9). The switch cells are not
+       drawn yet (open:cell:iamp_sense, open:cell:iamp_force, open:cell:switch), so the
+       gain rows stay open
      - covered on the schematic, open for the cells
    * - R14
      - the noise budget misses half the current-source terms
-     - ``make sizing`` integrates the output noise at G=10 from 1 Hz with every device in
-       the schematic (0.42 to 0.54 mVrms) and prints the share of M4, M2, the M1 pair, I1,
-       I5, M9, R1 and R2 at tt. The cross-check against the noise bench waits for that
-       bench (open:bench:noise)
-     - covered on the schematic, open for the bench
+     - the line "output noise G=10, 1 Hz-10 MHz" of the sizing run integrates the output
+       noise from 1 Hz with every device of the whole block (0.418 to 0.539 mVrms) and
+       prints the share of each device group at tt, the bias lines and the CMFB included.
+       The noise bench of the sign-off run reads 0.482, 0.539 and 0.418 mVrms at tt, ss_hot
+       and ff_cold, and the crossing study 0.435 to 0.520 mVrms at its six crossings,
+       against 1 mVrms. The bench agrees with the sizing line to 0.1 %, because both read
+       ngspice's noise of the same block. The hand cross-check is a budget that the sizing
+       code prints at tt, with each device's drain noise from an ngspice noise run of that
+       device alone, combined by this finding's formula. In a run of
+       ``python3 sizing/iamp.py --quick`` it gives 0.4665 mVrms against the block's
+       0.4815 mVrms, a ratio of 0.969, with the M2 and M4 pairs the largest parts at
+       0.264 mVrms each. ``tests/scripts/test_sizing.py`` holds the ratio within 0.7 to
+       1.3. The datasheet gives every part under Budget. The row stays open for the layout
+       (iamp:spec:noise_g10)
+     - covered on the schematic, open for the layout
    * - R15
      - one resistor row sets the block's width
-     - the split arrays (open:cell:iamp_r1, open:cell:iamp_r2, open:cell:iamp_vcm) and the
-       area row, carried by open:cell:iamp
-     - open
+     - the arrays are split into iamp_r1, iamp_r2, iamp_rloop and iamp_vcm in
+       ``design/iamp/prims.toml``. ``sizing/iamp.py`` prints "Array areas, estimated from
+       unit counts", and in the sizing run (``python3 sizing/iamp.py --jobs 7 --write``)
+       R1 with its trim is 476 units, a row of 340.6 um, so the resistor-array primitive
+       needs several rows for it. The MiM array alone is 38,730 um2 against the 30,000 um2
+       stretch area of the whole block. The arrays' layout and the area row are open
+       (open:cell:iamp_r1, open:cell:iamp_r2, open:cell:iamp_vcm, open:cell:iamp_comp,
+       open:cell:resistor_array, and open:cell:iamp for the area)
+     - split in the netlist, open for the layout
    * - R16
      - a third high-impedance node in the follower loop
-     - ``make sizing`` prints the loop margins with the break at the gates of M2 and M4 at
-       G=1, G=100 and in common mode at every point, measured by double injection and
-       checked against a loop of known gain in ``tests/scripts/test_sizing.py``: at least
-       63.4 degrees and 12.5 dB. A capacitor at M9's node holds the gain margin. The G=100
-       follower still peaks by up to 1.9 dB near 1 MHz
-       (open:budget:follower_peaking_g100), and the margins on the extracted netlist wait
-       for the cells (open:cell:iamp_loop, open:cell:iamp_nmirror)
+     - the "follower loop" lines of the sizing run give the margins with the break at the
+       gates of M2 and M4 at G=1, G=100 and in common mode at every point, measured by
+       double injection and checked against a loop of known gain in
+       ``tests/scripts/test_sizing.py``. The worst are 62.1 degrees and 12.6 dB. A capacitor
+       at M9's node holds the gain margin. The G=100 follower still peaks by 1.03 to 1.91 dB
+       and misses our own 1 dB bound at every point (open:budget:follower_peaking_g100), and
+       the margins on the extracted netlist wait for the cells (open:cell:iamp_rloop,
+       open:cell:iamp_comp, open:cell:iamp_nmirror)
      - covered on the schematic, open for the layout
    * - R17
      - stretch rows in the open list
@@ -142,8 +220,11 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered
    * - R19
      - a goal cannot read a bench print
-     - the cm_ripple spec row with the op bench (open:bench:op)
-     - open
+     - the cm_ripple row of ``signoff/iamp.toml`` (at most 1 mV, our own bound) reads the op
+       bench's print op.cm_ripple_mv as a row of the specification, not as a goal. The
+       sign-off run judges it at the three corners (0 mV) and reports it as met on the
+       schematic. It stays open until the layout is extracted (iamp:spec:cm_ripple)
+     - covered, the row open for the layout
    * - R20
      - the input quad's pockets split the matched set
      - the centroid cases ``two_pockets_one_set`` (A and B in pockets of their own inside
@@ -153,9 +234,15 @@ Rust tests are named by their path under ``crates/``. "The sign-off run" is
      - covered for the check, open for the quad
    * - R21
      - the trim over mismatch was never run
-     - a recorded ``signoff sim signoff/iamp.toml gain --samples 30`` run named in the
-       datasheet (open:bench:gain)
-     - open
+     - the gain bench (``benches/trim.py``) takes each sample's mismatch into its code
+       search. The mismatch run trims 30 samples of the kit's mismatch at tt with fixed
+       seeds. The codes picked are 3 to 5 at G=1 and G=10 and 2 to 5 at G=100, so no sample
+       reaches code 0 or 7, and the gains after trim lie within -0.068 to 0.077, 19.924 to
+       20.067 and 39.960 to 40.040 dB (sigma 0.039, 0.044 and 0.024 dB). The code sigma,
+       0.414 at G=1 and 0.809 at G=100, agrees with the 0.42 and 0.80 that the hand
+       mismatch model under Trim budget in the datasheet predicts. The run is at tt only,
+       and the gain rows stay open for the layout
+     - covered on the schematic, open for the layout
 
 Review against the primitive and tiler orders
 ---------------------------------------------
@@ -215,9 +302,9 @@ Second review of the plan
 -------------------------
 
 A second review read the plan against the specification and filed three cases. They were
-checked against the revised plan and against device runs of ``sizing/m1_vgs.sh``, which
-prints M1's Vgs (nfet_01v8 400/0.5, body on source, 80 uA) and I1's Vsg (pfet_01v8 60/1,
-120 uA) for tt, ss, ff, sf and fs at -40, 27 and 85 C.
+checked against the revised plan and against device runs of ``sizing/m1_vgs.sh`` under the
+kit's start-up file. The script prints M1's Vgs (nfet_01v8 400/0.5, body on source, 80 uA)
+and I1's Vsg (pfet_01v8 60/1, 120 uA) for tt, ss, ff, sf and fs at -40, 27 and 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -230,20 +317,23 @@ prints M1's Vgs (nfet_01v8 400/0.5, body on source, 80 uA) and I1's Vsg (pfet_01
    * - S2
      - the crossing study ran only op, and never the skewed processes. In the kit's models
        the skewed corners are not bounded by ss: M1's Vgs is 0.654 V at fs and -40 C
-       against 0.642 V at ss and -40 C, and I1's Vsg is 1.372 V at sf and -40 C against
+       against 0.641 V at ss and -40 C, and I1's Vsg is 1.372 V at sf and -40 C against
        1.342 V at ss and -40 C (``sizing/m1_vgs.sh``). So the bottom of the swing is
        tightest at fs and the pfet stacks at sf, and neither is run.
-     - the crossing study runs gain, ac, noise, thd and op against the specification's
-       limits at ss -40 C 1.62 V, ff 85 C 1.62 V, ss with low against ff with high
-       passives, and at sf and fs, outside CI; the sizing code budgets the bottom of the
-       swing at fs and the pfet headroom at sf as well (open:study:crossings)
-     - open
+     - the crossing study (``signoff/crossings.toml``) runs every bench of the
+       specification against its limits at ss -40 C 1.62 V, ff 85 C 1.62 V, ss with low
+       against ff with high passives, and at sf and fs at -40 C and 1.62 V, outside CI.
+       Every row is met on the schematic at x_sf_cold and x_fs_cold. THD reads -62.61 and
+       -68.82 dB there, and the G=100 gain after trim 39.972 and 39.840 dB. The sizing code
+       does not budget the bottom of the swing at fs or the pfet headroom at sf
+     - covered on the schematic, not in the sizing budget
 
 The first case (inputs at 0.9 V common mode clipping the follower at ss and -40 C) did not
-hold for the revised plan, because VICM is chosen inside the swing window (R1) and near
-1.25 V. With the trough of the G=1 swing at 1.05 V, xs is 1.05 - 0.654 = 0.40 V at the
-worst point found (fs, -40 C), not 0 V. The runs above match the plan's M1 figures
-(0.642 V at ss and -40 C, 0.514 V at ff and 85 C), which the plan took from its own sweep.
+hold for the revised plan, because VICM is chosen inside the swing window (R1), at 1.19 V.
+With the trough of the G=1 swing at 0.99 V, xs is 0.99 - 0.654 = 0.34 V at the worst point
+found (fs, -40 C), not 0 V. The runs above give M1's Vgs as 0.641 V at ss and -40 C and
+0.515 V at ff and 85 C, within 1 mV of the plan's figures (0.642 and 0.514 V), which the
+plan took from its own sweep.
 The third case (the plain follower's output impedance drifting G=100 out of the trim) did
 not hold either, because the added loop stages hold the output impedance at 2 Ohm a side
 or less (R3). Even at that bound, the case's own 16 % drift of 4 Ohm in the 100 Ohm path
