@@ -5,7 +5,7 @@ DESIGN := design/iamp
 # a Python with KLayout's module, for the layout checks
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build checks check-centroid check-guardring test tables sizing variants signoff views clean
+.PHONY: all build checks check-centroid check-guardring check-balance test tables sizing variants signoff views clean
 
 all: signoff
 
@@ -24,12 +24,20 @@ check-centroid: build
 check-guardring: build
 	$(PYTHON) checks/guardring.py build/gds/*.gds
 
-test: variants checks tables
+# wiring balance of the matched cells from their extracted netlists; a miss fails unless
+# signoff/pending lists it as checks:balance:CELL
+BALANCED := iamp_cmfbpair iamp_cmfbload iamp_m5pair iamp_m3pair iamp_nmirror iamp_cascode iamp_pmirror iamp_nbias iamp_pbias
+check-balance: build
+	signoff extract signoff/iamp.toml $(BALANCED)
+	python3 checks/balance.py --pending signoff/pending $(BALANCED:%=build/extracted/%.spice)
+
+test: variants checks check-balance tables
 	$(CARGO) test --locked --workspace
 	$(PYTHON) tests/scripts/checks.py
 	python3 tests/scripts/test_gmid.py
 	python3 tests/scripts/test_sizing.py
 	python3 tests/scripts/test_benches.py
+	python3 tests/scripts/test_balance.py
 	bash tests/scripts/m1_vgs.sh
 	bash tests/scripts/mos_bins.sh
 	sizing/mos_bins.sh build/mos_bins

@@ -75,9 +75,33 @@ def dgs(d, g, s):
     return {"d": d, "g": g, "s": s}
 
 
+def group_letter(index):
+    """A, B, C, then E onwards: D marks a dummy (as hiltile reads a mirror's pattern)."""
+    return chr(ord("A") + index + (1 if index >= 3 else 0))
+
+
+def centroid_row(counts):
+    """One row with a dummy at each end whose groups (letters A, B, C, E, ...) share one centroid:
+    each group's units mirror about the middle, so at most one group may have an odd count,
+    and that group takes the middle place. Within the half row the groups are spread evenly."""
+    odd = [k for k, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise BlockError(f"counts {counts}: more than one odd group cannot share one centroid in one row")
+    need = [count // 2 for count in counts]
+    placed = [0] * len(counts)
+    half = []
+    for _ in range(sum(need)):
+        k = min((k for k in range(len(counts)) if placed[k] < need[k]), key=lambda k: ((placed[k] + 0.5) / need[k], k))
+        placed[k] += 1
+        half.append(group_letter(k))
+    middle = [group_letter(odd[0])] if odd else []
+    return "D" + "".join(half + middle + half[::-1]) + "D"
+
+
 def mirror(name, device, w, l, ring, groups, note):
+    row = centroid_row([units for _, units, _ in groups])
     lines = [f"# {note}", "[[mirror]]", f'name = "{name}"', f'device = "{device}"', f"w = {fmt(w)}", f"l = {fmt(l)}",
-             f'ring = "{ring}"', "dummies = 2", "groups = ["]
+             f'ring = "{ring}"', "dummies = 2", f'pattern = ["{row}"]', "groups = ["]
     for group, units, nets in groups:
         lines.append(f'  {{ name = "{group}", units = {units}, d = "{nets["d"]}", g = "{nets["g"]}", s = "{nets["s"]}" }},')
     return lines + ["]", ""]
@@ -178,7 +202,9 @@ def prims_toml(sizes):
             (f"m7{side}", mirror_units(d["m7"], unit), dgs(out_net, "vcas", d4)),
         ]
     out += mirror("iamp_cascode", "nfet_01v8", unit, d["m8"].l, "vss", groups, "cascodes M8 and M7 of both sides on vcas")
-    punit = d["i1"].finger
+    # half fingers of I1: a whole 47 um finger leaves the middle of the pfet diffusion more
+    # than 15 um from the ring's n+ tap (LU.3)
+    punit = d["i1"].finger / 2
     groups = [
         ("i1a", mirror_units(d["i1"], punit), dgs("pa", "vbp", "vdd")),
         ("i1b", mirror_units(d["i1"], punit), dgs("pb", "vbp", "vdd")),
@@ -197,9 +223,9 @@ def prims_toml(sizes):
     out += mirror("iamp_pbias", "pfet_01v8", sizes.pbias_unit, d["i1"].l, "vdd",
                   [(name, units, nets[name]) for name, units in sizes.pbias_units.items()],
                   "pfet bias line: M5's loads and the current into the vcas diode")
-    out += mirror("iamp_vcas", "nfet_01v8", sizes.vcas_half_w, sizes.vcas_l, "vss",
-                  [("half1", 1, dgs("vcas", "vcas", "vss")), ("half2", 1, dgs("vcas", "vcas", "vss"))],
-                  "the vcas diode, drawn as two matched halves in parallel")
+    out += mirror("iamp_vcas", "nfet_01v8", sizes.vcas_half_w / 2, sizes.vcas_l, "vss",
+                  [("half1", 2, dgs("vcas", "vcas", "vss")), ("half2", 2, dgs("vcas", "vcas", "vss"))],
+                  "the vcas diode, drawn as two matched halves in parallel, two units each")
 
     branches = []
     for gain in GAINS:

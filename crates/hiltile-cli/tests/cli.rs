@@ -237,6 +237,24 @@ fn mirror_group_without_units() {
 }
 
 #[test]
+fn mirror_with_a_pattern_builds_its_layout() {
+    let out = built("tests/cases/cli/mirror_pattern_good", "mirror");
+    assert!(out.join("gds/k_mirror.gds").is_file());
+    assert!(out.join("lef/k_mirror.lef").is_file());
+    let spice = fs::read_to_string(out.join("spice/k_mirror.spice")).unwrap();
+    assert!(spice.contains("xcopy copy bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=6"), "{spice}");
+    fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn mirror_patterns_that_cannot_be_drawn() {
+    refused("mirror_pattern_not_centroid", ":11: key 'mirror[0].pattern': the pattern is not common-centroid: A is centred at column 7.5, row 0 and B at column 7.333333333333333, row 0");
+    refused("mirror_pattern_count", ":11: key 'mirror[0].pattern': group B has 5 units where units = 6");
+    refused("mirror_pattern_no_end_dummy", ":11: key 'mirror[0].pattern': row 0 does not begin and end with a dummy D");
+    refused("mirror_pattern_dummies", ":11: key 'mirror[0].pattern': the pattern holds 2 dummies where dummies = 4");
+}
+
+#[test]
 fn switch_of_unknown_kind() {
     refused("kinds_switch_bad_kind", ":6: key 'switch[0].kind': unknown switch kind 'pmos'");
 }

@@ -12,6 +12,7 @@ use crate::geom::{um, Nm, GRID};
 use crate::netlist::{Device, Size};
 use crate::prim::inverter::InverterParams;
 use crate::prim::mim::{MimGroup, MimParams};
+use crate::prim::matched::{check_grid, letter};
 use crate::prim::mirror::{MirrorGroup, MirrorParams};
 use crate::prim::pair::{check_pattern, PairParams};
 use crate::prim::quad::QuadParams;
@@ -493,7 +494,7 @@ impl<'a> Reader<'a> {
     }
 
     fn mirror(&mut self, table: &DeTable<'a>, at: usize, path: &str) -> Option<MirrorParams> {
-        self.only(table, path, &["name", "device", "w", "l", "ring", "dummies", "groups"]);
+        self.only(table, path, &["name", "device", "w", "l", "ring", "dummies", "groups", "pattern"]);
         let name = self.cell_name(table, at, path);
         let kind = self.mos_kind(table, at, path).map(|(kind, _)| kind);
         let kinds: Vec<MosKind> = kind.into_iter().collect();
@@ -528,6 +529,20 @@ impl<'a> Reader<'a> {
         }
         self.group_names(&names, Some("dummy"), "groups");
 
+        // a pattern makes a layout: one centroid for every group, and its dummies are the netlist's
+        let pattern = if table.get("pattern").is_some() { Some(self.strings(table, at, path, "pattern")?) } else { None };
+        if let (Some((rows, offset)), Some(list), Some(count)) = (&pattern, &groups, dummies) {
+            let counts: Vec<(char, usize)> = list.iter().enumerate().map(|(k, g)| (letter(k), g.units)).collect();
+            if let Err(err) = check_grid(rows, &counts, "units") {
+                self.fail(*offset, &join(path, "pattern"), err.to_string());
+            } else {
+                let drawn: usize = rows.iter().map(|row| row.matches('D').count()).sum();
+                if drawn != count {
+                    self.fail(*offset, &join(path, "pattern"), format!("the pattern holds {drawn} dummies where dummies = {count}"));
+                }
+            }
+        }
+
         let (w, w_offset) = w?;
         let mirror = MirrorParams {
             name: name?,
@@ -537,6 +552,7 @@ impl<'a> Reader<'a> {
             ring_net: ring?,
             dummies: dummies?,
             groups: groups?,
+            pattern: pattern.map(|(rows, _)| rows),
         };
         if (MOS_MIN_W..=MOS_MAX_W).contains(&w) {
             self.total_widths(&mirror.subckt().devices, w, w_offset, &join(path, "w"));

@@ -1,8 +1,10 @@
 //! Current mirror: matched groups of one unit device, sized by unit count.
 
-use crate::device::mos::Terminals;
+use crate::cell::Cell;
+use crate::device::mos::{FingerPlace, Terminals};
 use crate::geom::Nm;
 use crate::netlist::{port_list, Device, Subckt};
+use crate::prim::matched::{letter, Group, MatchedSet, PatternError};
 use crate::tech::MosKind;
 
 #[derive(Clone, Debug, PartialEq)]
@@ -23,6 +25,8 @@ pub struct MirrorParams {
     pub ring_net: String,
     pub dummies: usize,
     pub groups: Vec<MirrorGroup>,
+    /// Pattern grid of the layout, group k as letter k (A, B, ...); none for a netlist only.
+    pub pattern: Option<Vec<String>>,
 }
 
 impl MirrorParams {
@@ -50,6 +54,35 @@ impl MirrorParams {
         }
         Subckt { name: self.name.clone(), ports: self.ports(), devices }
     }
+
+    /// The mirror as a matched set, where it has a pattern.
+    pub fn set(&self) -> Option<MatchedSet> {
+        let pattern = self.pattern.as_ref()?;
+        Some(MatchedSet {
+            name: self.name.clone(),
+            kind: self.kind,
+            w: self.w,
+            l: self.l,
+            pattern: pattern.clone(),
+            ring_net: self.ring_net.clone(),
+            groups: self
+                .groups
+                .iter()
+                .enumerate()
+                .map(|(k, g)| Group { letter: letter(k), count: g.units, nets: g.nets.clone() })
+                .collect(),
+            ports: self.ports(),
+            word: "units",
+        })
+    }
+
+    pub fn layout(&self) -> Option<Result<(Cell, Vec<FingerPlace>), PatternError>> {
+        self.set().map(|set| set.layout())
+    }
+
+    pub fn draw(&self) -> Option<Result<Cell, PatternError>> {
+        self.layout().map(|drawn| drawn.map(|(cell, _)| cell))
+    }
 }
 
 #[cfg(test)]
@@ -70,6 +103,7 @@ mod tests {
             ring_net: "vdd".into(),
             dummies: 4,
             groups: vec![group("ref", 1, "bias", "bias", "vdd"), group("tail", 4, "tail", "bias", "vdd"), group("out", 2, "out", "bias", "vdd")],
+            pattern: None,
         }
     }
 
@@ -90,6 +124,33 @@ mod tests {
             assert_eq!(device.nodes, nodes);
             assert_eq!(device.size, Size::Mos { w: 2000 * units as Nm, l: 2000, nf: units });
         }
+    }
+
+    #[test]
+    fn a_mirror_with_a_pattern_draws_one_centroid_for_every_group() {
+        let mirror = MirrorParams {
+            kind: MosKind::Nfet,
+            ring_net: "vss".into(),
+            dummies: 2,
+            groups: vec![group("ref", 2, "ia", "ia", "vss"), group("out", 6, "ib", "ia", "vss"), group("copy", 6, "ic", "ia", "vss")],
+            pattern: Some(vec!["DBCBACBCCBCABCBD".into()]),
+            ..tail_mirror()
+        };
+        let (cell, fingers) = mirror.layout().unwrap().unwrap();
+        assert_eq!(cell.ports(), mirror.ports());
+        let mut sums = std::collections::BTreeMap::new();
+        for finger in &fingers {
+            if let Some(group) = finger.group {
+                let entry = sums.entry(group).or_insert((0, 0, 0));
+                let centre = finger.gate.centre();
+                *entry = (entry.0 + centre.x, entry.1 + centre.y, entry.2 + 1);
+            }
+        }
+        let centres: Vec<(Nm, Nm)> = sums.values().map(|(x, y, n)| (x / n, y / n)).collect();
+        assert_eq!(sums.values().map(|s| s.2).collect::<Vec<_>>(), vec![2, 6, 6]);
+        assert!(centres.iter().all(|c| (c.0 - centres[0].0).abs() <= 5 && c.1 == centres[0].1), "{centres:?}");
+        let moved = MirrorParams { pattern: Some(vec!["DCBBACBCCBCABCBD".into()]), ..mirror };
+        assert!(matches!(moved.layout(), Some(Err(PatternError::NotCentroid { .. }))));
     }
 
     #[test]

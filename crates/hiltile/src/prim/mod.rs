@@ -2,6 +2,7 @@
 
 pub mod guard_ring;
 pub mod inverter;
+pub mod matched;
 pub mod mim;
 pub mod mirror;
 pub mod pair;
@@ -53,6 +54,7 @@ impl Prim {
     pub fn draw(&self) -> Option<Result<Cell, String>> {
         match self {
             Prim::Pair(p) => Some(p.draw().map_err(|e| e.to_string())),
+            Prim::Mirror(p) => p.draw().map(|drawn| drawn.map_err(|e| e.to_string())),
             _ => None,
         }
     }

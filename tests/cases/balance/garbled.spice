@@ -1,0 +1,2 @@
+<html><head><title>502 Bad Gateway</title></head>
+<body>nginx</body></html>

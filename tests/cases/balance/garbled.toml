@@ -1,0 +1,3 @@
+# Test input for checks/balance.py: not TOML
+[pair
+pairs = [["da", "db"]

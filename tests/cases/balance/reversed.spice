@@ -1,0 +1,11 @@
+* Test input for checks/balance.py: worst_first.spice with the larger value on group b
+.subckt pair da db ga gb tail vss
+X0 da ga tail vss sky130_fd_pr__nfet_01v8 ad=2.225 pd=5.89 as=2.225 ps=5.89 w=5 l=1
+X1 db gb tail vss sky130_fd_pr__nfet_01v8 ad=2.225 pd=5.89 as=2.225 ps=5.89 w=5 l=1
+Cw0 db vss 2.0f
+Cw1 da vss 1.5f
+Cw2 gb tail 1.0f
+Cw3 ga tail 0.8f
+Cw4 da tail 0.3f
+Cw5 db tail 0.3f
+.ends pair

@@ -1,0 +1,6 @@
+* Test input for checks/balance.py: cut short before .ends
+.subckt pair da db ga gb tail vss
+X0 da ga tail vss sky130_fd_pr__nfet_01v8 ad=2.225 pd=5.89 as=2.225 ps=5.89 w=5 l=1
+X1 db gb tail vss sky130_fd_pr__nfet_01v8 ad=2.225 pd=5.89 as=2.225 ps=5.89 w=5 l=1
+Cw0 da vss 2.0f
+Cw1 db vss 2.0f

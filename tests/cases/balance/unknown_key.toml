@@ -1,0 +1,3 @@
+# Test input for checks/balance.py: a misspelt key
+[pair]
+pair = [["da", "db"], ["ga", "gb"]]
