@@ -902,7 +902,7 @@ impl Design {
             match cell.draw() {
                 Some(Ok(drawn)) => {
                     match export::gds_bytes(&drawn) {
-                        Ok(bytes) => outputs.push(Output { path: PathBuf::from(format!("gds/{name}.gds")), bytes, note: None }),
+                        Ok(bytes) => outputs.push(Output { path: PathBuf::from(format!("gds/{name}.gds")), bytes, note: cell.edge_note() }),
                         Err(err) => errors.push(err),
                     }
                     match export::lef_text(&drawn, &self.source) {
@@ -1075,8 +1075,11 @@ b = { d = "db", g = "gb", s = "s" }
         assert_eq!(outputs.len(), 3 + 7);
         for output in &outputs {
             let netlist_only = output.path.starts_with("spice") && !output.path.ends_with("k_pair.spice");
-            assert_eq!(output.note.is_some(), netlist_only, "{}", output.path.display());
+            let pair_gds = output.path.ends_with("k_pair.gds");
+            assert_eq!(output.note.is_some(), netlist_only || pair_gds, "{}", output.path.display());
         }
+        let edges = outputs[0].note.as_deref().unwrap();
+        assert!(edges.starts_with("fingers beside a diffusion break or a row end: A 2 of 2, B 0 of 2"), "{edges}");
     }
 
     #[test]

@@ -127,3 +127,57 @@ pattern = ["DABBAABBAD"]
 ring = "vdd"
 a = { d = "da", g = "ga", s = "vdd" }
 b = { d = "db", g = "gb", s = "vdd" }
+
+# mirrors on the matched-set engine, one or two rows
+[[mirror]]
+name = "v_m_n_2to8_row"
+device = "nfet_01v8"
+w = 2
+l = 1
+ring = "vss"
+dummies = 2
+pattern = ["DBBABBBBABBD"]
+groups = [
+  { name = "diode", units = 2, d = "bias", g = "bias", s = "vss" },
+  { name = "out", units = 8, d = "out", g = "bias", s = "vss" },
+]
+[[mirror]]
+name = "v_m_n_2to8_two_rows"
+device = "nfet_01v8"
+w = 2
+l = 1
+ring = "vss"
+dummies = 4
+pattern = ["DBABBBD", "DBBBABD"]
+groups = [
+  { name = "diode", units = 2, d = "bias", g = "bias", s = "vss" },
+  { name = "out", units = 8, d = "out", g = "bias", s = "vss" },
+]
+[[mirror]]
+name = "v_m_p_three_groups"
+device = "pfet_01v8"
+w = 4
+l = 2
+ring = "vdd"
+dummies = 2
+pattern = ["DBCCBAABCCBD"]
+groups = [
+  { name = "diode", units = 2, d = "bias", g = "bias", s = "vdd" },
+  { name = "outa", units = 4, d = "outa", g = "bias", s = "vdd" },
+  { name = "outb", units = 4, d = "outb", g = "bias", s = "vdd" },
+]
+
+# cascoded output: the cascode's source is the mirror output's drain
+[[mirror]]
+name = "v_m_n_cascode"
+device = "nfet_01v8"
+w = 2
+l = 0.5
+ring = "vss"
+dummies = 4
+pattern = ["DABCABCD", "DCBACBAD"]
+groups = [
+  { name = "diode", units = 4, d = "bias", g = "bias", s = "vss" },
+  { name = "out", units = 4, d = "mid", g = "bias", s = "vss" },
+  { name = "casc", units = 4, d = "out", g = "casc", s = "mid" },
+]

@@ -29,4 +29,5 @@ cells = [
     "v_n_short", "v_p_half", "v_n_diode",
     "v_p_odd_l_diode", "v_p_odd_l_ring_source", "v_n_odd_l_odd_w", "v_n_odd_l_pad", "v_p_odd_l_no_pad", "v_n_l_max",
     "v_n_four_tall_rows", "v_p_wide_fingers",
+    "v_m_n_2to8_row", "v_m_n_2to8_two_rows", "v_m_p_three_groups", "v_m_n_cascode",
 ]

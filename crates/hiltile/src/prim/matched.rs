@@ -42,6 +42,32 @@ const _: () = {
 mod tests {
     use super::*;
 
+    fn set(pattern: &str, counts: &[(char, usize)]) -> MatchedSet {
+        let nets = |k: usize| Terminals { d: format!("d{k}"), g: "g".into(), s: "vss".into() };
+        MatchedSet {
+            name: "set".into(),
+            kind: MosKind::Nfet,
+            w: 2000,
+            l: 1000,
+            pattern: vec![pattern.into()],
+            ring_net: "vss".into(),
+            groups: counts.iter().enumerate().map(|(k, &(letter, count))| Group { letter, count, nets: nets(k) }).collect(),
+            ports: vec!["d0".into(), "d1".into(), "g".into(), "vss".into()],
+            word: "units",
+        }
+    }
+
+    #[test]
+    fn edge_shares_count_row_ends_and_breaks() {
+        // in DABBAD both A fingers stand at the row ends and both B fingers share their drain
+        let shares = set("DABBAD", &[('A', 2), ('B', 2)]).edge_shares().unwrap();
+        assert_eq!(shares[0], ('A', 2, 2));
+        assert!(set("DABBAD", &[('A', 2), ('B', 2)]).edge_note().unwrap().contains("unequal shares against A: B"));
+        // in DABBAAD... the middle pair shares its source, A and B alike
+        let even = set("DABABBABAD", &[('A', 4), ('B', 4)]).edge_note().unwrap();
+        assert!(even.contains("A 4 of 4"), "{even}");
+    }
+
     #[test]
     fn group_letters_skip_the_dummy() {
         let letters: String = (0..6).map(letter).collect();
@@ -226,6 +252,47 @@ impl MatchedSet {
             }
         }
         (west, east)
+    }
+
+    /// For each group, how many of its fingers stand beside a diffusion break or at a row
+    /// end (next to the row's end dummy), as (letter, beside, fingers).
+    pub fn edge_shares(&self) -> Result<Vec<(char, usize, usize)>, PatternError> {
+        let grid = check_grid(&self.pattern, &self.counts(), self.word)?;
+        let mut shares: Vec<(char, usize, usize)> = self.groups.iter().map(|g| (g.letter, 0, 0)).collect();
+        for slots in self.place(&grid) {
+            let row = mos::draw_row(self.kind, self.w, self.l, &slots, &self.ring_net);
+            let last = slots.len() - 1;
+            for (i, slot) in slots.iter().enumerate() {
+                let Slot::Finger { group, .. } = slot else { continue };
+                let at_end = i == 1 || i + 1 == last;
+                let beside_break = row.breaks.contains(&i) || (i > 0 && row.breaks.contains(&(i - 1)));
+                let entry = shares.iter_mut().find(|s| s.0 == *group).expect("a placed group");
+                entry.2 += 1;
+                if at_end || beside_break {
+                    entry.1 += 1;
+                }
+            }
+        }
+        Ok(shares)
+    }
+
+    /// The edge shares as the build prints them, with the groups whose share differs from
+    /// the first group's.
+    pub fn edge_note(&self) -> Result<String, PatternError> {
+        let shares = self.edge_shares()?;
+        let listed: Vec<String> = shares.iter().map(|(g, beside, of)| format!("{g} {beside} of {of}")).collect();
+        let (_, b0, n0) = shares[0];
+        let unequal: Vec<String> = shares
+            .iter()
+            .filter(|(_, b, n)| b * n0 != b0 * n)
+            .map(|(g, b, n)| format!("{g} {:+.0} %", 100.0 * (*b as f64 / *n as f64 - b0 as f64 / n0 as f64)))
+            .collect();
+        let verdict = if unequal.is_empty() {
+            "equal shares".to_string()
+        } else {
+            format!("unequal shares against {}: {}", shares[0].0, unequal.join(", "))
+        };
+        Ok(format!("fingers beside a diffusion break or a row end: {}; {verdict}", listed.join(", ")))
     }
 
     /// The cell and every finger with its gate where it is drawn in the cell.

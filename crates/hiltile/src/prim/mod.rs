@@ -50,6 +50,17 @@ impl Prim {
         }
     }
 
+    /// What the build says about a drawn matched set: each group's fingers beside a
+    /// diffusion break or a row end.
+    pub fn edge_note(&self) -> Option<String> {
+        let set = match self {
+            Prim::Pair(p) => Some(p.set()),
+            Prim::Mirror(p) => p.set(),
+            _ => None,
+        }?;
+        set.edge_note().ok()
+    }
+
     /// The drawn cell, or None for a kind without a layout generator.
     pub fn draw(&self) -> Option<Result<Cell, String>> {
         match self {
