@@ -205,10 +205,11 @@ def prims_toml(sizes):
     # half fingers of I1: a whole 47 um finger leaves the middle of the pfet diffusion more
     # than 15 um from the ring's n+ tap (LU.3)
     punit = d["i1"].finger / 2
+    # side a's groups first, then side b's in the same order, so that the pins mirror
     groups = [
         ("i1a", mirror_units(d["i1"], punit), dgs("pa", "vbp", "vdd")),
-        ("i1b", mirror_units(d["i1"], punit), dgs("pb", "vbp", "vdd")),
         ("i5a", mirror_units(d["i5"], punit), dgs("voutn", "vcmfb", "vdd")),
+        ("i1b", mirror_units(d["i1"], punit), dgs("pb", "vbp", "vdd")),
         ("i5b", mirror_units(d["i5"], punit), dgs("voutp", "vcmfb", "vdd")),
     ]
     out += mirror("iamp_pmirror", "pfet_01v8", punit, d["i1"].l, "vdd", groups,

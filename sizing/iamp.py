@@ -242,12 +242,13 @@ def choose_support(tables, devices, unit_l):
     n = tables[("nfet", "tt", 27)]
     if abs(I_LEVEL / devices["m6s"].w - NBIAS_UNIT_CURRENT / NBIAS_UNIT) > 1e-3 * I_LEVEL / devices["m6s"].w:
         raise ValueError("M6's sink is not at the nfet bias line's current density")
+    # counterpart groups of sides a and b at the same place in each half, so the pins mirror
     nbias = {name: whole_units(current, NBIAS_UNIT_CURRENT, name) for name, current in (
-        ("diode", IREF), ("vbpsink", BIAS_REF), ("m6sa", I_LEVEL), ("m6sb", I_LEVEL), ("cmfbtail", CMFB_TAIL))}
+        ("m6sa", I_LEVEL), ("diode", IREF), ("m6sb", I_LEVEL), ("vbpsink", BIAS_REF), ("cmfbtail", CMFB_TAIL))}
     pbias_unit = devices["i1"].finger / 2
     unit_current = I1 * pbias_unit / devices["i1"].w
     pbias = {name: whole_units(current, unit_current, name) for name, current in (
-        ("diode", BIAS_REF), ("m5la", I_STAGE), ("m5lb", I_STAGE), ("vcassrc", CASCODE_BIAS))}
+        ("m5la", I_STAGE), ("diode", BIAS_REF), ("m5lb", I_STAGE), ("vcassrc", CASCODE_BIAS))}
     m8 = n.bias(devices["m8"].l, devices["m8"].w, I1 + R1_PEAK)
     m2 = n.bias(devices["m2"].l, devices["m2"].w, I1 + R1_PEAK)
     target = m8.vgs + m2.vdsat + CASCODE_ROOM

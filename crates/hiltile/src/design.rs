@@ -976,6 +976,52 @@ b = { d = "db", g = "gb", s = "s" }
         }
     }
 
+    /// Every matched cell of the amplifier with an even number of groups sits on its axis:
+    /// counterpart pins mirror about the centre line, a net of both halves has a pin on each
+    /// side, the ring's pin is on the centre line, and the width is an even number of pitches.
+    #[test]
+    fn matched_cells_have_mirrored_pins() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../design/iamp");
+        let design = Design::load(&dir).unwrap();
+        let mut checked = 0;
+        for cell in &design.cells {
+            let set = match cell {
+                Prim::Pair(p) => p.set(),
+                Prim::Mirror(p) => match p.set() {
+                    Some(set) => set,
+                    None => continue,
+                },
+                _ => continue,
+            };
+            if set.groups.len() % 2 != 0 {
+                continue;
+            }
+            let drawn = cell.draw().unwrap().unwrap();
+            let width = drawn.bbox().unwrap().x1;
+            assert_eq!(width % (2 * crate::tech::MET2_PITCH), 0, "{}: width {width} nm", set.name);
+            let xs = |net: &str| -> Vec<Nm> {
+                let mut found: Vec<Nm> = drawn.pins.iter().filter(|p| p.name == net).map(|p| p.rect.centre().x).collect();
+                found.sort();
+                found
+            };
+            let (west, east) = set.spine_sides();
+            for (w, e) in west.iter().zip(&east) {
+                let (wx, ex) = (xs(w), xs(e));
+                if w == e {
+                    assert_eq!(wx.len(), 2, "{}: {w} wants a pin on each side", set.name);
+                    assert_eq!(wx[0] + wx[1], width, "{}: {w}'s pins do not mirror", set.name);
+                } else {
+                    assert_eq!((wx.len(), ex.len()), (1, 1), "{}: {w} and {e}", set.name);
+                    assert_eq!(wx[0] + ex[0], width, "{}: {w} at {} and {e} at {} do not mirror", set.name, wx[0], ex[0]);
+                }
+            }
+            let ring = xs(&set.ring_net);
+            assert_eq!(ring, vec![width / 2], "{}: the ring's pin is off the centre line", set.name);
+            checked += 1;
+        }
+        assert!(checked >= 8, "only {checked} matched cells checked");
+    }
+
     #[test]
     fn wrong_kit_is_refused() {
         let found = errors(&GOOD.replace("sky130A", "nokit"));

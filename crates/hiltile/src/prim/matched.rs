@@ -229,26 +229,34 @@ impl MatchedSet {
         }
     }
 
-    /// Spine sides: nets of the first half of the groups only go west, of the second half
-    /// only east, and nets that both halves use alternate, in port order.
-    fn spine_sides(&self) -> (Vec<String>, Vec<String>) {
+    /// Spine sides. Group k of the first half and group k of the second half are
+    /// counterparts, so their nets take mirrored places: west[j] and east[j]. A net that
+    /// both halves use gets a spine on each side. The rest go to the shorter side.
+    pub(crate) fn spine_sides(&self) -> (Vec<String>, Vec<String>) {
         let half = self.groups.len() / 2;
-        let uses = |groups: &[Group], net: &str| groups.iter().any(|g| [&g.nets.d, &g.nets.g, &g.nets.s].iter().any(|n| *n == net));
-        let (mut west, mut east) = (Vec::new(), Vec::new());
-        for net in &self.ports {
-            if *net == self.ring_net {
-                continue;
+        let ring = &self.ring_net;
+        let terminals = |g: &Group| [g.nets.d.clone(), g.nets.g.clone(), g.nets.s.clone()];
+        let (mut west, mut east): (Vec<String>, Vec<String>) = (Vec::new(), Vec::new());
+        for k in 0..half {
+            for (w, e) in terminals(&self.groups[k]).into_iter().zip(terminals(&self.groups[k + half])) {
+                if w == *ring || e == *ring || west.contains(&w) || east.contains(&e) {
+                    continue;
+                }
+                west.push(w);
+                east.push(e);
             }
-            let in_west = uses(&self.groups[..half], net);
-            let in_east = uses(&self.groups[half..], net);
-            if in_west && !in_east {
-                west.push(net.clone());
-            } else if in_east && !in_west {
-                east.push(net.clone());
-            } else if west.len() <= east.len() {
-                west.push(net.clone());
-            } else {
-                east.push(net.clone());
+        }
+        // a group left over by an odd count, or a net whose counterpart already has its place
+        for group in &self.groups {
+            for net in terminals(group) {
+                if net == *ring || west.contains(&net) || east.contains(&net) {
+                    continue;
+                }
+                if west.len() <= east.len() {
+                    west.push(net);
+                } else {
+                    east.push(net);
+                }
             }
         }
         (west, east)
@@ -384,50 +392,58 @@ impl MatchedSet {
         // shared nets alternate
         let (west, east) = self.spine_sides();
 
-        // spines sit on the met2 pitch, counted from the west edge of the cell
+        // Spines sit on the met2 pitch, counted from the west edge of the cell, and mirror
+        // about the array's centre line: the first east spine is an even number of pitches
+        // from the first west one, so the centre line and the ring's pin are on the pitch
+        // and the cell is an even number of pitches wide.
         let array_x1 = first.width;
-        let spine_x0 = -(ARRAY_TO_RING - contact::VIA1_WIRE_HALF);
+        let gap = array_x1 + 2 * (ARRAY_TO_RING - contact::VIA1_WIRE_HALF);
+        let span = ceil_to(gap, 2 * MET2_PITCH);
+        let centre = crate::geom::floor_to(array_x1 / 2, crate::geom::GRID);
+        let spine_x0 = centre - span / 2;
+        let east_first = spine_x0 + span;
         let west_x: Vec<Nm> = (0..west.len()).map(|k| spine_x0 - k as Nm * MET2_PITCH).collect();
-        let mut inner_x0 = match west_x.last() {
-            Some(&x) => x - RING_CLEAR,
-            None => -ARRAY_TO_RING,
-        };
-        let kind = RingKind::for_device(self.kind);
-        let cell_x0 = inner_x0 - RING_WIDTH - kind.margin();
-        let misfit = (spine_x0 - cell_x0).rem_euclid(MET2_PITCH);
-        if misfit != 0 {
-            inner_x0 -= MET2_PITCH - misfit;
-        }
-        let east_first = spine_x0 + ceil_to(array_x1 + ARRAY_TO_RING - contact::VIA1_WIRE_HALF - spine_x0, MET2_PITCH);
         let east_x: Vec<Nm> = (0..east.len()).map(|k| east_first + k as Nm * MET2_PITCH).collect();
-        let inner_x1 = match east_x.last() {
-            Some(&x) => x + RING_CLEAR,
-            None => array_x1 + ARRAY_TO_RING,
-        };
-        let inner = Rect::new(inner_x0, 0, inner_x1, drawn.len() as Nm * row_pitch);
-        let pin_x = spine_x0 + ceil_to(array_x1 / 2 - spine_x0, MET2_PITCH);
+        let kind = RingKind::for_device(self.kind);
+        let outer = RING_WIDTH + kind.margin();
+        let west_need = west_x.last().map_or(-ARRAY_TO_RING, |&x| x - RING_CLEAR);
+        let east_need = east_x.last().map_or(array_x1 + ARRAY_TO_RING, |&x| x + RING_CLEAR);
+        // the wider side sets both, and the cell edge lands on the pitch from the spines
+        let mut reach = (centre - west_need).max(east_need - centre) + outer;
+        let misfit = (reach - (centre - spine_x0)).rem_euclid(MET2_PITCH);
+        if misfit != 0 {
+            reach += MET2_PITCH - misfit;
+        }
+        let inner = Rect::new(centre - reach + outer, 0, centre + reach - outer, drawn.len() as Nm * row_pitch);
         let ring = GuardRing {
             kind,
             inner,
             net: self.ring_net.clone(),
-            pin_x,
+            pin_x: centre,
             pin_edge: self.edge_of(&self.ring_net),
         };
         let bbox = ring.bbox();
 
-        // tracks run to their spine, or into the ring on both sides
-        let spine_of = |net: &str| -> Option<Nm> {
-            west.iter().position(|n| n == net).map(|k| west_x[k]).or_else(|| east.iter().position(|n| n == net).map(|k| east_x[k]))
-        };
+        // tracks run to their spines, or into the ring on both sides
+        let spines: Vec<(String, Nm)> = west
+            .iter()
+            .zip(&west_x)
+            .chain(east.iter().zip(&east_x))
+            .map(|(net, &x)| (net.clone(), x))
+            .collect();
         for (net, y, x0, x1) in &tracks {
-            let (x0, x1) = match spine_of(net) {
-                Some(x) => (x0.min(&x) - contact::VIA1_WIRE_END, x1.max(&x) + contact::VIA1_WIRE_END),
-                None => (inner.x0, inner.x1),
+            let xs: Vec<Nm> = spines.iter().filter(|(n, _)| n == net).map(|(_, x)| *x).collect();
+            let (x0, x1) = if xs.is_empty() {
+                (inner.x0, inner.x1)
+            } else {
+                let low = xs.iter().copied().min().unwrap().min(*x0);
+                let high = xs.iter().copied().max().unwrap().max(*x1);
+                (low - contact::VIA1_WIRE_END, high + contact::VIA1_WIRE_END)
             };
             cell.add(Layer::Met1, Rect::new(x0, y - TRACK_HALF, x1, y + TRACK_HALF));
         }
-        for net in west.iter().chain(east.iter()) {
-            let x = spine_of(net).unwrap();
+        for (net, x) in &spines {
+            let x = *x;
             let ys: Vec<Nm> = tracks.iter().filter(|t| &t.0 == net).map(|t| t.1).collect();
             let low = ys.iter().min().copied().unwrap_or(0);
             let high = ys.iter().max().copied().unwrap_or(0);
