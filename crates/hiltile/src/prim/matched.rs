@@ -311,92 +311,37 @@ impl MatchedSet {
     /// Nets leave on met2 spines beside the rows; the ring's net joins the ring on met1.
     pub fn layout(&self) -> Result<(Cell, Vec<FingerPlace>), PatternError> {
         let grid = check_grid(&self.pattern, &self.counts(), self.word)?;
-        let rows = self.place(&grid);
-        let ring_net = self.ring_net.as_str();
-        let drawn: Vec<MosRow> = rows
+        let drawn: Vec<MosRow> = self
+            .place(&grid)
             .iter()
-            .map(|slots| mos::draw_row(self.kind, self.w, self.l, slots, ring_net))
+            .map(|slots| mos::draw_row(self.kind, self.w, self.l, slots, &self.ring_net))
             .collect();
-
-        // one track list for every row's gate band and another for its column band
-        let mut gate_nets = Vec::new();
-        let mut column_nets = Vec::new();
-        for row in &drawn {
-            row.gates.iter().for_each(|g| push_unique(&mut gate_nets, &g.net));
-            row.columns.iter().for_each(|c| push_unique(&mut column_nets, &c.net));
-        }
-        let first = &drawn[0];
-        let head_bottom = first.gates[0].li_bottom;
-        let via_y = first.columns[0].via_y;
-        let gate_track = |j: usize| head_bottom - GATE_TRACK_GAP - TRACK_HALF - j as Nm * TRACK_PITCH;
-        let column_track = |j: usize| {
-            via_y + contact::VIA1_WIRE_END + COLUMN_TRACK_GAP + TRACK_HALF + j as Nm * TRACK_PITCH
-        };
-        let band_bottom = gate_track(gate_nets.len() - 1) - TRACK_HALF - BAND_MARGIN;
-        let band_top = column_track(column_nets.len() - 1) + TRACK_HALF + BAND_MARGIN;
-        let row_pitch = band_top - band_bottom;
+        let bands = Bands::for_rows(&drawn);
 
         let mut cell = Cell::new(&self.name);
-        // tracks: (net, y, x0, x1)
-        let mut tracks: Vec<(String, Nm, Nm, Nm)> = Vec::new();
-        let mut fingers: Vec<FingerPlace> = Vec::new();
-        let index = |list: &Vec<String>, net: &str| list.iter().position(|n| n == net).unwrap();
+        let (tracks, mut fingers) = stack_rows(&mut cell, &drawn, &bands);
+        let height = drawn.len() as Nm * bands.row_pitch;
+        let (spines, ring) = self.spines(drawn[0].width, height);
+        self.route_spines(&mut cell, &tracks, &spines, &ring);
+        ring.draw(&mut cell);
 
-        for (r, row) in drawn.iter().enumerate() {
-            let dy = r as Nm * row_pitch - band_bottom;
-            for shape in &row.cell.shapes {
-                cell.add(shape.layer, shape.rect.translate(0, dy));
-            }
-            for finger in &row.fingers {
-                fingers.push(FingerPlace { gate: finger.gate.translate(0, dy), ..finger.clone() });
-            }
-
-            // gates down to their tracks on li1
-            let mut reach: Vec<(String, Nm, Nm, Nm)> = Vec::new();
-            for gate in &row.gates {
-                let y = gate_track(index(&gate_nets, &gate.net)) + dy;
-                let cut = contact::mcon(gate.x, y);
-                cell.add(Layer::Mcon, cut);
-                cell.add(Layer::Li, Rect::new(gate.x - gate.li_half, cut.y0, gate.x + gate.li_half, gate.li_bottom + dy));
-                reach.push((gate.net.clone(), y, gate.x, gate.x));
-            }
-
-            // sources and drains up to their tracks on met2
-            for column in &row.columns {
-                let y = column_track(index(&column_nets, &column.net)) + dy;
-                cell.add(Layer::Via1, contact::via1(column.x, y));
-                cell.add(
-                    Layer::Met2,
-                    Rect::new(
-                        column.x - contact::VIA1_WIRE_HALF,
-                        column.via_y + dy - contact::VIA1_WIRE_END,
-                        column.x + contact::VIA1_WIRE_HALF,
-                        y + contact::VIA1_WIRE_END,
-                    ),
-                );
-                reach.push((column.net.clone(), y, column.x, column.x));
-            }
-
-            for (net, y, x0, x1) in reach {
-                match tracks.iter_mut().find(|t| t.0 == net && t.1 == y) {
-                    Some(track) => {
-                        track.2 = track.2.min(x0);
-                        track.3 = track.3.max(x1);
-                    }
-                    None => tracks.push((net, y, x0, x1)),
-                }
-            }
+        // pins in port order
+        let order = &self.ports;
+        cell.pins.sort_by_key(|p| order.iter().position(|n| *n == p.name));
+        let bbox = cell.bbox().unwrap_or_default();
+        cell.translate(-bbox.x0, -bbox.y0);
+        for finger in &mut fingers {
+            finger.gate = finger.gate.translate(-bbox.x0, -bbox.y0);
         }
+        Ok((cell, fingers))
+    }
 
-        // spines: the first half of the groups' nets to the west, the rest to the east,
-        // shared nets alternate
+    /// Spine places and the ring. Spines sit on the met2 pitch, counted from the west edge
+    /// of the cell, and mirror about the array's centre line: the first east spine is an
+    /// even number of pitches from the first west one, so the centre line and the ring's
+    /// pin are on the pitch and the cell is an even number of pitches wide.
+    fn spines(&self, array_x1: Nm, height: Nm) -> (Vec<(String, Nm)>, GuardRing) {
         let (west, east) = self.spine_sides();
-
-        // Spines sit on the met2 pitch, counted from the west edge of the cell, and mirror
-        // about the array's centre line: the first east spine is an even number of pitches
-        // from the first west one, so the centre line and the ring's pin are on the pitch
-        // and the cell is an even number of pitches wide.
-        let array_x1 = first.width;
         let gap = array_x1 + 2 * (ARRAY_TO_RING - contact::VIA1_WIRE_HALF);
         let span = ceil_to(gap, 2 * MET2_PITCH);
         let centre = crate::geom::floor_to(array_x1 / 2, crate::geom::GRID);
@@ -414,24 +359,18 @@ impl MatchedSet {
         if misfit != 0 {
             reach += MET2_PITCH - misfit;
         }
-        let inner = Rect::new(centre - reach + outer, 0, centre + reach - outer, drawn.len() as Nm * row_pitch);
-        let ring = GuardRing {
-            kind,
-            inner,
-            net: self.ring_net.clone(),
-            pin_x: centre,
-            pin_edge: self.edge_of(&self.ring_net),
-        };
-        let bbox = ring.bbox();
+        let inner = Rect::new(centre - reach + outer, 0, centre + reach - outer, height);
+        let ring = GuardRing { kind, inner, net: self.ring_net.clone(), pin_x: centre, pin_edge: self.edge_of(&self.ring_net) };
+        let spines = west.into_iter().zip(west_x).chain(east.into_iter().zip(east_x)).collect();
+        (spines, ring)
+    }
 
-        // tracks run to their spines, or into the ring on both sides
-        let spines: Vec<(String, Nm)> = west
-            .iter()
-            .zip(&west_x)
-            .chain(east.iter().zip(&east_x))
-            .map(|(net, &x)| (net.clone(), x))
-            .collect();
-        for (net, y, x0, x1) in &tracks {
+    /// Tracks run to their spines, or into the ring on both sides; each spine runs from its
+    /// tracks to its pin at the cell's edge.
+    fn route_spines(&self, cell: &mut Cell, tracks: &[Track], spines: &[(String, Nm)], ring: &GuardRing) {
+        let inner = ring.inner;
+        let bbox = ring.bbox();
+        for (net, y, x0, x1) in tracks {
             let xs: Vec<Nm> = spines.iter().filter(|(n, _)| n == net).map(|(_, x)| *x).collect();
             let (x0, x1) = if xs.is_empty() {
                 (inner.x0, inner.x1)
@@ -442,7 +381,7 @@ impl MatchedSet {
             };
             cell.add(Layer::Met1, Rect::new(x0, y - TRACK_HALF, x1, y + TRACK_HALF));
         }
-        for (net, x) in &spines {
+        for (net, x) in spines {
             let x = *x;
             let ys: Vec<Nm> = tracks.iter().filter(|t| &t.0 == net).map(|t| t.1).collect();
             let low = ys.iter().min().copied().unwrap_or(0);
@@ -463,16 +402,108 @@ impl MatchedSet {
             cell.add(Layer::Met2, spine);
             cell.add_pin(net, Layer::Met2, pin, PinUse::Signal);
         }
-        ring.draw(&mut cell);
-
-        // pins in port order
-        let order = &self.ports;
-        cell.pins.sort_by_key(|p| order.iter().position(|n| *n == p.name));
-        let bbox = cell.bbox().unwrap_or_default();
-        cell.translate(-bbox.x0, -bbox.y0);
-        for finger in &mut fingers {
-            finger.gate = finger.gate.translate(-bbox.x0, -bbox.y0);
-        }
-        Ok((cell, fingers))
     }
+}
+
+/// A met1 track: net, y and its x extent.
+type Track = (String, Nm, Nm, Nm);
+
+/// The routing bands of a row: gate tracks below it, source and drain tracks above it,
+/// one track for every net that any row needs, so all rows sit at one pitch.
+struct Bands {
+    gate_nets: Vec<String>,
+    column_nets: Vec<String>,
+    head_bottom: Nm,
+    via_y: Nm,
+    bottom: Nm,
+    row_pitch: Nm,
+}
+
+impl Bands {
+    fn for_rows(drawn: &[MosRow]) -> Bands {
+        let mut gate_nets = Vec::new();
+        let mut column_nets = Vec::new();
+        for row in drawn {
+            row.gates.iter().for_each(|g| push_unique(&mut gate_nets, &g.net));
+            row.columns.iter().for_each(|c| push_unique(&mut column_nets, &c.net));
+        }
+        let first = &drawn[0];
+        let mut bands = Bands {
+            gate_nets,
+            column_nets,
+            head_bottom: first.gates[0].li_bottom,
+            via_y: first.columns[0].via_y,
+            bottom: 0,
+            row_pitch: 0,
+        };
+        bands.bottom = bands.gate_track(bands.gate_nets.len() - 1) - TRACK_HALF - BAND_MARGIN;
+        let top = bands.column_track(bands.column_nets.len() - 1) + TRACK_HALF + BAND_MARGIN;
+        bands.row_pitch = top - bands.bottom;
+        bands
+    }
+
+    fn gate_track(&self, j: usize) -> Nm {
+        self.head_bottom - GATE_TRACK_GAP - TRACK_HALF - j as Nm * TRACK_PITCH
+    }
+
+    fn column_track(&self, j: usize) -> Nm {
+        self.via_y + contact::VIA1_WIRE_END + COLUMN_TRACK_GAP + TRACK_HALF + j as Nm * TRACK_PITCH
+    }
+
+    fn index(list: &[String], net: &str) -> usize {
+        list.iter().position(|n| n == net).expect("a net of the bands")
+    }
+}
+
+/// Places the rows at the band pitch and takes each gate down to its track on li1 and each
+/// source and drain column up to its track on met2; returns the tracks and the fingers.
+fn stack_rows(cell: &mut Cell, drawn: &[MosRow], bands: &Bands) -> (Vec<Track>, Vec<FingerPlace>) {
+    let mut tracks: Vec<Track> = Vec::new();
+    let mut fingers: Vec<FingerPlace> = Vec::new();
+    for (r, row) in drawn.iter().enumerate() {
+        let dy = r as Nm * bands.row_pitch - bands.bottom;
+        for shape in &row.cell.shapes {
+            cell.add(shape.layer, shape.rect.translate(0, dy));
+        }
+        for finger in &row.fingers {
+            fingers.push(FingerPlace { gate: finger.gate.translate(0, dy), ..finger.clone() });
+        }
+
+        // gates down to their tracks on li1
+        let mut reach: Vec<Track> = Vec::new();
+        for gate in &row.gates {
+            let y = bands.gate_track(Bands::index(&bands.gate_nets, &gate.net)) + dy;
+            let cut = contact::mcon(gate.x, y);
+            cell.add(Layer::Mcon, cut);
+            cell.add(Layer::Li, Rect::new(gate.x - gate.li_half, cut.y0, gate.x + gate.li_half, gate.li_bottom + dy));
+            reach.push((gate.net.clone(), y, gate.x, gate.x));
+        }
+
+        // sources and drains up to their tracks on met2
+        for column in &row.columns {
+            let y = bands.column_track(Bands::index(&bands.column_nets, &column.net)) + dy;
+            cell.add(Layer::Via1, contact::via1(column.x, y));
+            cell.add(
+                Layer::Met2,
+                Rect::new(
+                    column.x - contact::VIA1_WIRE_HALF,
+                    column.via_y + dy - contact::VIA1_WIRE_END,
+                    column.x + contact::VIA1_WIRE_HALF,
+                    y + contact::VIA1_WIRE_END,
+                ),
+            );
+            reach.push((column.net.clone(), y, column.x, column.x));
+        }
+
+        for (net, y, x0, x1) in reach {
+            match tracks.iter_mut().find(|t| t.0 == net && t.1 == y) {
+                Some(track) => {
+                    track.2 = track.2.min(x0);
+                    track.3 = track.3.max(x1);
+                }
+                None => tracks.push((net, y, x0, x1)),
+            }
+        }
+    }
+    (tracks, fingers)
 }
