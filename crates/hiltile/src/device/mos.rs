@@ -185,14 +185,9 @@ pub fn choose_facing(slots: &[Slot], tie: &str) -> Vec<Facing> {
 /// diffusion and each source and drain column ends in a via1 above it. Dummies belong
 /// to the tie net.
 pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRow {
-    let side = contact_side();
     let pitch = slot_pitch(l);
     let facing = choose_facing(slots, tie);
     let mut cell = Cell::new("row");
-    let mut gates = Vec::new();
-    let mut columns = Vec::new();
-    let mut fingers = Vec::new();
-    let mut breaks = Vec::new();
 
     // facing terminals and shared junctions
     let nets: Vec<(String, String)> = slots
@@ -204,30 +199,59 @@ pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRo
         .map(|i| nets[i].1 == nets[i + 1].0)
         .collect();
 
-    // diffusion, one rectangle per run of joined fingers
+    let breaks = draw_diffusion(&mut cell, kind, w, pitch, &shared, slots.len());
+    let (gates, fingers) = draw_gates(&mut cell, w, l, slots, &facing, tie);
+    let columns = draw_columns(&mut cell, w, l, &nets);
+
+    let bbox = cell.bbox().unwrap_or_default();
+    MosRow {
+        cell,
+        pitch,
+        width: slots.len() as Nm * pitch,
+        gates,
+        columns,
+        fingers,
+        bottom: bbox.y0,
+        top: bbox.y1,
+        breaks,
+    }
+}
+
+/// Diffusion, one rectangle per run of joined fingers, under one implant; returns the
+/// slot left of each break.
+fn draw_diffusion(cell: &mut Cell, kind: MosKind, w: Nm, pitch: Nm, shared: &[bool], count: usize) -> Vec<usize> {
     let half_space = DIFF_SPACE / 2;
+    let mut breaks = Vec::new();
     let mut run_start = 0;
-    for i in 0..slots.len() {
-        let last = i + 1 == slots.len() || !shared[i];
+    for i in 0..count {
+        let last = i + 1 == count || !shared[i];
         if last {
             let x0 = run_start as Nm * pitch + half_space;
             let x1 = (i as Nm + 1) * pitch - (DIFF_SPACE - half_space);
             cell.add(Layer::Diff, Rect::new(x0, 0, x1, w));
-            if i + 1 < slots.len() {
+            if i + 1 < count {
                 breaks.push(i);
             }
             run_start = i + 1;
         }
     }
-    let implant_box = Rect::new(half_space, 0, slots.len() as Nm * pitch - half_space, w)
-        .expand(IMPLANT_ENC_DIFF);
+    let implant_box = Rect::new(half_space, 0, count as Nm * pitch - half_space, w).expand(IMPLANT_ENC_DIFF);
     cell.add(kind.implant(), implant_box);
+    breaks
+}
 
-    // gates with their heads
+/// Gates with their heads below the diffusion; neighbouring gates of one net are joined on
+/// poly and li1, and one NPC covers every head.
+fn draw_gates(cell: &mut Cell, w: Nm, l: Nm, slots: &[Slot], facing: &[Facing], tie: &str) -> (Vec<GateTap>, Vec<FingerPlace>) {
+    let pitch = slot_pitch(l);
+    let half_space = DIFF_SPACE / 2;
+    let side = contact_side();
     let licon_y1 = -HEAD_GAP;
     let licon_y0 = licon_y1 - LICON;
     let head = Rect::new(0, licon_y0 - POLY_ENC_LICON_DIR, 0, licon_y1 + POLY_ENC_LICON_DIR);
     let head_width = l.max(LICON + 2 * POLY_ENC_LICON);
+    let mut gates = Vec::new();
+    let mut fingers = Vec::new();
     let mut head_x = Vec::new();
     for (i, slot) in slots.iter().enumerate() {
         let gate_x0 = i as Nm * pitch + half_space + side;
@@ -283,13 +307,20 @@ pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRo
             ),
         );
     }
+    (gates, fingers)
+}
 
-    // source and drain columns
+/// Source and drain columns: licons, li1, mcons and met1 up to a via1 above the diffusion.
+fn draw_columns(cell: &mut Cell, w: Nm, l: Nm, nets: &[(String, String)]) -> Vec<ColumnTap> {
+    let pitch = slot_pitch(l);
+    let half_space = DIFF_SPACE / 2;
+    let side = contact_side();
     let licon_ys = cut_row(0, w, LICON, LICON + LICON_SPACE, DIFF_ENC_LICON);
     let li_y0 = licon_ys[0] - LI_ENC_LICON_DIR;
     let li_y1 = licon_ys[licon_ys.len() - 1] + LICON + LI_ENC_LICON_DIR;
     let mcon_ys = cut_row(li_y0, li_y1 - li_y0, MCON, MCON + MCON_SPACE, 0);
     let via_y = w + LANDING_GAP + VIA1 / 2;
+    let mut columns = Vec::new();
     for (i, (left, right)) in nets.iter().enumerate() {
         let gate_x0 = i as Nm * pitch + half_space + side;
         let left_x = gate_x0 - GATE_TO_LICON - LICON / 2;
@@ -320,19 +351,7 @@ pub fn draw_row(kind: MosKind, w: Nm, l: Nm, slots: &[Slot], tie: &str) -> MosRo
             });
         }
     }
-
-    let bbox = cell.bbox().unwrap_or_default();
-    MosRow {
-        cell,
-        pitch,
-        width: slots.len() as Nm * pitch,
-        gates,
-        columns,
-        fingers,
-        bottom: bbox.y0,
-        top: bbox.y1,
-        breaks,
-    }
+    columns
 }
 
 #[cfg(test)]
