@@ -64,19 +64,35 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - covered on the schematic, open for the layout
    * - R4
      - shared diffusion across different nets
-     - LVS of iamp_cmfbpair and iamp_cmfbload in the sign-off run; the library tests
-       ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
-       ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net``; LVS of
-       the eleven cells of ``make variants``. The mirror cells are not built yet
-       (open:cell:mirror).
-     - covered for pairs
+     - LVS in the sign-off run covers the ten laid-out cells, the four pairs and the
+       mirrors iamp_nmirror, iamp_cascode, iamp_pmirror, iamp_nbias, iamp_pbias and
+       iamp_vcas, all drawn by the matched-set engine on the one finger strip. The library
+       tests ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
+       ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net`` cover
+       the strip, and LVS of the fifteen cells of ``make variants`` covers eleven more pairs
+       and four more mirrors. A mirror's ``dummies`` must equal the D count of its pattern,
+       so the netlisted dummies are the drawn ones (CLI test
+       ``mirror_patterns_that_cannot_be_drawn``, case ``mirror_pattern_dummies``).
+       ``hiltile build`` prints each group's fingers beside a diffusion break or a row end.
+       Five cells have a group whose share differs from A's and stand as listed cases
+       (checks:edges:iamp_m5pair, iamp_nmirror, iamp_pmirror, iamp_nbias and iamp_vcas).
+       In iamp_nmirror, for one, 4 of the 6 M4b fingers stand there against both M9a
+       fingers
+     - covered, unequal edge shares listed
    * - R5
      - a planted non-centroid fault crashes the build instead of failing the check
-     - the generator has no override: ``hiltile::prim::pair::tests::refuses_moved_centroid``
-       and the CLI test ``pattern_not_common_centroid`` show a non-centroid pattern refused.
-       The fault non_centroid_pair patches the placement after the pattern check; in the
-       sign-off run the copy builds and ``make check-centroid`` fails with
-       ``iamp_cmfbpair: centroid miss`` (groups 0.945 um apart in x).
+     - the generator has no override. Every pair and every mirror with a pattern goes
+       through the matched-set engine's pattern check before it is drawn, and a mirror
+       without a pattern is not drawn at all.
+       ``hiltile::prim::pair::tests::refuses_moved_centroid``,
+       ``hiltile::prim::mirror::tests::a_mirror_with_a_pattern_draws_one_centroid_for_every_group``
+       and the CLI tests ``pattern_not_common_centroid`` and
+       ``mirror_patterns_that_cannot_be_drawn`` show non-centroid patterns refused, as well
+       as a group short of one unit, a row without end dummies and a dummy count unlike
+       the pattern's. The fault non_centroid_pair patches the engine after the pattern
+       check. In the sign-off run the copy builds and ``make check-centroid`` fails with
+       ``iamp_cmfbpair: centroid miss`` (groups 0.945 um apart in x), with misses on every
+       other matched cell but iamp_vcas
      - covered
    * - R6
      - a pfet Vgs pins p too low at 1.62 V
@@ -93,9 +109,19 @@ ngspice run of the project, read the kit's ngspice start-up file.
        sizing run gives -69.5 dB to -62.5 dB over its 7 points against the -56 dB target.
        The thd bench gives -66.74 to -64.96 dB at the three corners of the sign-off run and
        -69.46 to -62.45 dB at the six crossings of the crossing study, against the -50 dB
-       limit. The thd_g1 row stays open until the layout is extracted
-       (iamp:spec:thd_g1)
-     - covered on the schematic, open for the layout
+       limit. In the layout, M8 and M7 of both sides are four groups of 6 units in
+       iamp_cascode, and M9, M2 and M4 of both sides are 2 : 6 : 6 groups in iamp_nmirror,
+       each cell one row whose groups mirror about the middle. Both pass drc, lvs, pex and
+       lef in the sign-off run. The clean copies of its faults check pass
+       ``make check-centroid`` and ``make check-guardring`` on all ten laid-out cells, with
+       every group of iamp_nmirror at (31.28, 10.055) um and of iamp_cascode at
+       (27.60, 8.795) um. Both miss the wiring balance of ``make check-balance`` and are
+       listed (checks:balance:iamp_nmirror, d2a-d4b 2.172 fF against d2b-d4a 9.273 fF, and
+       checks:balance:iamp_cascode, d2a-vss 9.476 fF against d2b-vss 2.882 fF), as is
+       iamp_nmirror's edge share (checks:edges:iamp_nmirror). The thd_g1 row stays open
+       until the layout is extracted (iamp:spec:thd_g1)
+     - covered on the schematic, cells drawn with listed balance misses, open for the
+       layout
    * - R8
      - the CMFB loop oscillates
      - the lines "CMFB loop: phase margin" and "CMFB loop: gain margin" of
@@ -203,8 +229,8 @@ ngspice run of the project, read the kit's ngspice start-up file.
        ``tests/scripts/test_sizing.py``. The worst are 62.1 degrees and 12.6 dB. A capacitor
        at M9's node holds the gain margin. The G=100 follower still peaks by 1.03 to 1.91 dB
        and misses our own 1 dB bound at every point (open:budget:follower_peaking_g100), and
-       the margins on the extracted netlist wait for the cells (open:cell:iamp_rloop,
-       open:cell:iamp_comp, open:cell:iamp_nmirror)
+       the margins on the extracted netlist wait for the cells and the amplifier's layout
+       (open:cell:iamp_rloop, open:cell:iamp_comp, open:cell:iamp)
      - covered on the schematic, open for the layout
    * - R17
      - stretch rows in the open list
@@ -215,8 +241,11 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - a whole-row swap keeps both centroids
      - ``hiltile::prim::pair::tests::accepts_common_centroid`` shows that the generator
        accepts ``DBAABD / DBAABD``, and the centroid case ``pair_whole_row_swap`` shows that
-       the check passes it; the fault swaps one adjacent pair instead (``DBABAD``) and is
-       caught in the sign-off run
+       the check passes it. The fault swaps one adjacent pair instead (``DBABAD``). It sits
+       in the matched-set engine, so it moves every drawn set, and in the sign-off run
+       ``make check-centroid`` catches it in nine of the ten laid-out cells. The tenth,
+       iamp_vcas, has both halves on the same nets, so the check sees one group and the
+       swap changes nothing
      - covered
    * - R19
      - a goal cannot read a bench print
@@ -263,11 +292,12 @@ follows.
      - a failing variant could not be listed
      - the locked open-list frame holds ``variants:`` and ``checks:`` keys. Two variants
        fail Magic's latch-up rules and stand as ``variants:drc:v_n_four_tall_rows/LU.2``
-       and ``variants:drc:v_p_wide_fingers/LU.3``; ``make variants`` ends OPEN with them,
-       and the lock check of the sign-off run passes. No ``checks:`` row exists yet,
-       because the own layout checks are not built (open:fault:non_centroid_pair,
-       open:fault:deleted_guard_ring).
-     - covered for variants, open for checks
+       and ``variants:drc:v_p_wide_fingers/LU.3``, and the drc check of ``make variants``
+       is open with them. The nine misses of ``make check-balance`` stand as
+       ``checks:balance:`` rows, which the check reads as listed, and the five cells with
+       unequal edge shares stand as ``checks:edges:`` rows (iamp_m5pair, iamp_nmirror,
+       iamp_pmirror, iamp_nbias and iamp_vcas). The lock check of the sign-off run passes
+     - covered
    * - R23
      - the dropped R1 unit can be trimmed back
      - the sizing code's print of one dropped unit (string opened, unit bridged) against
@@ -279,17 +309,25 @@ follows.
      - a 1 : k : k mirror with one diode unit cannot be common-centroid
      - for pairs, ``hiltile::prim::pair::tests::single_units_never_share_a_centroid``
        shows that the grid check refuses one A and one B in every place of a one-row and a
-       two-row grid. The mirror engine's check with unit counts, its variants and
-       iamp_nmirror drawn as 2 : 2k : 2k are not built yet (open:cell:mirror,
-       open:cell:iamp_nmirror).
-     - open
+       two-row grid. The matched-set engine checks a mirror's pattern with unit counts
+       (``hiltile::prim::mirror::tests::a_mirror_with_a_pattern_draws_one_centroid_for_every_group``
+       and the CLI test ``mirror_patterns_that_cannot_be_drawn``). The variants
+       v_m_n_2to8_row and v_m_n_2to8_two_rows draw a 1 : 4 mirror as 2 : 8 units and pass
+       drc, lvs and lef in ``make variants``. iamp_nmirror holds M9, M2 and M4 of both sides
+       as 2 : 6 : 6, passes drc, lvs, pex and lef in the sign-off run and has all six groups
+       at one centroid
+     - covered
    * - R25
      - mirror-image routing needs mirror-image pins
-     - a library test of the mirrored pins of every cell on the axis, and the wiring-balance
-       check on the block. The landed iamp_cmfbpair still counts its pins from the west
-       edge (da 1.84 um from the west edge, db 1.225 um from the east edge), so both are
-       open (open:cell:mirror, open:cell:iamp).
-     - open
+     - ``hiltile::design::tests::matched_cells_have_mirrored_pins`` draws every matched
+       cell of ``design/iamp/prims.toml`` with an even number of groups, nine of the ten,
+       and requires counterpart pins at mirrored places, a pin on each side for a net of
+       both halves, the ring's pin on the centre line and a width of an even number of met2
+       pitches. In the LEF that ``hiltile build design/iamp`` writes, iamp_cmfbpair has cmd
+       and cmo 1.84 um from the west and east edges of its 15.64 um width. iamp_nbias, with
+       five groups, is left out. The wiring-balance check on the block waits for the tiler
+       and router (open:cell:iamp)
+     - covered for the cells, open for the block
    * - R26
      - an own resistor check would judge what LVS judges
      - signoff's lvs on the resistor cells, which compares resistor widths and lengths

@@ -7,9 +7,10 @@ both the drawing and the netlist, LVS of every primitive is the test that the tw
 Magic, Netgen and KLayout judge the results through the installed ``signoff`` command; they
 are not part of the library.
 
-So far the library draws the MOS finger strip, the common-centroid pair and the guard ring
-in its p+ and n+ kinds. The input quad, the mirror, the switch and inverter and the
-resistor and capacitor arrays are written as netlists only (see "Netlist-only cells"); their
+So far the library draws the MOS finger strip, matched sets of one device (the
+common-centroid pair and the mirror, see "Matched sets") and the guard ring in its p+ and
+n+ kinds. The input quad, the switch and inverter, the resistor and capacitor arrays and a
+mirror without a pattern are written as netlists only (see "Netlist-only cells"). Their
 layout generators, the isolated p-well pocket and the tiler are not built yet and stand in
 ``signoff/pending``.
 
@@ -26,13 +27,13 @@ A design folder holds ``prims.toml``. Each ``[[pair]]`` table is one cell:
    name = "iamp_cmfbpair"
    device = "nfet_01v8"          # or pfet_01v8
    well = "substrate"            # nwell for a pfet
-   w = 2.0                       # one finger, um
+   w = 5.0                       # one finger, um
    l = 1.0
    fingers = 4                   # of each group
    pattern = ["DABBAD", "DBAABD"]
    ring = "vss"                  # ring, body and dummy net
-   a = { d = "da", g = "ga", s = "s" }
-   b = { d = "db", g = "gb", s = "s" }
+   a = { d = "cmd", g = "cm", s = "cmt" }
+   b = { d = "cmo", g = "vcm", s = "cmt" }
 
 ``hiltile build design/iamp --out build`` checks the whole file first. A missing file, an
 unknown key, a wrong type, a length off the 5 nm grid, an unknown device or kit, or a
@@ -76,8 +77,13 @@ Library structure
      - cells with shapes, pins and labels
    * - ``device::mos``
      - the finger strip
-   * - ``prim::pair``, ``prim::guard_ring``
-     - the pair and its ring
+   * - ``prim::matched``
+     - the matched-set engine: pattern check, placement, track bands, spines and edge
+       shares
+   * - ``prim::pair``, ``prim::mirror``
+     - the pair and the mirror as matched sets, and their subcircuits
+   * - ``prim::guard_ring``
+     - the ring around a matched set
    * - ``netlist``
      - the SPICE writer
    * - ``export``
@@ -93,24 +99,28 @@ Views
 -----
 
 Every pin is on met2 at the cell's north or south edge, centred on the 0.46 um met2 pitch
-counted from the cell's west edge, and labelled in the top cell. Inside, the cell uses li1,
+counted from the cell's west edge, and labelled in the top cell. A matched cell is an even
+number of pitches wide, and the pins of counterpart nets mirror about its centre line (see
+"Mirrored pins"). Inside, the cell uses li1,
 met1 and met2 only. The LEF is CLASS BLOCK with the pins as PIN and every other li1, met1
 and met2 shape as OBS.
 
 The subcircuit has one kit device line per group, with ``w`` the width over all fingers and
 ``nf`` the finger count (``w=8 l=1 nf=4`` for four 2 um fingers), and never an ``m=``. The
 dummies are one more device with all four terminals on the ring's net, so LVS drops them as
-shorted on both sides. Ports follow the pin order: drains, gates, sources, then the ring's
-net.
+shorted on both sides. Ports follow the pin order. For a pair that is drains, gates,
+sources, then the ring's net, and for a mirror each group's nets as they first appear, then
+the ring's net.
 
 Netlist-only cells
 ------------------
 
 The amplifier's schematic needs six more kinds of cell, and we write their subcircuits from
-``prims.toml`` before any of them can be drawn. Each kind is an array of tables next to
-``[[pair]]``, checked in the same way, with every error reported by file, line and key. A
-cell of these kinds gets ``build/spice/<name>.spice`` but no GDS or LEF, and the build
-says so::
+``prims.toml`` before most of them can be drawn. Each kind is an array of tables next to
+``[[pair]]``, checked in the same way, with every error reported by file, line and key. Of
+these kinds only the mirror is drawn so far, and only when it has a pattern (see "Matched
+sets"). Any other cell of these kinds gets ``build/spice/<name>.spice`` but no GDS or LEF,
+and the build says so::
 
    wrote build/spice/iamp_r1.spice (netlist only, no layout generator yet)
 
@@ -162,7 +172,8 @@ kinds, because they name the files.
      - drains, gates, sources of a then b, then ``well``, then ``ring``
    * - ``[[mirror]]``
      - ``name``, ``device``, ``w`` (one unit finger), ``l``, ``ring``, ``dummies``,
-       ``groups`` as ``[{ name, units, d, g, s }, ...]`` with at least two groups
+       ``groups`` as ``[{ name, units, d, g, s }, ...]`` with at least two groups, and
+       ``pattern`` (optional, see "Matched sets")
      - each group's d, g and s where they first appear, then ``ring``
    * - ``[[switch]]``
      - ``name``, ``kind`` (``"nfet"`` or ``"tgate"``), ``l``, ``wn``, ``wp`` (tgate only),
@@ -239,14 +250,15 @@ which still covers the gate after the shift.
 Example: the CMFB pair
 ----------------------
 
-``iamp_cmfbpair`` is an nfet pair with W = 2 um, L = 1 um and four fingers a side, drawn
-from ``DABBAD / DBAABD``. The slot pitch is 1 + 2 x 0.31 + 0.27 = 1.89 um, so the six slots
+``iamp_cmfbpair`` is an nfet pair with W = 5 um, L = 1 um and four fingers a side, drawn
+from ``DABBAD / DBAABD``. It compares the centre tap ``cm`` with ``vcm``, and both sides
+share the tail ``cmt``. The slot pitch is 1 + 2 x 0.31 + 0.27 = 1.89 um, so the six slots
 of a row span 11.34 um. Counting columns from 0 and rows from 0, A holds (1, 0), (4, 0),
 (2, 1) and (3, 1), and B holds (2, 0), (3, 0), (1, 1) and (4, 1). Both groups have their
 centroid at column 2.5 and row 0.5, so the pattern is accepted. ``DBABAD / DBAABD`` would
 move A to column 2.75 and B to 2.25 and is refused.
 
-With the tail ``s`` off the ring's net, the first row is faced as follows.
+With the tail ``cmt`` off the ring's net, the first row is faced as follows.
 
 .. list-table::
    :header-rows: 1
@@ -267,16 +279,16 @@ With the tail ``s`` off the ring's net, the first row is faced as follows.
      - D
    * - left, right terminal
      - vss, vss
-     - da, s
-     - s, db
-     - db, s
-     - s, da
+     - cmd, cmt
+     - cmt, cmo
+     - cmo, cmt
+     - cmt, cmd
      - vss, vss
    * - junction to the right
      - break
-     - shared (s)
-     - shared (db)
-     - shared (s)
+     - shared (cmt)
+     - shared (cmo)
+     - shared (cmt)
      - break
      -
 
@@ -284,17 +296,20 @@ So each row has three pieces of diffusion: one dummy, the four fingers, and the 
 dummy. In ``iamp_cmfbload`` the sources are on the ring's net ``vdd``, and a dummy may share
 diffusion with a source.
 
-Below each row a band of met1 tracks carries the gate nets (ga, gb and vss for the dummy
-gates), reached on li1 from the gate heads. Above it a second band carries da, db, s and vss,
-reached on met2 from the via1 at the top of each column. Every row has the same bands, so
-the rows sit at one pitch (6.305 um here) and the pattern grid maps linearly onto the
-layout. A's nets run to met2 spines west of the rows and B's to spines east of them,
-shared nets alternating, and each spine continues to its pin: drains leave north, gates
-and sources south. The ring's net runs on met1 straight into the ring.
+Below each row a band of met1 tracks carries the gate nets (cm, vcm and vss for the dummy
+gates), reached on li1 from the gate heads. Above it a second band carries cmd, cmo, cmt and
+vss, reached on met2 from the via1 at the top of each column. Every row has the same bands,
+so the rows sit at one pitch (9.305 um here) and the pattern grid maps linearly onto the
+layout. A's nets run to met2 spines west of the rows and B's to spines east of them at
+mirrored places, and ``cmt``, which both sides use, gets a spine on each side. Each spine
+continues to its pin. Drains leave north, and gates and sources south. The ring's net runs
+on met1 straight into the ring.
 
 The p+ ring closes around all of this: tap, psdm, li1 and met1 0.34 um wide, with licons
-and mcons along the whole length, and a via1 up to its met2 pin ``vss`` on the south edge.
-The cell is 15.025 by 13.54 um. The pfet load ``iamp_cmfbload`` has an n+ ring in an n-well
+and mcons along the whole length, and a via1 up to its met2 pin ``vss`` on the south edge,
+at the centre line. The cell is 15.64 by 19.54 um, 34 pitches wide. ``cmd`` and ``cmo`` sit
+1.84 um from the west and east edges, ``cm`` and ``vcm`` 1.38 um, the two ``cmt`` pins
+0.92 um and ``vss`` at 7.82 um. The pfet load ``iamp_cmfbload`` has an n+ ring in an n-well
 that reaches 0.18 um past the tap, and its ``vdd`` pin on the north edge.
 
 The guard ring
@@ -306,6 +321,462 @@ the ring and everything inside it, for pfets. Both draw tap, implant, li1 and me
 sides that meet at the corners, licons and mcons along every side (the east and west runs
 stop short of the corner contacts to keep licon.2 and ct.2), and one met2 pin through a
 via1 out to the cell's edge.
+
+Matched sets
+------------
+
+A pair and a mirror are both matched sets, that is finger groups of one device on a
+pattern grid, with a dummy at each row end, inside one guard ring. One engine,
+``prim::matched``, checks the grid and draws every matched set. The pair is its two-group
+case and builds through it. The pairs' committed LEF and SPICE views did not change when
+the pair moved onto the engine.
+
+Example: the n-channel mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``iamp_nmirror`` holds M9, M2 and M4 of both sides in the ratio 2 : 6 : 6, counted in
+units of one 13.5 by 1 um nfet finger.
+
+.. code-block:: toml
+
+   [[mirror]]
+   name = "iamp_nmirror"
+   device = "nfet_01v8"
+   w = 13.5                      # one unit finger, um
+   l = 1.0
+   ring = "vss"
+   dummies = 2
+   pattern = ["DBCFGABCEFGBCFGGFCBGFECBAGFCBD"]
+   groups = [
+     { name = "m9a", units = 2, d = "gda", g = "gda", s = "vss" },
+     { name = "m2a", units = 6, d = "d2a", g = "gma", s = "vss" },
+     { name = "m4a", units = 6, d = "d4a", g = "gma", s = "vss" },
+     { name = "m9b", units = 2, d = "gdb", g = "gdb", s = "vss" },
+     { name = "m2b", units = 6, d = "d2b", g = "gmb", s = "vss" },
+     { name = "m4b", units = 6, d = "d4b", g = "gmb", s = "vss" },
+   ]
+
+The groups take the letters A, B, C, E, F, G and so on in their order in ``groups``. D is
+skipped because it marks a dummy. Counting the 30 places of the row from 0, the groups sit as
+follows, and every source is on ``vss``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - letter
+     - group
+     - units
+     - drain
+     - gate
+     - columns
+   * - A
+     - m9a
+     - 2
+     - gda
+     - gda
+     - 5, 24
+   * - B
+     - m2a
+     - 6
+     - d2a
+     - gma
+     - 1, 6, 11, 18, 23, 28
+   * - C
+     - m4a
+     - 6
+     - d4a
+     - gma
+     - 2, 7, 12, 17, 22, 27
+   * - E
+     - m9b
+     - 2
+     - gdb
+     - gdb
+     - 8, 21
+   * - F
+     - m2b
+     - 6
+     - d2b
+     - gmb
+     - 3, 9, 13, 16, 20, 26
+   * - G
+     - m4b
+     - 6
+     - d4b
+     - gmb
+     - 4, 10, 14, 15, 19, 25
+
+The row reads the same from either end, so places c and 29 - c always hold the same
+letter. Every group therefore has its units in pairs about column 14.5, and all six groups
+are centred at column 14.5, row 0. Because every count is even, no unit has to sit on the
+axis itself.
+
+Each place is one slot of the finger strip, 1 + 2 x 0.31 + 0.27 = 1.89 um wide, so the
+30 slots span 56.7 um. As in the pair, a band of met1 tracks below the row carries the
+gate nets (gda, gma, gdb, gmb and vss for the dummy gates), and a band above it carries vss
+and the six drains. The nets of A, B and C (side a) run to met2 spines west of the row and
+those of E, F and G (side b) to spines east of it. A and E, B and F, and C and G are
+counterparts, so gda and gdb, d2a and d2b, gma and gmb, and d4a and d4b take mirrored
+places, outward from the row in that order. Drains leave north, gma and gmb south, and vss
+joins the p+ ring on met1, with the ring's pin on the south edge at the centre line. The
+cell is 62.56 by 20.835 um in the LEF that ``hiltile build design/iamp`` writes, and
+``checks/centroid.py`` finds all six groups at (31.2800, 10.0550) um.
+
+In general every row gets a band of gate tracks below it and a band of source and drain
+tracks above it. Each band holds a track for every net that any row needs, so all rows sit
+at one pitch and the grid maps linearly onto the layout. The first half of the groups
+leaves on spines to the west and the second half to the east, as "Mirrored pins"
+describes. The ring's net runs on met1 into the ring at both ends of its tracks.
+
+The pattern check
+~~~~~~~~~~~~~~~~~
+
+Every pattern is checked while ``prims.toml`` is read, and nothing is drawn when one
+fails. A pattern must have:
+
+* at least one row, and rows of one length,
+* only the groups' letters and D,
+* a D at both ends of every row,
+* exactly as many places for each group as its count (``fingers`` of a pair, ``units`` of
+  a mirror),
+* one centroid for all groups, in columns and in rows.
+
+The centroids are compared as whole numbers. Group k matches group A when the sum of its
+columns times A's count equals the sum of A's columns times its own count, and likewise for
+rows. Groups of 2 and of 6 units are then compared without rounding. A failed pattern is
+reported on the ``pattern`` line::
+
+   prims.toml:11: key 'mirror[0].pattern': the pattern is not common-centroid: A is
+   centred at column 7.5, row 0 and B at column 7.333333333333333, row 0
+
+The cases in ``tests/cases/cli`` are 2 : 6 : 6 mirrors of 2 by 1 um units, and the CLI
+tests ``mirror_with_a_pattern_builds_its_layout`` and
+``mirror_patterns_that_cannot_be_drawn`` run them. Every refusal is on line 11, key
+``mirror[0].pattern``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - pattern
+     - result
+   * - ``mirror_pattern_good``
+     - ``DBCBACBCCBCABCBD``
+     - GDS, LEF and SPICE written
+   * - ``mirror_pattern_not_centroid``
+     - ``DBCBACBCCBCABBCD``
+     - the pattern is not common-centroid (as above)
+   * - ``mirror_pattern_count``
+     - ``DBCBACBCCBCACCBD``
+     - group B has 5 units where units = 6
+   * - ``mirror_pattern_no_end_dummy``
+     - ``BCBACBCCBCABCB``
+     - row 0 does not begin and end with a dummy D
+   * - ``mirror_pattern_dummies``
+     - ``DBCBACBCCBCABCBD`` with ``dummies = 4``
+     - the pattern holds 2 dummies where dummies = 4
+
+The mirror's pattern
+~~~~~~~~~~~~~~~~~~~~
+
+A ``[[mirror]]`` with a ``pattern`` key is drawn by the engine and gets GDS, LEF and SPICE.
+Without the key it stays a netlist (see "Netlist-only cells"). Its ``dummies`` must equal
+the number of D in the pattern, because the subcircuit's ``xdummy`` has ``nf = dummies``
+and LVS compares it with the drawn dummies. An nfet mirror gets a p+ ring with its pin on
+the south edge, and a pfet mirror an n+ ring in an n-well with its pin on the north edge.
+
+Edge shares
+~~~~~~~~~~~
+
+A finger beside a diffusion break or at a row end has the edge of its diffusion on one
+side, and so sees a different stress from a finger inside a shared run. For every drawn
+matched set the build counts how many fingers of each group stand there and names the
+groups whose share differs from A's, by the difference of the two shares in percent. For
+iamp_nmirror it prints::
+
+   wrote build/gds/iamp_nmirror.gds (fingers beside a diffusion break or a row end: A 2 of 2,
+   B 6 of 6, C 6 of 6, E 2 of 2, F 6 of 6, G 4 of 6; unequal shares against A: G -33 %)
+
+The build does not fail on an unequal share. These are the shares that
+``hiltile build design/iamp`` prints for the amplifier's cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fingers beside a break or a row end
+     - against A
+   * - iamp_cmfbpair
+     - A 2 of 4, B 2 of 4
+     - equal
+   * - iamp_cmfbload
+     - A 3 of 4, B 3 of 4
+     - equal
+   * - iamp_m5pair
+     - A 2 of 2, B 1 of 2
+     - B -50 %
+   * - iamp_m3pair
+     - A 4 of 4, B 4 of 4
+     - equal
+   * - iamp_nmirror
+     - A 2 of 2, B 6 of 6, C 6 of 6, E 2 of 2, F 6 of 6, G 4 of 6
+     - G -33 %
+   * - iamp_cascode
+     - A, B, C and E 6 of 6
+     - equal
+   * - iamp_pmirror
+     - A, B and C 12 of 12, E 10 of 12
+     - E -17 %
+   * - iamp_nbias
+     - A 8 of 8, B 2 of 2, C 8 of 8, E 6 of 8, F 2 of 2
+     - E -25 %
+   * - iamp_pbias
+     - A, B and C 4 of 4, E 1 of 1
+     - equal
+   * - iamp_vcas
+     - A 2 of 2, B 0 of 2
+     - B -100 %
+
+The five unequal cells stand in ``signoff/pending`` as listed ``checks:edges:CELL`` cases.
+In iamp_nmirror, iamp_pmirror and iamp_nbias the mirror image puts two fingers of one group
+side by side in the middle (M4b, I5b and the pfet line's sink), where they share their
+drain. In
+iamp_m5pair the two B fingers of ``DABBAD`` share their drain in the same way. The two
+halves of iamp_vcas are one diode on the same nets, so no break separates them and only A
+reaches the row ends. A row with an odd group in the middle, or two rows with tap strips
+between them, would even the shares out.
+
+One row per mirror
+~~~~~~~~~~~~~~~~~~
+
+``sizing/block.py`` writes the amplifier's mirror patterns into ``prims.toml`` as one row
+each. It fills the west half of the row one place at a time, each time with the group
+furthest behind its even share, and the east half is the mirror image of the west. A group
+with an odd count puts its last unit in the middle, so at most one group may be odd (the
+single vcassrc unit, E, of iamp_pbias). The groups are listed so that the two halves of the
+list are counterparts (see "Mirrored pins"). ``sizing/block.py`` sets that order for
+iamp_pmirror and ``sizing/iamp.py`` for iamp_nbias and iamp_pbias.
+
+We keep to one row because the engine draws no tap strips between rows, and the kit's
+latch-up rules LU.2 (n-diffusion) and LU.3 (p-diffusion) want every diffusion within 15 um
+of a tap. In one row every finger has the ring just past the bands above and below it. For
+the same reason I1 and I5 are drawn in half fingers of 23.5 um, because a whole 47 um pfet
+finger would leave the middle of its diffusion more than 15 um from the n+ tap of
+iamp_pmirror's ring (LU.3). The pair variants v_n_four_tall_rows and v_p_wide_fingers are
+listed misses of the same two rules (see "Tests and checks").
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device, unit W / L (um)
+     - groups (units)
+     - pattern
+   * - iamp_nmirror
+     - nfet, 13.5 / 1
+     - m9a, m2a, m4a, m9b, m2b, m4b (2, 6, 6, 2, 6, 6)
+     - ``DBCFGABCEFGBCFGGFCBGFECBAGFCBD``
+   * - iamp_cascode
+     - nfet, 13.5 / 1
+     - m8a, m7a, m8b, m7b (6 each)
+     - ``DABCEABCEABCEECBAECBAECBAD``
+   * - iamp_pmirror
+     - pfet, 23.5 / 2
+     - i1a, i5a, i1b, i5b (12 each)
+     - ``DABCEABCEABCEABCEABCEABCEECBAECBAECBAECBAECBAECBAD``
+   * - iamp_nbias
+     - nfet, 1.25 / 1
+     - m6sa, diode, m6sb, vbpsink, cmfbtail (8, 2, 8, 8, 2)
+     - ``DACEACEBFACEACEECAECAFBECAECAD``
+   * - iamp_pbias
+     - pfet, 23.5 / 2
+     - m5la, diode, m5lb, vcassrc (4, 4, 4, 1)
+     - ``DABCABCECBACBAD``
+   * - iamp_vcas
+     - nfet, 0.5 / 4
+     - half1, half2 (2 each)
+     - ``DABBAD``
+
+The six mirrors pass drc, lvs, pex and lef in the sign-off run
+(``signoff run signoff/iamp.toml``) together with the four pairs. The clean copies of that
+run's faults check pass ``make check-centroid`` and ``make check-guardring`` on all ten.
+
+Mirrored pins
+~~~~~~~~~~~~~
+
+The matched cells are meant to sit on the amplifier's axis, so that the tiler can route
+side b as the mirror image of side a. That only works when the pins of counterpart nets sit
+at mirrored places about the cell's centre line, and when those places are on the tiler's
+0.46 um met2 pitch.
+
+The engine therefore splits the groups into two halves in the order that ``prims.toml``
+lists them (``a`` and ``b`` of a pair, ``groups`` of a mirror). Group k of the first half
+and group k of the second half are counterparts, and their drain, gate and source nets take
+the same spine place counted outward from the array, west for the first half and east for
+the second. A net that both halves use (a shared source such as
+``cmt``, or a gate line such as ``vbp``) gets a spine and a pin on each side. A net left
+without a counterpart goes to the side with fewer spines. The spines mirror about the
+array's centre line, and the first east spine is an even number of pitches from the first
+west one. The centre line, and the ring's pin on it, then fall on the pitch, and the cell
+is an even number of pitches wide.
+
+The pin places below are those of the LEF files that ``hiltile build design/iamp`` writes.
+Each pin of a counterpart pair is the given distance from its own edge (west for side a,
+east for side b), and every ring pin is at the centre line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - pitches wide
+     - counterpart pins, um from their edge
+     - pins on both sides
+     - pins without a counterpart
+   * - iamp_cmfbpair
+     - 15.64 x 19.54
+     - 34
+     - cmd/cmo 1.84, cm/vcm 1.38
+     - cmt 0.92
+     -
+   * - iamp_cmfbload
+     - 14.72 x 12.81
+     - 32
+     - cmd/cmo 1.38
+     -
+     - cmg, west 0.92
+   * - iamp_m5pair
+     - 11.96 x 21.815
+     - 26
+     - qa/qb 1.38, la/lb 0.92
+     -
+     -
+   * - iamp_m3pair
+     - 12.88 x 69.49
+     - 28
+     - gda/gdb 1.84, qa/qb 1.38, s3a/s3b 0.92
+     -
+     -
+   * - iamp_nmirror
+     - 62.56 x 20.835
+     - 136
+     - gda/gdb 2.30, d2a/d2b 1.84, gma/gmb 1.38, d4a/d4b 0.92
+     -
+     -
+   * - iamp_cascode
+     - 55.2 x 20.415
+     - 120
+     - xfa/xfb 2.76, d2a/d2b 1.84, voutn/voutp 1.38, d4a/d4b 0.92
+     - vcas 2.30
+     -
+   * - iamp_pmirror
+     - 149.96 x 29.265
+     - 326
+     - pa/pb 2.30, voutn/voutp 1.38
+     - vbp 1.84, vcmfb 0.92
+     -
+   * - iamp_nbias
+     - 61.64 x 6.905
+     - 134
+     - la/lb 1.84
+     - iref 1.38
+     - vbp, west 0.92, and cmt, east 0.92
+   * - iamp_pbias
+     - 47.84 x 28.845
+     - 104
+     - qa/qb 1.84
+     - vbp 1.38
+     - vcas, west 0.92
+   * - iamp_vcas
+     - 32.2 x 4.475
+     - 70
+     -
+     - vcas 0.92
+     -
+
+In iamp_cmfbload, cmd is both A's drain and A's gate, so B's gate ``cmg`` has no free
+counterpart place and goes west. It is joined to cmd at the top level. In iamp_pbias the
+diode and vcassrc are the second pair of counterparts, but the diode's net ``vbp`` already
+has a pin on each side, so ``vcas`` goes west alone.
+
+The library test ``hiltile::design::tests::matched_cells_have_mirrored_pins`` loads
+``design/iamp/prims.toml`` and draws every pair and every mirror with a pattern whose group
+count is even. For each counterpart pair of spines it requires one pin each at x and at the
+width minus x, and for a net of both halves exactly two pins that mirror in the same way.
+It also requires the ring's pin at half the width and a width that is a whole number of
+0.92 um (two pitches), and it fails if fewer than eight cells were checked. Pins without a
+counterpart are not checked. ``make test`` runs it with the other library tests.
+
+iamp_nbias is left out because its five groups do not split into two equal halves. The
+engine pairs m6sa with m6sb and the diode with vbpsink and leaves cmfbtail over, but only
+the M6 sinks belong to the two sides, while the diode, the pfet line's sink and the CMFB
+tail serve both. Its la and lb pins mirror all the same, and iref has a pin on each side.
+
+Wiring balance
+~~~~~~~~~~~~~~
+
+Matched groups also need matched wiring. ``checks/balance.py`` reads a cell's extracted
+netlist and compares each net's coupling to every other net with its counterpart's. The
+counterparts of each cell are pairs of ports in ``checks/balance.toml``. For iamp_nmirror
+they are gda and gdb, gma and gmb, d2a and d2b, and d4a and d4b. Swapping every pair maps
+each pair of nets onto an image, and each pair whose image differs is compared with it
+once (the coupling of d2a to d4b against that of d2b to d4a, for one). A comparison passes
+within 10 % of the larger value or 0.1 fF, whichever is larger. A netlist that cannot be
+read, or a counterpart that is not a port, ends the check with exit status 2.
+
+``make check-balance`` extracts the nine laid-out cells that have counterparts with
+``signoff extract signoff/iamp.toml`` and runs the check on them with
+``--pending signoff/pending``. A miss then fails the run unless the open list holds the
+cell as ``checks:balance:CELL``, and a listed cell that passes is reported so that its row
+can leave. iamp_vcas is left out, because both its halves are on the same nets.
+
+All nine cells miss today and are listed. The worst comparison of each, as the
+``checks:balance:`` rows of ``signoff/pending`` give it from ``make check-balance``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - worst comparison
+     - bound
+   * - iamp_cmfbpair
+     - cm-vss 4.882 fF against vcm-vss 4.180 fF
+     - 0.488 fF
+   * - iamp_cmfbload
+     - cmd-vdd 9.606 fF against cmo-vdd 4.423 fF
+     - 0.961 fF
+   * - iamp_m5pair
+     - qa-vss 9.837 fF against qb-vss 4.318 fF
+     - 0.984 fF
+   * - iamp_m3pair
+     - gda-s3b 5.105 fF against gdb-s3a 4.199 fF
+     - 0.511 fF
+   * - iamp_nmirror
+     - d2a-d4b 2.172 fF against d2b-d4a 9.273 fF
+     - 0.927 fF
+   * - iamp_cascode
+     - d2a-vss 9.476 fF against d2b-vss 2.882 fF
+     - 0.948 fF
+   * - iamp_pmirror
+     - pa-voutp 16.934 fF against pb-voutn 34.456 fF
+     - 3.446 fF
+   * - iamp_nbias
+     - la-vss 8.885 fF against lb-vss 3.231 fF
+     - 0.888 fF
+   * - iamp_pbias
+     - qa-vdd 14.430 fF against qb-vdd 8.390 fF
+     - 1.443 fF
+
+The spines mirror, but the fingers' places in the row and the tracks, which each band
+holds in port order, still give counterpart nets different neighbours and lengths.
+Balanced routing inside the array is not built yet.
+
+The hand cross-check is two parallel met1 tracks 20 um long and 0.28 um apart, drawn by
+``tests/cases/balance/tracks.py``. Magic 8.3.629 extracts 1.660 fF between them
+(``tests/fixtures/balance/tracks.spice``, whose header gives the commands). The kit's
+sidewall rule for met1, 44 aF/um over the spacing plus 0.25 um, gives
+44 x 20 / (0.28 + 0.25) = 1660 aF, or 1.660 fF. ``tests/scripts/test_balance.py`` holds the
+two within a factor of 1.5 and runs the check on its own cases in ``tests/cases/balance``.
 
 Layout checks
 -------------
@@ -325,11 +796,11 @@ one net, and every other finger belongs to the group of its gate net and its two
 nets. The centroid of a group is the mean of its gate centres, and two groups of a set
 whose centroids differ by more than 5 nm in x or y are a miss. So is a row, a run of fingers
 whose gates overlap across the row, that does not begin and end with a dummy. For
-``iamp_cmfbpair`` it prints::
+``iamp_cmfbpair``, as ``hiltile build design/iamp`` draws it, it prints::
 
-    iamp_cmfbpair: set 1: 12 nfet W 2.000 L 1.000 um in ring 1 (0.125 0.125 14.900 13.415) um, 2 groups, 2 rows
-    iamp_cmfbpair:   group gate ga, source/drain da s: 4 fingers, centroid (7.7800, 6.6175) um
-    iamp_cmfbpair:   group gate gb, source/drain db s: 4 fingers, centroid (7.7800, 6.6175) um
+    iamp_cmfbpair: set 1: 12 nfet W 5.000 L 1.000 um in ring 1 (0.125 0.125 15.515 19.415) um, 2 groups, 2 rows
+    iamp_cmfbpair:   group gate cm, source/drain cmd cmt: 4 fingers, centroid (7.8200, 9.6175) um
+    iamp_cmfbpair:   group gate vcm, source/drain cmo cmt: 4 fingers, centroid (7.8200, 9.6175) um
     iamp_cmfbpair: centroid pass, 1 set
 
 Note that swapping every A and B of one row (``DBAABD / DBAABD``) keeps both centroids and
@@ -359,9 +830,11 @@ in a copy of the project that is rebuilt with ``make build``:
      - what the patch does
      - caught by
    * - ``non_centroid_pair``
-     - swaps positions 1 and 2 of row 0 after the pattern check, so ``iamp_cmfbpair`` is
-       drawn ``DBABAD / DBAABD``
-     - ``make check-centroid``, printing ``iamp_cmfbpair: centroid miss``
+     - swaps positions 1 and 2 of row 0 in the matched-set engine after the pattern check,
+       so ``iamp_cmfbpair`` is drawn ``DBABAD / DBAABD`` and every other matched set moves
+       too
+     - ``make check-centroid``, printing ``iamp_cmfbpair: centroid miss`` and misses on
+       every other matched cell but iamp_vcas, whose two halves share their nets
    * - ``deleted_guard_ring``
      - draws the ring's li1, met1 and pin but no tap, implant, licon or mcon, so the
        dummies stay tied and the cell still builds
@@ -371,10 +844,12 @@ Tests and checks
 ----------------
 
 ``make test`` runs the library's unit tests, the CLI's tests on the inputs in
-``tests/cases/cli`` (garbled files, and sizes at and just past each model bound), the
-model-bin probe, the layout checks on the built cells and on their own cases, and
-``make variants``. The variants are eleven more pairs in
-``tests/cases/variants``, built and run through signoff's drc, lvs and lef checks.
+``tests/cases/cli`` (garbled files, sizes at and just past each model bound, and the mirror
+patterns), the model-bin probe, the layout checks on the built cells and on their own
+cases, ``make check-balance`` with the balance check's own tests, and ``make variants``.
+The variants are fifteen more cells in ``tests/cases/variants``, eleven pairs and four
+mirrors, built, checked for centroid and guard ring, and run through signoff's drc, lvs and
+lef checks.
 
 .. list-table::
    :header-rows: 1
@@ -399,6 +874,12 @@ model-bin probe, the layout checks on the built cells and on their own cases, an
      - diffusion more than 15 um from the ring's tap; both fail Magic's latch-up rules
        (LU.2, LU.3) and stand in ``signoff/pending`` as listed misses, because the
        generator draws no tap strips between rows or tap columns between fingers yet
+   * - ``v_m_n_2to8_row``, ``v_m_n_2to8_two_rows``
+     - a 1 : 4 nfet mirror drawn as 2 : 8 units, in one row and in two rows
+   * - ``v_m_p_three_groups``
+     - a pfet mirror of three groups (2 : 4 : 4)
+   * - ``v_m_n_cascode``
+     - a cascoded mirror output, whose cascode's source is the output's drain, in two rows
 
 The layout checks are tested on geometry that ``tests/cases/checks/cases.py`` draws at test
 time: centroid offsets of 5 nm (pass) and 6 nm (miss) in each axis with either group moved
