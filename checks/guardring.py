@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Guard-ring check: every MOS or resistor body lies inside a closed tap ring of its kind,
-and every ring has its implant, contacts, li1 and met1 along its whole length.
+and every ring has its implant, contacts, li1 and met1 along its whole length. An nfet in a
+deep n-well sits in a pocket: its p+ ring lies inside a closed n+ ring, the pocket's n-well
+ring, as well.
 
 usage: guardring.py CELL.gds [CELL.gds ...]
 Exit status 0 when every cell passes, 1 on a miss, 2 when a cell cannot be checked.
@@ -113,7 +115,7 @@ def check_cell(path):
     names = {
         "nwell": layout.NWELL, "diff": layout.DIFF, "tap": layout.TAP, "nsdm": layout.NSDM,
         "psdm": layout.PSDM, "poly": layout.POLY, "poly_res": layout.POLY_RES, "licon": layout.LICON,
-        "li": layout.LI, "mcon": layout.MCON, "met1": layout.MET1,
+        "li": layout.LI, "mcon": layout.MCON, "met1": layout.MET1, "dnwell": layout.DNWELL,
     }
     layers = {name: layout.region(gds, top, spec) for name, spec in names.items()}
     found = bodies(layers)
@@ -151,6 +153,14 @@ def check_cell(path):
             have = KIND_NAMES.get(kinds[inner.index], "a ring of no kind")
             problems.setdefault(f"in ring {inner.index}, {have}, where {KIND_NAMES[need]} is needed", []).append(name)
             continue
+        if need == "p+" and not (shape & layers["dnwell"]).is_empty():
+            # a pocket: the p+ ring itself inside a closed n+ ring
+            wells = [ring for ring in holders if kinds[ring.index] == "n+" and ring.holds(inner.region)]
+            if not wells:
+                gap = open_ring_gap(inner.region, layers["tap"] & layers["nwell"])
+                where = f"an n-well ring open at {places(gap)}" if gap is not None else "no closed n-well ring (n+ tap)"
+                problems.setdefault(f"in a deep n-well pocket with {where} around its p+ ring {inner.index}", []).append(name)
+                continue
         held.setdefault(inner.index, []).append(tuple(name.split()[:2]))
     for problem, names in problems.items():
         others = f" and {len(names) - 1} more" if len(names) > 1 else ""

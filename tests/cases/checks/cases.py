@@ -156,6 +156,22 @@ def pocket_pair(path):
     cell.write(path)
 
 
+def pocket_without(inner_ring=True, well_ring=True, well_gap=0):
+    """A pocket with its p+ ring or its n-well ring left out, or its n+ ring cut open."""
+    def draw(path):
+        cell = s.Sketch("pocket_fault")
+        s.pattern(cell, "nfet", PAIR)
+        box = s.pattern_box(PAIR)
+        outer = s.pocket(cell, box, inner_ring=inner_ring, well_ring=well_ring)
+        if well_gap:
+            middle = (box[0] + box[2]) // 2
+            # through the n+ tap and everything over it on the north side, n-well left in place
+            cell.cut([s.TAP, s.NSDM, s.LI, s.MET1, s.LICON, s.MCON], middle, outer[3] - 1400, middle + well_gap, outer[3])
+        s.ring_around(cell, "p+", outer, clearance=800)
+        cell.write(path)
+    return draw
+
+
 def licon_gap(gap):
     """The north side's licons with one stretch of `gap` nm between two cuts' edges."""
     def draw(path):
@@ -194,6 +210,12 @@ GUARDRING = [
     ("nfet_in_p_ring", 0, "ring 1 holds 12 nfet diffusions", write(guarded("nfet"))),
     ("pfet_in_n_ring", 0, "ring 1 holds 12 pfet diffusions", write(guarded("pfet", ring_kind="n+", kind="pfet"))),
     ("pocket_nfet", 0, "ring 2 holds 12 nfet diffusions", pocket_pair),
+    ("pocket_in_substrate_ring", 0, "guard ring pass", pocket_without()),
+    ("pocket_without_well_ring", 1, "in a deep n-well pocket with no closed n-well ring (n+ tap) around its p+ ring",
+     pocket_without(well_ring=False)),
+    ("pocket_well_ring_open", 1, "in a deep n-well pocket with an n-well ring open at", pocket_without(well_gap=300)),
+    ("pocket_without_p_ring", 1, "in ring 2, an n+ tap ring in an n-well, where a p+ tap ring in the substrate is needed",
+     pocket_without(inner_ring=False)),
     ("resistor_in_p_ring", 0, "1 resistor body", resistor_cell(True)),
     ("ring_gap_one_step", 1, "and 11 more: in a tap ring that is open at (5.250 7.200 5.255 7.540) um", ring_with_gap(5)),
     ("nfet_in_n_ring", 1, "in ring 1, an n+ tap ring in an n-well, where a p+ tap ring in the substrate is needed",

@@ -175,10 +175,14 @@ def ring_around(sketch, kind, box, clearance=800, drop=(), well=True):
     return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
-def pocket(sketch, box):
+def pocket(sketch, box, inner_ring=True, well_ring=True):
     """An isolated p-well pocket around box: a p+ ring inside, an n-well ring over the
     deep n-well's edge with its n+ tap ring. Returns the pocket's outer extent."""
-    inner = ring_around(sketch, "p+", box, clearance=600)
+    x0, y0, x1, y1 = box
+    margin = 600 + RING_WIDTH
+    inner = (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    if inner_ring:
+        ring_around(sketch, "p+", box, clearance=600)
     x0, y0, x1, y1 = inner
     deep = (x0 - 1500, y0 - 1500, x1 + 1500, y1 + 1500)
     sketch.add(DNWELL, *deep)
@@ -188,7 +192,8 @@ def pocket(sketch, box):
     sketch.add(NWELL, dx0 - 400, dy1 - 1030, dx1 + 400, dy1 + 400)
     sketch.add(NWELL, dx0 - 400, dy0 - 400, dx0 + 1030, dy1 + 400)
     sketch.add(NWELL, dx1 - 1030, dy0 - 400, dx1 + 400, dy1 + 400)
-    ring(sketch, "n+", dx0 + 200, dy0 + 200, dx1 - 200, dy1 - 200, well=False)
+    if well_ring:
+        ring(sketch, "n+", dx0 + 200, dy0 + 200, dx1 - 200, dy1 - 200, well=False)
     return (dx0 - 400, dy0 - 400, dx1 + 400, dy1 + 400)
 
 
