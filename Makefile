@@ -26,7 +26,8 @@ check-guardring: build
 
 # wiring balance of the matched cells from their extracted netlists; a miss fails unless
 # signoff/pending lists it as checks:balance:CELL
-BALANCED := iamp_cmfbpair iamp_cmfbload iamp_m5pair iamp_m3pair iamp_nmirror iamp_cascode iamp_pmirror iamp_nbias iamp_pbias
+BALANCED := iamp_cmfbpair iamp_cmfbload iamp_m5pair iamp_m3pair iamp_nmirror iamp_cascode iamp_pmirror iamp_nbias iamp_pbias \
+	iamp_inquad iamp_shiftquad
 check-balance: build
 	signoff extract signoff/iamp.toml $(BALANCED)
 	python3 checks/balance.py --pending signoff/pending $(BALANCED:%=build/extracted/%.spice)
@@ -59,12 +60,16 @@ build/tables/%.csv: sizing/gmid.sh sizing/gmid.sp.in
 sizing: tables $(HILTILE)
 	python3 sizing/iamp.py
 
-# pair sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
+# pair, mirror and pocket sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
 variants: $(HILTILE)
 	$(HILTILE) build tests/cases/variants --out build/variants
 	$(PYTHON) checks/centroid.py build/variants/gds/*.gds
 	$(PYTHON) checks/guardring.py build/variants/gds/*.gds
 	signoff run tests/cases/variants/variants.toml --only drc,lvs,lef
+	$(HILTILE) build tests/cases/pocket --out build/pocket
+	$(PYTHON) checks/centroid.py build/pocket/gds/*.gds
+	$(PYTHON) checks/guardring.py build/pocket/gds/*.gds
+	signoff run tests/cases/pocket/pocket.toml --only drc,lvs,lef
 
 signoff: checks
 	signoff run signoff/iamp.toml

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Hand sizing of the amplifier, with its budget lines at every corner and crossing.
 
-usage: sizing/iamp.py [--write] [--quick] [--jobs N] [--out build/sizing]
+usage: sizing/iamp.py [--write] [--quick] [--pockets] [--jobs N] [--out build/sizing]
 It sizes the conveyor, its bias, CMFB, arrays, switches and trims, writes the cells as
 prims.toml, builds them with hiltile, and simulates the whole block built from them.
 --write rewrites design/iamp/prims.toml and design/iamp/iamp.spice; without it both must
-equal what the sizing gives. --quick runs the tt corner alone.
+equal what the sizing gives. --quick runs the tt corner alone. --pockets runs the follower
+loops again with the pocket capacitances of the extracted quads (signoff extract first).
 The exit status is 1 when a line misses its limit and 2 when a table or a run fails.
 """
 
@@ -18,6 +19,8 @@ import sys
 from dataclasses import dataclass
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
+import balance  # noqa: E402
 import block  # noqa: E402
 import budget  # noqa: E402
 import gmid  # noqa: E402
@@ -667,6 +670,29 @@ class Build:
     iamp_text: str
 
 
+POCKET_CELLS = ("iamp_inquad", "iamp_shiftquad")
+
+
+def pocket_capacitors(folder=os.path.join(ROOT, "build", "extracted")):
+    """Capacitor lines for a flat deck: every capacitance between two ports of the extracted
+    quads, which holds the pockets' junctions to the deep n-well on vdd (design review R16)."""
+    lines = []
+    for cell in POCKET_CELLS:
+        path = os.path.join(folder, f"{cell}.spice")
+        try:
+            netlist = balance.read_netlist(path)
+        except balance.CheckError as error:
+            raise spice.SimError(f"{error}; run signoff extract signoff/iamp.toml {' '.join(POCKET_CELLS)}")
+        ports = set(netlist.ports)
+        for k, (pair, farads) in enumerate(sorted(netlist.capacitors.items(), key=lambda item: sorted(item[0]))):
+            one, two = sorted(pair)
+            if one in ports and two in ports and farads > 0:
+                lines.append(f"cpk_{cell}_{k} {one} {two} {farads:.6g}")
+    if not lines:
+        raise spice.SimError("the extracted quads hold no capacitance between their ports")
+    return lines
+
+
 def build_block(sizes, folder):
     prims_text = block.prims_toml(sizes)
     cells = block.write_cells(prims_text, folder, HILTILE)
@@ -693,7 +719,7 @@ AC_INPUTS = "vip vinp 0 dc {vicm} ac 0.5\nvin vinn 0 dc {vicm} ac -0.5"
 INPUTS_DC = "vip vinp 0 dc {vicm}\nvin vinn 0 dc {vicm}"
 
 
-def deck(point, build, vicm, body, control, gain=10, code=trimplan.MID_CODE, joins=None, power_up=False):
+def deck(point, build, vicm, body, control, gain=10, code=trimplan.MID_CODE, joins=None, power_up=False, extra=()):
     """A deck of the whole block with an ideal iref. Without joins it instantiates the top
     level; with joins it writes the block's instances flat, so that a bench can reach an
     inner net or break a loop where a join is left out."""
@@ -709,6 +735,7 @@ def deck(point, build, vicm, body, control, gain=10, code=trimplan.MID_CODE, joi
         lines += [f".include {build.iamp}", "xiamp " + " ".join(block.PORTS) + " iamp"]
     else:
         lines += block.block_lines(build.ports, joins)
+        lines += list(extra)
     lines += ["cla voutn 0 1.5p", "clb voutp 0 1.5p", body.format(vicm=vicm),
               ".control", "set num_threads=1", control, ".endc", ".end", ""]
     return "\n".join(lines)
@@ -747,7 +774,7 @@ def trim_point(point):
     return spice.Point(point.name, point.process, 1.8, 27, point.passives)
 
 
-def loop_sweep(point, build, vicm, folder, mode, gain):
+def loop_sweep(point, build, vicm, folder, mode, gain, extra=()):
     """Double injection at the break of the follower loops (dm or cm) or of the CMFB loop."""
     runs = {}
     for injection in ("voltage", "current"):
@@ -766,15 +793,20 @@ def loop_sweep(point, build, vicm, folder, mode, gain):
             )
             probe = "v(gda) v(gma) i(vja)"
         control = f"ac dec 40 1k 1g\nwrdata {name}.dat {probe}"
-        spice.run(deck(point, build, vicm, body, control, gain=gain, joins=joins), folder, name)
+        spice.run(deck(point, build, vicm, body, control, gain=gain, joins=joins, extra=extra), folder, name)
         runs[injection] = read_rows(os.path.join(folder, f"{name}.dat"))
     return budget.loop_margins(double_injection(runs["voltage"], runs["current"]))
 
 
-def sim_point(point, vicm, build, root, power_up):
-    """Every simulated figure of one point, on the whole block."""
+def sim_point(point, vicm, build, root, power_up, pockets=()):
+    """Every simulated figure of one point, on the whole block; with pockets, the follower
+    loops once more with the extracted pocket capacitances."""
     folder = os.path.join(root, point.name)
     f = {}
+    if pockets:
+        for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10)):
+            f[f"pocket_loop_{mode}"] = loop_sweep(point, build, vicm, os.path.join(folder, "pockets"),
+                                                  "dm" if mode != "cm" else "cm", gain, extra=pockets)
     f["gains"], f["idd"], f["cm_error"] = sweep_codes(point, build, vicm, folder, "codes")
     f["gains27"], _, _ = sweep_codes(trim_point(point), build, vicm, folder, "codes_27c")
     for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10), ("cmfb", 10)):
@@ -963,6 +995,8 @@ def main(argv):
     parser.add_argument("--quick", action="store_true", help="tt alone")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIZING_JOBS", "2")))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "sizing"))
+    parser.add_argument("--pockets", action="store_true",
+                        help="also run the follower loops with the pocket capacitances of build/extracted")
     args = parser.parse_args(argv)
     points = POINTS[:1] if args.quick else POINTS
 
@@ -972,6 +1006,7 @@ def main(argv):
         print(f"sizing: {error}")
         return 2
     try:
+        pockets = pocket_capacitors() if args.pockets else ()
         block_sizes = size_block(tables, args.out)
         driver = {point.name: driver_resistance(point, INV_DRIVE[1], args.out) for point in points}
         mismatch = trimplan.resistor_mismatch(block_sizes["unit_l"])
@@ -1081,7 +1116,7 @@ def main(argv):
     results = {}
     try:
         with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(sim_point, point, vicm, build, os.path.join(args.out, "points"), point in CORNERS)
+            futures = [pool.submit(sim_point, point, vicm, build, os.path.join(args.out, "points"), point in CORNERS, pockets)
                        for point in points]
             for future in futures:
                 name, figures = future.result()
@@ -1099,6 +1134,12 @@ def main(argv):
             loop = "CMFB loop" if mode == "cmfb" else f"follower loop {label}"
             lines.append(Line(f"{loop}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
             lines.append(Line(f"{loop}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
+        if pockets:
+            for mode, label in (("g1", "G=1"), ("g100", "G=100"), ("cm", "common mode")):
+                m = f[f"pocket_loop_{mode}"]
+                note = f"with the extracted pockets, crossover {m.crossover_hz / 1e6:.1f} MHz"
+                lines.append(Line(f"pocketed loop {label}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
+                lines.append(Line(f"pocketed loop {label}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
         lines.append(Line("follower output impedance 100 kHz", name, f["zout"], ZOUT_MAX, "max", "Ohm"))
         for gain in (1, 100):
             # a second-order loop with 60 degrees of phase margin peaks by about 0.3 dB when closed

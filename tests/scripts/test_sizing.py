@@ -480,6 +480,40 @@ class Mismatch(unittest.TestCase):
         self.assertAlmostEqual(sigma, math.sqrt((0.02 / math.sqrt(18)) ** 2 + (0.02 / math.sqrt(50)) ** 2 + 0.008 ** 2 / 2))
 
 
+class PocketCapacitors(unittest.TestCase):
+    NETLIST = ("* {cell}, extracted by Magic\n.subckt {cell} xsa xsb vdd vss\nX0 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+               "C0 xsa vdd 1.5e-13\nC1 vdd xsa 0.5e-13\nC2 xsb vdd 1.4e-13\nC3 xsa inner_1 1e-15\n.ends {cell}\n")
+
+    def write(self, folder, cells):
+        for cell in cells:
+            with open(os.path.join(folder, f"{cell}.spice"), "w") as out:
+                out.write(self.NETLIST.format(cell=cell))
+
+    def test_port_to_port_capacitances_summed(self):
+        folder = tempfile.mkdtemp()
+        try:
+            self.write(folder, iamp.POCKET_CELLS)
+            lines = iamp.pocket_capacitors(folder)
+            values = sorted(line.split()[1:] for line in lines if "iamp_inquad" in line)
+            # the two xsa lines add up; the inner node stays out
+            self.assertEqual(values, [["vdd", "xsa", "2e-13"], ["vdd", "xsb", "1.4e-13"]])
+        finally:
+            shutil.rmtree(folder)
+
+    def test_a_missing_or_garbled_netlist_fails(self):
+        folder = tempfile.mkdtemp()
+        try:
+            self.write(folder, iamp.POCKET_CELLS[:1])
+            with self.assertRaises(spice.SimError):
+                iamp.pocket_capacitors(folder)
+            with open(os.path.join(folder, f"{iamp.POCKET_CELLS[1]}.spice"), "w") as out:
+                out.write("garbled\n")
+            with self.assertRaises(spice.SimError):
+                iamp.pocket_capacitors(folder)
+        finally:
+            shutil.rmtree(folder)
+
+
 class Block(unittest.TestCase):
     """The top level from cells' ports, and its failures."""
 

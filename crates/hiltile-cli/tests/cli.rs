@@ -177,9 +177,9 @@ fn good_design_writes_every_view() {
 fn every_kind_builds_its_netlist() {
     let (out, stdout) = built_saying("tests/cases/cli/kinds_good", "kinds");
     let files: Vec<PathBuf> = snapshot(&out).into_keys().collect();
-    let netlist_only = ["k_quad", "k_mirror", "k_tgate", "k_nswitch", "k_inv", "k_res", "k_mim"];
-    let mut expected = vec![PathBuf::from("gds/k_pair.gds"), PathBuf::from("lef/k_pair.lef")];
-    expected.extend(["k_pair"].iter().chain(&netlist_only).map(|cell| PathBuf::from(format!("spice/{cell}.spice"))));
+    let netlist_only = ["k_mirror", "k_tgate", "k_nswitch", "k_inv", "k_res", "k_mim"];
+    let mut expected: Vec<PathBuf> = ["gds/k_pair.gds", "lef/k_pair.lef", "gds/k_quad.gds", "lef/k_quad.lef"].map(PathBuf::from).to_vec();
+    expected.extend(["k_pair", "k_quad"].iter().chain(&netlist_only).map(|cell| PathBuf::from(format!("spice/{cell}.spice"))));
     expected.sort();
     assert_eq!(files, expected);
     for cell in netlist_only {
@@ -191,7 +191,7 @@ fn every_kind_builds_its_netlist() {
     let wanted = [
         ("k_quad", ".subckt k_quad da db inp inn sa sb vdd vss\n"),
         ("k_quad", "xa da inp sa sa sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4\n"),
-        ("k_quad", "xdummy_b sb sb sb sb sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2\n"),
+        ("k_quad", "xdummy_b_1 sb sb sb sb sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2\n"),
         ("k_mirror", ".subckt k_mirror bias tail vdd\n"),
         ("k_mirror", "xtail tail bias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=4\n"),
         ("k_mirror", "xdummy vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2\n"),

@@ -6,6 +6,7 @@ use crate::geom::Nm;
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Layer {
     Nwell,
+    Dnwell,
     Diff,
     Tap,
     Nsdm,
@@ -32,6 +33,7 @@ impl Layer {
     pub fn gds(self, purpose: Purpose) -> (i16, i16) {
         let (layer, drawing) = match self {
             Layer::Nwell => (64, 20),
+            Layer::Dnwell => (64, 18),
             Layer::Diff => (65, 20),
             Layer::Tap => (65, 44),
             Layer::Nsdm => (93, 44),
@@ -67,6 +69,15 @@ impl Layer {
 pub const DIFF_SPACE: Nm = 270; // difftap.3
 pub const NWELL_ENC_NTAP: Nm = 180; // difftap.10
 pub const IMPLANT_ENC_DIFF: Nm = 125; // nsd.5a, psd.5a
+pub const NDIFF_NWELL_SPACE: Nm = 340; // difftap.9
+pub const PTAP_NWELL_SPACE: Nm = 130; // difftap.11
+pub const NWELL_WIDTH: Nm = 840; // nwell.1
+
+// Deep n-well
+pub const DNWELL_WIDTH: Nm = 3000; // dnwell.2
+pub const DNWELL_SPACE: Nm = 6300; // dnwell.3
+pub const NWELL_ENC_DNWELL: Nm = 400; // nwell.5a, outside the deep n-well's edge
+pub const NWELL_INSIDE_DNWELL: Nm = 1030; // nwell.5a (KLayout nwell.6), inside the edge
 
 // Poly
 pub const POLY_SPACE: Nm = 210; // poly.2

@@ -65,6 +65,7 @@ impl Prim {
     pub fn draw(&self) -> Option<Result<Cell, String>> {
         match self {
             Prim::Pair(p) => Some(p.draw().map_err(|e| e.to_string())),
+            Prim::Quad(p) => Some(p.draw()),
             Prim::Mirror(p) => p.draw().map(|drawn| drawn.map_err(|e| e.to_string())),
             _ => None,
         }
