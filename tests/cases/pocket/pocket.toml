@@ -25,4 +25,4 @@ temp = -40
 layout = "build/pocket/gds/{cell}.gds"
 schematic = "build/pocket/spice/{cell}.spice"
 lef = ["build/pocket/lef/{cell}.lef"]
-cells = ["p_small", "p_inquad", "p_shiftquad"]
+cells = ["p_small", "p_inquad", "p_shiftquad", "p_min"]

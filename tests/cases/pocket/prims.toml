@@ -38,3 +38,16 @@ a = { d = "vdd", g = "pa", s = "la" }
 b = { d = "vdd", g = "pb", s = "lb" }
 well = "vdd"
 ring = "vss"
+
+# smallest pocket device the rules allow: one finger a pocket, 0.42 um wide, 0.15 um long
+[[quad]]
+name = "p_min"
+device = "nfet_01v8"
+w = 0.42
+l = 0.15
+fingers = 2
+dummies = 2
+a = { d = "da", g = "ga", s = "sa" }
+b = { d = "db", g = "gb", s = "sb" }
+well = "vdd"
+ring = "vss"
