@@ -22,7 +22,11 @@ schematic. "The sizing run" is one run of
 block (its own bias block, CMFB, VCM divider, R1 arrays with switches and trim, and
 inverters, from an ideal 10 uA iref) at the 3 corners tt, ss_hot and ff_cold and the 4
 crossings x_ss_cold, x_ff_hot, x_ss_hot_low and x_ff_cold_high. Its lines are named as the
-sizing code prints them, and ``make sizing`` prints the same lines. These runs, like every
+sizing code prints them, and ``make sizing`` prints the same lines. "The pocket run" is one
+run of ``python3 sizing/iamp.py --jobs 7 --pockets`` after
+``signoff extract signoff/iamp.toml iamp_inquad iamp_shiftquad``, at the same 7 points. It
+adds every port-to-port capacitance of the two extracted quads to the follower loop benches
+and prints those loops' margins again as "pocketed loop" lines. These runs, like every
 ngspice run of the project, read the kit's ngspice start-up file.
 
 .. list-table::
@@ -48,9 +52,16 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - iamp_inquad in ``design/iamp/prims.toml`` has M1 with its body on its source, and the
        line "gain at code 4 against R2/R1" of the sizing run gives 0.129 to 0.138 dB at tt,
        within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.003,
-       20.006 and 40.040 dB after trim at tt. The input quad with its body pins is not
-       drawn yet (open:cell:iamp_inquad, open:cell:pocket_ring)
-     - covered on the schematic, open for the layout
+       20.006 and 40.040 dB after trim at tt. iamp_inquad is drawn as four pockets in one
+       deep n-well, each closed by a p+ ring that is its body and carries its source, and
+       passes drc, lvs, pex and lef in the sign-off run with xsa and xsb each a body net of
+       their own in LVS. ``checks/guardring.py`` passes it, and requires every pocket's p+
+       ring to lie inside the closed n+ ring of its n-well (cases
+       ``pocket_without_well_ring``, ``pocket_well_ring_open`` and
+       ``pocket_without_p_ring`` fail). The pocket variants p_small, p_min, p_inquad and
+       p_shiftquad pass drc, lvs and lef in ``make variants``. The gain rows stay open until
+       the block's layout is extracted (iamp:spec:gain_g1, gain_g10, gain_g100)
+     - covered on the schematic and in the cell, open for the layout
    * - R3
      - follower output impedance and gain drift at G=100
      - the line "follower output impedance 100 kHz" of the sizing run gives 0.092 to 0.590
@@ -64,9 +75,10 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - covered on the schematic, open for the layout
    * - R4
      - shared diffusion across different nets
-     - LVS in the sign-off run covers the ten laid-out cells, the four pairs and the
+     - LVS in the sign-off run covers the twelve laid-out cells: the four pairs and the
        mirrors iamp_nmirror, iamp_cascode, iamp_pmirror, iamp_nbias, iamp_pbias and
-       iamp_vcas, all drawn by the matched-set engine on the one finger strip. The library
+       iamp_vcas, drawn by the matched-set engine, and the quads iamp_inquad and
+       iamp_shiftquad, all on the one finger strip. The library
        tests ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
        ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net`` cover
        the strip, and LVS of the fifteen cells of ``make variants`` covers eleven more pairs
@@ -101,8 +113,13 @@ ngspice run of the project, read the kit's ngspice start-up file.
        swing: M1 saturated" with the input 0.2 V high. The thd bench gives -65.27 dB at
        ss_hot in the sign-off run, and -67.57 dB at x_ss_cold and -62.61 dB at x_sf_cold,
        where the pfet stacks are tightest, in the crossing study. Every other row is met at
-       both crossings too. The thd_g1 row stays open for the layout (iamp:spec:thd_g1)
-     - covered on the schematic, open for the layout
+       both crossings too. M6 sits in iamp_shiftquad, with its body on l and both drains on
+       vdd, and the cell passes drc, lvs, pex and lef in the sign-off run,
+       ``checks/centroid.py`` (both groups at (9.2000, 22.7400) um), ``checks/guardring.py``
+       and the wiring balance of ``make check-balance`` (worst la-pb 0.921 fF against lb-pa
+       0.848 fF). Its pockets add about 45 fF from each l to vdd, which the pocket run
+       counts (R16). The thd_g1 row stays open for the layout (iamp:spec:thd_g1)
+     - covered on the schematic and in the cell, open for the layout
    * - R7
      - M2 and M4 at different drain voltages
      - M8 and M7 share vcas in iamp_cascode. The line "THD G=1, 1 MHz, 0.8 Vpp" of the
@@ -113,7 +130,7 @@ ngspice run of the project, read the kit's ngspice start-up file.
        iamp_cascode, and M9, M2 and M4 of both sides are 2 : 6 : 6 groups in iamp_nmirror,
        each cell one row whose groups mirror about the middle. Both pass drc, lvs, pex and
        lef in the sign-off run. The clean copies of its faults check pass
-       ``make check-centroid`` and ``make check-guardring`` on all ten laid-out cells, with
+       ``make check-centroid`` and ``make check-guardring`` on all twelve laid-out cells, with
        every group of iamp_nmirror at (31.28, 10.055) um and of iamp_cascode at
        (27.60, 8.795) um. Both miss the wiring balance of ``make check-balance`` and are
        listed (checks:balance:iamp_nmirror, d2a-d4b 2.172 fF against d2b-d4a 9.273 fF, and
@@ -168,8 +185,9 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - covered
    * - R11
      - deleting the guard ring breaks the build first
-     - the fault deleted_guard_ring removes only the ring's tap, implant, licons and mcons;
-       in the sign-off run the copy builds and ``make check-guardring`` fails with
+     - the fault deleted_guard_ring removes only the ring's tap, implant, licons and mcons,
+       in the pockets' rings too. In the sign-off run the copy builds and
+       ``make check-guardring`` fails with
        ``iamp_cmfbpair: guard ring miss`` (every diffusion inside no closed tap ring). The
        guard-ring case ``metal_ring_only`` draws such a ring and fails too
      - covered
@@ -227,11 +245,17 @@ ngspice run of the project, read the kit's ngspice start-up file.
        gates of M2 and M4 at G=1, G=100 and in common mode at every point, measured by
        double injection and checked against a loop of known gain in
        ``tests/scripts/test_sizing.py``. The worst are 62.1 degrees and 12.6 dB. A capacitor
-       at M9's node holds the gain margin. The G=100 follower still peaks by 1.03 to 1.91 dB
-       and misses our own 1 dB bound at every point (open:budget:follower_peaking_g100), and
-       the margins on the extracted netlist wait for the cells and the amplifier's layout
+       at M9's node holds the gain margin. The pocket run adds the extracted quads, mainly
+       about 149 fF from each xs and 45 fF from each l to vdd. Its worst phase margins are
+       64.63, 62.89 and 60.99 degrees at G=1, G=100 and in common mode (all x_ss_hot_low),
+       against 66.20, 63.02 and 62.43 degrees on its own lines without the pockets, and its
+       worst gain margins 11.69 dB (G=1, x_ff_cold_high), 28.86 dB (G=100, x_ff_cold_high)
+       and 11.90 dB (common mode, ff_cold). Every loop holds, the common-mode phase margin
+       by under 1 degree. The G=100 follower still peaks by 1.03 to 1.91 dB and misses our
+       own 1 dB bound at every point (open:budget:follower_peaking_g100). The rest of the
+       extracted netlist waits for the cells and the amplifier's layout
        (open:cell:iamp_rloop, open:cell:iamp_comp, open:cell:iamp)
-     - covered on the schematic, open for the layout
+     - covered on the schematic and with the pockets, open for the layout
    * - R17
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and
@@ -243,9 +267,9 @@ ngspice run of the project, read the kit's ngspice start-up file.
        accepts ``DBAABD / DBAABD``, and the centroid case ``pair_whole_row_swap`` shows that
        the check passes it. The fault swaps one adjacent pair instead (``DBABAD``). It sits
        in the matched-set engine, so it moves every drawn set, and in the sign-off run
-       ``make check-centroid`` catches it in nine of the ten laid-out cells. The tenth,
-       iamp_vcas, has both halves on the same nets, so the check sees one group and the
-       swap changes nothing
+       ``make check-centroid`` catches it in nine of the twelve laid-out cells. iamp_vcas
+       has both halves on the same nets, so the check sees one group and the swap changes
+       nothing, and the two quads are not drawn by the engine
      - covered
    * - R19
      - a goal cannot read a bench print
@@ -258,9 +282,15 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - the input quad's pockets split the matched set
      - the centroid cases ``two_pockets_one_set`` (A and B in pockets of their own inside
        one ring form one set and are compared, so it fails) and ``quad_pockets`` (a
-       cross-coupled quad of pockets passes as one set); the fault on the quad itself waits
-       for the cell (open:cell:iamp_inquad)
-     - covered for the check, open for the quad
+       cross-coupled quad of pockets passes as one set). On the drawn quads
+       ``checks/centroid.py`` finds one set in the outer ring with both groups at one
+       centroid, 24 nfets with both at (16.1000, 46.7400) um in iamp_inquad and 12 with
+       both at (9.2000, 22.7400) um in iamp_shiftquad. Each pocket holds its own dummies on
+       its own source, and the subcircuit has one dummy device per pocket
+       (``xdummy_a_0`` to ``xdummy_b_1``), so LVS matches them. No planted fault moves the
+       quads, because non_centroid_pair patches the matched-set engine and the quad draws
+       its rows without it
+     - covered, no fault on the quad
    * - R21
      - the trim over mismatch was never run
      - the gain bench (``benches/trim.py``) takes each sample's mismatch into its code
@@ -293,8 +323,9 @@ follows.
      - the locked open-list frame holds ``variants:`` and ``checks:`` keys. Two variants
        fail Magic's latch-up rules and stand as ``variants:drc:v_n_four_tall_rows/LU.2``
        and ``variants:drc:v_p_wide_fingers/LU.3``, and the drc check of ``make variants``
-       is open with them. The nine misses of ``make check-balance`` stand as
-       ``checks:balance:`` rows, which the check reads as listed, and the five cells with
+       is open with them. The four-row pocket, which the quad cannot draw, stands as
+       ``variants:build:v_pocket_four_rows``. The ten misses of ``make check-balance`` stand
+       as ``checks:balance:`` rows, which the check reads as listed, and the five cells with
        unequal edge shares stand as ``checks:edges:`` rows (iamp_m5pair, iamp_nmirror,
        iamp_pmirror, iamp_nbias and iamp_vcas). The lock check of the sign-off run passes
      - covered
@@ -325,7 +356,9 @@ follows.
        both halves, the ring's pin on the centre line and a width of an even number of met2
        pitches. In the LEF that ``hiltile build design/iamp`` writes, iamp_cmfbpair has cmd
        and cmo 1.84 um from the west and east edges of its 15.64 um width. iamp_nbias, with
-       five groups, is left out. The wiring-balance check on the block waits for the tiler
+       five groups, is left out. The quads' pins are held to the same rules by
+       ``hiltile::prim::quad::tests::pins_leave_at_the_edges_mirrored`` on a small quad, and
+       iamp_inquad has pa and pb 2.76 um from the west and east edges of its 32.2 um width. The wiring-balance check on the block waits for the tiler
        and router (open:cell:iamp)
      - covered for the cells, open for the block
    * - R26

@@ -8,11 +8,11 @@ Magic, Netgen and KLayout judge the results through the installed ``signoff`` co
 are not part of the library.
 
 So far the library draws the MOS finger strip, matched sets of one device (the
-common-centroid pair and the mirror, see "Matched sets") and the guard ring in its p+ and
-n+ kinds. The input quad, the switch and inverter, the resistor and capacitor arrays and a
-mirror without a pattern are written as netlists only (see "Netlist-only cells"). Their
-layout generators, the isolated p-well pocket and the tiler are not built yet and stand in
-``signoff/pending``.
+common-centroid pair and the mirror, see "Matched sets"), the guard ring in its p+ and n+
+kinds, and the input quad, two nfets in isolated p-well pockets (see "The input quad"). The
+switch and inverter, the resistor and capacitor arrays and a mirror without a pattern are
+written as netlists only (see "Netlist-only cells"). Their layout generators and the tiler
+are not built yet and stand in ``signoff/pending``.
 
 Building a design
 -----------------
@@ -83,7 +83,9 @@ Library structure
    * - ``prim::pair``, ``prim::mirror``
      - the pair and the mirror as matched sets, and their subcircuits
    * - ``prim::guard_ring``
-     - the ring around a matched set
+     - the ring around a matched set, and the isolated p-well pocket
+   * - ``prim::quad``
+     - the input quad: four pockets, their rows and the channel router
    * - ``netlist``
      - the SPICE writer
    * - ``export``
@@ -118,9 +120,9 @@ Netlist-only cells
 The amplifier's schematic needs six more kinds of cell, and we write their subcircuits from
 ``prims.toml`` before most of them can be drawn. Each kind is an array of tables next to
 ``[[pair]]``, checked in the same way, with every error reported by file, line and key. Of
-these kinds only the mirror is drawn so far, and only when it has a pattern (see "Matched
-sets"). Any other cell of these kinds gets ``build/spice/<name>.spice`` but no GDS or LEF,
-and the build says so::
+these kinds the quad is drawn (see "The input quad"), and the mirror when it has a pattern
+(see "Matched sets"). Any other cell of these kinds gets ``build/spice/<name>.spice`` but
+no GDS or LEF, and the build says so::
 
    wrote build/spice/iamp_r1.spice (netlist only, no layout generator yet)
 
@@ -167,8 +169,8 @@ kinds, because they name the files.
      - ports
    * - ``[[quad]]``
      - ``name``, ``device`` (nfet_01v8 only), ``w`` (one finger), ``l``, ``fingers`` (of
-       each device), ``dummies`` (per pocket), ``a`` and ``b`` as ``{ d, g, s }``,
-       ``well`` (the pockets' n-well ring), ``ring`` (outer substrate ring)
+       each device, even), ``dummies`` (per pocket, even), ``a`` and ``b`` as
+       ``{ d, g, s }``, ``well`` (the pockets' n-well ring), ``ring`` (outer substrate ring)
      - drains, gates, sources of a then b, then ``well``, then ``ring``
    * - ``[[mirror]]``
      - ``name``, ``device``, ``w`` (one unit finger), ``l``, ``ring``, ``dummies``,
@@ -200,9 +202,9 @@ The devices of each kind are listed below, with MOS nodes in the order d, g, s, 
      - devices
    * - quad
      - ``xa`` and ``xb``, each with its body on its own source and ``nf = fingers``, and
-       ``xdummy_a`` and ``xdummy_b`` with all four nodes on their side's source
-       (``nf = dummies``, left out when there are none). The pocket junctions are not
-       netlisted.
+       one dummy device per pocket, ``xdummy_a_0``, ``xdummy_a_1``, ``xdummy_b_0`` and
+       ``xdummy_b_1``, with all four nodes on their side's source (``nf = dummies``, left
+       out when there are none). The pocket junctions are not netlisted.
    * - mirror
      - one device ``x<group>`` per group with ``nf = units`` and its body on ``ring``, and
        ``xdummy`` with all four nodes on ``ring``
@@ -317,7 +319,9 @@ The guard ring
 
 ``GuardRing`` takes the inner edge of the tap, the kind and the net. The p+ kind is tap with
 psdm in the substrate, for nfets. The n+ kind is tap with nsdm in an n-well that encloses
-the ring and everything inside it, for pfets. Both draw tap, implant, li1 and met1 as four
+the ring and everything inside it, for pfets. A third kind, ``Isolation``, is the n+ tap
+and nsdm of a pocket's n-well ring and leaves the n-well to the pocket (see "The input
+quad"). All kinds draw tap, implant, li1 and met1 as four
 sides that meet at the corners, licons and mcons along every side (the east and west runs
 stop short of the corner contacts to keep licon.2 and ct.2), and one met2 pin through a
 via1 out to the cell's edge.
@@ -693,11 +697,25 @@ east for side b), and every ring pin is at the centre line.
      -
      - vcas 0.92
      -
+   * - iamp_inquad
+     - 32.2 x 93.48
+     - 70
+     - pa/pb 2.76, vinp/vinn 2.30, xsa/xsb 1.84
+     -
+     -
+   * - iamp_shiftquad
+     - 18.4 x 45.48
+     - 40
+     - pa/pb 2.30, la/lb 1.84
+     - vdd 2.76
+     -
 
 In iamp_cmfbload, cmd is both A's drain and A's gate, so B's gate ``cmg`` has no free
 counterpart place and goes west. It is joined to cmd at the top level. In iamp_pbias the
 diode and vcassrc are the second pair of counterparts, but the diode's net ``vbp`` already
-has a pin on each side, so ``vcas`` goes west alone.
+has a pin on each side, so ``vcas`` goes west alone. The two quads have a second ring pin,
+``vdd`` for the pockets' n+ ring on the north edge, also at the centre line. In
+iamp_shiftquad both drains are on ``vdd``, which therefore also has a pin on each side.
 
 The library test ``hiltile::design::tests::matched_cells_have_mirrored_pins`` loads
 ``design/iamp/prims.toml`` and draws every pair and every mirror with a pattern whose group
@@ -724,14 +742,15 @@ once (the coupling of d2a to d4b against that of d2b to d4a, for one). A compari
 within 10 % of the larger value or 0.1 fF, whichever is larger. A netlist that cannot be
 read, or a counterpart that is not a port, ends the check with exit status 2.
 
-``make check-balance`` extracts the nine laid-out cells that have counterparts with
+``make check-balance`` extracts the eleven laid-out cells that have counterparts with
 ``signoff extract signoff/iamp.toml`` and runs the check on them with
 ``--pending signoff/pending``. A miss then fails the run unless the open list holds the
 cell as ``checks:balance:CELL``, and a listed cell that passes is reported so that its row
 can leave. iamp_vcas is left out, because both its halves are on the same nets.
 
-All nine cells miss today and are listed. The worst comparison of each, as the
-``checks:balance:`` rows of ``signoff/pending`` give it from ``make check-balance``:
+iamp_shiftquad passes, with its worst comparison la-pb 0.921 fF against lb-pa 0.848 fF
+(bound 0.100 fF). The other ten cells miss and are listed. The worst comparison of each,
+as the ``checks:balance:`` rows of ``signoff/pending`` give it from ``make check-balance``:
 
 .. list-table::
    :header-rows: 1
@@ -766,10 +785,15 @@ All nine cells miss today and are listed. The worst comparison of each, as the
    * - iamp_pbias
      - qa-vdd 14.430 fF against qb-vdd 8.390 fF
      - 1.443 fF
+   * - iamp_inquad
+     - pa-vdd 4.204 fF against pb-vdd 2.652 fF
+     - 0.420 fF
 
 The spines mirror, but the fingers' places in the row and the tracks, which each band
 holds in port order, still give counterpart nets different neighbours and lengths.
-Balanced routing inside the array is not built yet.
+Balanced routing inside the array is not built yet. In iamp_inquad the quad's channel
+router puts the two drains' tracks at different distances from the ``vdd`` ring (see "The
+input quad").
 
 The hand cross-check is two parallel met1 tracks 20 um long and 0.28 um apart, drawn by
 ``tests/cases/balance/tracks.py``. Magic 8.3.629 extracts 1.660 fF between them
@@ -777,6 +801,166 @@ The hand cross-check is two parallel met1 tracks 20 um long and 0.28 um apart, d
 sidewall rule for met1, 44 aF/um over the spacing plus 0.25 um, gives
 44 x 20 / (0.28 + 0.25) = 1660 aF, or 1.660 fF. ``tests/scripts/test_balance.py`` holds the
 two within a factor of 1.5 and runs the check on its own cases in ``tests/cases/balance``.
+
+The input quad
+--------------
+
+The quad holds two nfets, A and B, each with its body on its own source, so each device sits
+in isolated p-well pockets that a deep n-well separates from the substrate. The amplifier
+has two quads, M1 of both sides in iamp_inquad and the level shift M6 in iamp_shiftquad.
+
+Example: iamp_inquad
+~~~~~~~~~~~~~~~~~~~~
+
+M1 is eight 41 by 1 um fingers a side, and each side's source ``xs`` is the body of its
+follower.
+
+.. code-block:: toml
+
+   [[quad]]
+   name = "iamp_inquad"
+   device = "nfet_01v8"          # nfet only
+   w = 41.0                      # one finger, um
+   l = 1.0
+   fingers = 8                   # of each device, half in each of its pockets
+   dummies = 2                   # per pocket, half at each row end
+   a = { d = "pa", g = "vinp", s = "xsa" }
+   b = { d = "pb", g = "vinn", s = "xsb" }
+   well = "vdd"                  # the pockets' n+ ring
+   ring = "vss"                  # the outer p+ ring
+
+The cell has four pockets, A and B on top and B and A below, so A takes the top-left and
+bottom-right pockets. Each pocket holds one row, ``DAAAAD`` for A, that is half of its
+device's fingers with a dummy at each end. The dummies are on that pocket's source, so they
+share diffusion with the fingers' sources. The two pockets of a device are diagonally
+opposite, and ``checks/centroid.py`` finds both groups at (16.1000, 46.7400) um, the
+middle of the cell.
+
+Each pocket is closed by a p+ ring, which is the pocket's body. The sources run up on met1
+into it, the dummies' gates reach it on li1, and the source leaves it on met2 from the side
+that faces the middle of the cell. The ring is therefore both the body tap and the
+source's wire. The four pockets share one deep n-well (GDS 64/18). The n-well covers the
+deep n-well's edge and fills the strips between the pockets, with one hole for each p-well.
+An n+ ring over the deep n-well's edge ties the n-well to ``vdd``, and a p+ ring on ``vss``
+closes the cell in the substrate. The cell is 32.2 by 93.48 um, 70 met2 pitches wide, in
+the LEF that ``hiltile build design/iamp`` writes.
+
+The rule figures that place the wells are these (constants in ``tech``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - asks
+     - the quad keeps
+   * - nwell.5a
+     - n-well over the deep n-well's edge, 0.4 um outside and 1.03 um inside
+     - exactly 0.4 and 1.03 um
+   * - nwell.1
+     - n-well at least 0.84 um wide
+     - 0.84 um between two pockets
+   * - difftap.11
+     - p+ tap at least 0.13 um from n-well
+     - 0.2 um from a pocket's ring, 0.13 um from the outer ring
+   * - difftap.9
+     - n-diffusion at least 0.34 um from n-well
+     - at least 0.875 um, at the row ends
+   * - dnwell.2
+     - deep n-well at least 3 um wide
+     - held by ``Pocket::check`` in debug builds
+   * - dnwell.3
+     - deep n-wells at least 6.3 um apart
+     - one deep n-well per quad
+
+The pockets' rings keep 0.2 um from the n-well rather than 0.13 um because Magic reads
+p-well only as the taps and diffusions grown by 0.13 um, and closes gaps under 0.84 um. At
+0.13 um it would join two pockets across their 0.84 um strip of n-well. Sharing one deep
+n-well puts the rings of neighbouring pockets 1.24 um apart (0.2 + 0.84 + 0.2). Pockets in
+deep n-wells of their own would stand about 8.8 um apart, the 6.3 um of dnwell.3 plus
+1.03 um of n-well and the 0.2 um gap inside each edge.
+
+Pins and routing
+~~~~~~~~~~~~~~~~
+
+The nets leave the pockets into three channels between the rings. The drains go to the
+channel north of the top pockets and south of the bottom ones. The gates and sources go to
+the middle channel between the two rows, which holds four met1 tracks. Each channel has one
+track per net, and nets whose spans stay apart share a level. A's nets then run on met2
+spines west of the pockets and B's on spines east of them, at mirrored places, drain
+innermost and source outermost. The drains leave north, and the gates and sources south.
+The ``vdd`` pin of the n+ ring is on the north edge and the ``vss`` pin of the outer ring
+on the south edge, both at the centre line. Every pin is on the 0.46 um met2 pitch, and the
+cell is an even number of pitches wide, as "Mirrored pins" gives for both quads.
+
+A drain on the well's net lands on the n+ ring with a via, which is how iamp_shiftquad
+(M6, 2 fingers of 17 by 0.5 um a side) joins its shared drain to ``vdd``. Any other net in
+two roles is refused. ``prims.toml`` must give A and B different sources and gates, and is
+checked like any other key. Odd ``fingers`` or ``dummies`` are refused only when the cell
+is drawn. The build then names the file and the cell but no line or key, with a message
+such as ``fingers = 7 must be even, half in each pocket of a device``.
+
+The quad's library tests in ``hiltile::prim::quad::tests`` draw a small quad and check the
+A B over B A places about one centre, the pins at the edges with counterparts mirrored and
+the width in whole pairs of pitches, one deep n-well and every shape on the 5 nm grid at
+three gate lengths, the shared drain, the channel levels, and the refusals.
+``hiltile::prim::guard_ring::tests`` accept a pocket at the nwell.5a and nwell.1 limits
+and refuse one that is 5 nm closer to either.
+
+Results
+~~~~~~~
+
+iamp_inquad and iamp_shiftquad pass drc, lvs, pex and lef in the sign-off run
+(``signoff run signoff/iamp.toml``), with each pocket's body on its own source net in LVS.
+``checks/centroid.py`` and ``checks/guardring.py`` pass on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device, finger W / L (um)
+     - fingers a side
+     - size (um)
+     - centroid of both groups (um)
+   * - iamp_inquad
+     - M1, 41 / 1
+     - 8
+     - 32.2 x 93.48
+     - (16.1000, 46.7400)
+   * - iamp_shiftquad
+     - M6, 17 / 0.5
+     - 2
+     - 18.4 x 45.48
+     - (9.2000, 22.7400)
+
+``make check-balance`` passes iamp_shiftquad and lists iamp_inquad (see "Wiring
+balance"). The worst comparison of iamp_inquad is between the drains and ``vdd``, because in the channel
+south of the pockets the two drains' tracks overlap and ``pa`` takes the level nearer the
+n+ ring.
+
+In ``signoff extract signoff/iamp.toml iamp_inquad iamp_shiftquad`` the quads hold about
+149 fF from each ``xs`` to ``vdd`` and 45 fF from each ``l`` to ``vdd``, mostly the junctions of the
+pockets to the deep n-well. ``sizing/iamp.py --pockets`` adds them to its loop benches. The
+datasheet, "iamp: current-conveyor instrumentation amplifier", gives the margins under
+"Loop with the extracted pockets".
+
+Open points
+~~~~~~~~~~~
+
+* iamp_inquad misses the wiring balance (checks:balance:iamp_inquad).
+* The middle channel is not symmetric. Its four tracks sit on four levels, vinp and xsa
+  nearer the bottom pockets and vinn and xsb nearer the top ones.
+* LU.2.1 wants every n-diffusion in a deep n-well within 15 um of a p+ tap. The pocket's
+  own ring is that tap, so the rule holds only for pockets narrower than about 28 um. The
+  generator has no guard for it.
+* The isolation between pockets rests on the generator's own check (nwell.1, nwell.5a) and
+  its unit tests. LVS keeps each body on its own net, but Magic builds the p-well from the
+  taps and diffusions and closes gaps under 0.84 um, so the sign-off does not show that
+  the drawn n-well separates the pockets.
+* Odd counts fail when the cell is drawn, not with a ``file:line: key`` error.
+* The generator draws one row per pocket, so a pocket with four rows cannot be written. It
+  stands in ``signoff/pending`` as variants:build:v_pocket_four_rows. A pair of pockets in
+  one shared outer ring is not a case of its own either, because the quads already share
+  one.
 
 Layout checks
 -------------
@@ -817,6 +1001,24 @@ more than 2 um without contacts is a miss. Every MOS diffusion and every resisto
 around it must be of its kind: p+ for an nfet or a resistor in the substrate, n+ for a pfet.
 A body inside a ring that is open by up to 1 um is reported with the place of the gap.
 
+An nfet whose diffusion touches deep n-well is in a pocket. Its innermost ring must be p+
+as usual, and that p+ ring must in turn lie inside a closed n+ ring, the pocket's n-well
+ring. A pocket without its n+ ring, or with one open by up to 1 um, is a miss, and so is a
+pocket without its p+ ring, because its diffusion then sits in the n+ ring. For
+``iamp_inquad``, as ``hiltile build design/iamp`` draws it, the check prints::
+
+    iamp_inquad: ring 1 p+ (0.125 0.125 32.075 93.355) um: closed, whole
+    iamp_inquad: ring 2 n+ (1.200 0.775 31.000 92.705) um: closed, whole
+    iamp_inquad: ring 3 p+ (3.060 2.225 15.480 45.840) um: closed, whole
+    iamp_inquad: ring 4 p+ (3.060 47.640 15.480 91.255) um: closed, whole
+    iamp_inquad: ring 5 p+ (16.720 2.225 29.140 45.840) um: closed, whole
+    iamp_inquad: ring 6 p+ (16.720 47.640 29.140 91.255) um: closed, whole
+    iamp_inquad: ring 3 holds 1 nfet diffusion
+    iamp_inquad: ring 4 holds 1 nfet diffusion
+    iamp_inquad: ring 5 holds 1 nfet diffusion
+    iamp_inquad: ring 6 holds 1 nfet diffusion
+    iamp_inquad: guard ring pass, 6 closed rings, 4 bodies
+
 ``make checks`` runs both on ``build/gds/*.gds``, and ``make`` runs them before the
 sign-off. ``make variants`` runs them on the variant cells too.
 
@@ -837,7 +1039,8 @@ in a copy of the project that is rebuilt with ``make build``:
        every other matched cell but iamp_vcas, whose two halves share their nets
    * - ``deleted_guard_ring``
      - draws the ring's li1, met1 and pin but no tap, implant, licon or mcon, so the
-       dummies stay tied and the cell still builds
+       dummies stay tied and the cell still builds. The pockets' p+ and n+ rings lose
+       their taps in the same way
      - ``make check-guardring``, printing ``iamp_cmfbpair: guard ring miss``
 
 Tests and checks
@@ -848,8 +1051,8 @@ Tests and checks
 patterns), the model-bin probe, the layout checks on the built cells and on their own
 cases, ``make check-balance`` with the balance check's own tests, and ``make variants``.
 The variants are fifteen more cells in ``tests/cases/variants``, eleven pairs and four
-mirrors, built, checked for centroid and guard ring, and run through signoff's drc, lvs and
-lef checks.
+mirrors, and four quads in ``tests/cases/pocket``. Each folder is built, checked for
+centroid and guard ring, and run through signoff's drc, lvs and lef checks.
 
 .. list-table::
    :header-rows: 1
@@ -881,12 +1084,33 @@ lef checks.
    * - ``v_m_n_cascode``
      - a cascoded mirror output, whose cascode's source is the output's drain, in two rows
 
+The pocket cells all pass drc, lvs and lef in
+``signoff run tests/cases/pocket/pocket.toml --only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it covers
+     - size (um)
+   * - ``p_small``
+     - a small quad, 2 by 0.5 um fingers, 4 a side, 2 dummies a pocket
+     - 21.16 x 15.48
+   * - ``p_min``
+     - the smallest device, one 0.42 by 0.15 um finger a pocket
+     - 16.56 x 12.32
+   * - ``p_inquad``, ``p_shiftquad``
+     - copies of the amplifier's two quads
+     - 32.2 x 93.48, 18.4 x 45.48
+
 The layout checks are tested on geometry that ``tests/cases/checks/cases.py`` draws at test
 time: centroid offsets of 5 nm (pass) and 6 nm (miss) in each axis with either group moved
 or drawn first, the adjacent and whole-row swaps, rows without end dummies, two pockets in
 one ring (one set, compared) and a cross-coupled quad of pockets, rings with a one-step gap,
 of the wrong kind either way round, or missing implant, li1, met1, licons or mcons on one
-side, a 2 um and a 2.01 um stretch without licons, and missing, empty, garbled and
+side, a 2 um and a 2.01 um stretch without licons, a pair in a pocket (pass) and the same
+pocket inside a substrate ring (pass), a pocket without its n-well ring, with that ring
+open by 0.3 um, or without its p+ ring (all three miss), and missing, empty, garbled and
 truncated files. ``tests/scripts/checks.py`` runs them, and a case that does not behave as
 expected fails the run unless ``tests/cases/checks/misses`` lists it.
 
