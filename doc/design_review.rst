@@ -324,7 +324,7 @@ follows.
        fail Magic's latch-up rules and stand as ``variants:drc:v_n_four_tall_rows/LU.2``
        and ``variants:drc:v_p_wide_fingers/LU.3``, and the drc check of ``make variants``
        is open with them. The four-row pocket, which the quad cannot draw, stands as
-       ``variants:build:v_pocket_four_rows``. The ten misses of ``make check-balance`` stand
+       ``open:cell:v_pocket_four_rows``. The ten misses of ``make check-balance`` stand
        as ``checks:balance:`` rows, which the check reads as listed, and the five cells with
        unequal edge shares stand as ``checks:edges:`` rows (iamp_m5pair, iamp_nmirror,
        iamp_pmirror, iamp_nbias and iamp_vcas). The lock check of the sign-off run passes

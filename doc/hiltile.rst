@@ -958,7 +958,7 @@ Open points
   the drawn n-well separates the pockets.
 * Odd counts fail when the cell is drawn, not with a ``file:line: key`` error.
 * The generator draws one row per pocket, so a pocket with four rows cannot be written. It
-  stands in ``signoff/pending`` as variants:build:v_pocket_four_rows. A pair of pockets in
+  stands in ``signoff/pending`` as open:cell:v_pocket_four_rows. A pair of pockets in
   one shared outer ring is not a case of its own either, because the quads already share
   one.
 
