@@ -1189,6 +1189,20 @@ def main(argv):
                 lines.append(Line(f"gain at code 4 against R2/R1 G={gain}", name, abs(own - ideal), GAIN_ERROR,
                                   "max", "dB", f"{own:.3f} dB against {ideal:.3f}"))
 
+    # design review R23: a dropped R1 unit is caught only where the trim cannot pull the
+    # gain back inside the window
+    print()
+    print("one R1 unit dropped: gain change at code 4, and the error left after the trim's best code (caught above 0.5 dB)")
+    for point in points:
+        for gain in GAINS:
+            offset = results[point.name]["gains27"][gain][trimplan.MID_CODE] - 20 * math.log10(gain)
+            found = trimplan.dropped_unit(trims[gain], R_UNIT, offset)
+            text = ", ".join(
+                f"{form} {change:+.3f} dB, left {left:.3f} dB {'caught' if left > TRIM_WINDOW else 'trimmed back'}"
+                for form, (change, left) in found.items()
+            )
+            print(f"  {point.name:<15} G={gain:<3} {text}")
+
     print()
     for line in lines:
         print(line.text())

@@ -226,3 +226,24 @@ def largest_step_sigma(trim, unit, unit_sigma):
 
 def db(ratio):
     return 20 * math.log10(ratio)
+
+
+def dropped_unit(trim, unit, offset_db=0.0):
+    """One R1 unit dropped from a branch, as its string opened and as the unit bridged:
+    for each form, the gain change at code 4 and the error left after the best code, in dB.
+    offset_db is the point's gain at code 4 against the target before the fault."""
+    branch_g, bits_g = trim.conductances(unit)
+    series, parallel = trim.branch.series, trim.branch.parallel
+    string_g = 1 / (series * unit)
+    forms = {"opened": branch_g - string_g}
+    forms["bridged"] = float("inf") if series == 1 else branch_g - string_g + 1 / ((series - 1) * unit)
+    nominal = code_conductance(branch_g, bits_g, MID_CODE)
+    found = {}
+    for form, faulty in forms.items():
+        if faulty == float("inf"):
+            found[form] = (float("inf"), float("inf"))
+            continue
+        change = db(code_conductance(faulty, bits_g, MID_CODE) / nominal)
+        left = min(abs(db(code_conductance(faulty, bits_g, code) / nominal) + offset_db) for code in CODES)
+        found[form] = (change, left)
+    return found

@@ -366,6 +366,30 @@ class TrimPlan(unittest.TestCase):
         self.assertEqual(trimplan.best_code([-0.3, -0.1, 0.1, 0.3, 0.5, 0.7, 0.9, 1.1], 0.0), 1)
 
 
+class DroppedUnit(unittest.TestCase):
+    UNIT = 5000.0
+
+    def trim(self, branch, bits):
+        return trimplan.Trim(1, trimplan.Form(*branch), tuple(trimplan.Form(*b) for b in bits))
+
+    def test_an_opened_string_of_a_short_branch_is_caught_and_of_a_wide_one_trimmed_back(self):
+        narrow = trimplan.dropped_unit(self.trim((17, 8), ((108, 1), (54, 1), (27, 1))), self.UNIT)
+        change, left = narrow["opened"]
+        # one string of eight lost: 20 log10 of about 7/8 of the conductance at code 4
+        self.assertAlmostEqual(change, -1.070, delta=0.005)
+        self.assertGreater(left, 0.5)
+        wide = trimplan.dropped_unit(self.trim((1, 49), ((2, 1), (1, 1), (1, 2))), self.UNIT)
+        self.assertLess(wide["opened"][1], 0.5)
+        # a bridged unit of a one-unit string shorts the branch
+        self.assertEqual(wide["bridged"], (float("inf"), float("inf")))
+
+    def test_the_offset_moves_the_error_left_in_its_own_direction(self):
+        trim = self.trim((17, 8), ((108, 1), (54, 1), (27, 1)))
+        low = trimplan.dropped_unit(trim, self.UNIT, offset_db=-0.1)["opened"][1]
+        high = trimplan.dropped_unit(trim, self.UNIT, offset_db=0.1)["opened"][1]
+        self.assertAlmostEqual(low - high, 0.2, delta=1e-9)
+
+
 class TrimLines(unittest.TestCase):
     """The trim's lines from made-up code sweeps."""
 
