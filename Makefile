@@ -18,8 +18,10 @@ build: $(HILTILE)
 # own layout checks on every built cell
 checks: check-centroid check-guardring
 
+# resistor arrays hold no MOS devices, so the centroid check reads every other cell
+RESISTOR_CELLS := iamp_r1 iamp_r2 iamp_vcm iamp_rloop
 check-centroid: build
-	$(PYTHON) checks/centroid.py build/gds/*.gds
+	$(PYTHON) checks/centroid.py $(filter-out $(RESISTOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
 check-guardring: build
 	$(PYTHON) checks/guardring.py build/gds/*.gds
@@ -60,7 +62,8 @@ build/tables/%.csv: sizing/gmid.sh sizing/gmid.sp.in
 sizing: tables $(HILTILE)
 	python3 sizing/iamp.py
 
-# pair, mirror and pocket sizes and shapes beyond the amplifier's cells, through DRC, LVS and LEF
+# pair, mirror, pocket, resistor, switch and inverter cases beyond the amplifier's cells,
+# through DRC, LVS and LEF
 variants: $(HILTILE)
 	$(HILTILE) build tests/cases/variants --out build/variants
 	$(PYTHON) checks/centroid.py build/variants/gds/*.gds
@@ -70,6 +73,13 @@ variants: $(HILTILE)
 	$(PYTHON) checks/centroid.py build/pocket/gds/*.gds
 	$(PYTHON) checks/guardring.py build/pocket/gds/*.gds
 	signoff run tests/cases/pocket/pocket.toml --only drc,lvs,lef
+	$(HILTILE) build tests/cases/resarray --out build/resarray
+	$(PYTHON) checks/guardring.py build/resarray/gds/*.gds
+	signoff run tests/cases/resarray/resarray.toml --only drc,lvs,lef
+	$(HILTILE) build tests/cases/switches --out build/switches
+	$(PYTHON) checks/centroid.py build/switches/gds/*.gds
+	$(PYTHON) checks/guardring.py build/switches/gds/*.gds
+	signoff run tests/cases/switches/switches.toml --only drc,lvs,lef
 
 signoff: checks
 	signoff run signoff/iamp.toml

@@ -92,7 +92,10 @@ def check_set(cell, number, key, devices, rings, out):
                         f"{apart / 1000:.4f} um apart in {label}, more than {TOLERANCE / 1000:.4f} um"
                     )
 
-    if groups:
+    # one group is a single device, not a matched set, and needs no end dummies
+    if len(groups) == 1:
+        out.append(f"{cell}:   one device, nothing to match")
+    if len(groups) > 1:
         for along_x, row in rows:
             place = f"y {layout.um(row[0].centre[1])}" if along_x else f"x {layout.um(row[0].centre[0])}"
             for end, device in (("first", row[0]), ("last", row[-1])):

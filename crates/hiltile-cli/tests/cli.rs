@@ -177,9 +177,14 @@ fn good_design_writes_every_view() {
 fn every_kind_builds_its_netlist() {
     let (out, stdout) = built_saying("tests/cases/cli/kinds_good", "kinds");
     let files: Vec<PathBuf> = snapshot(&out).into_keys().collect();
-    let netlist_only = ["k_mirror", "k_tgate", "k_nswitch", "k_inv", "k_res", "k_mim"];
-    let mut expected: Vec<PathBuf> = ["gds/k_pair.gds", "lef/k_pair.lef", "gds/k_quad.gds", "lef/k_quad.lef"].map(PathBuf::from).to_vec();
-    expected.extend(["k_pair", "k_quad"].iter().chain(&netlist_only).map(|cell| PathBuf::from(format!("spice/{cell}.spice"))));
+    let netlist_only = ["k_mirror", "k_mim"];
+    let drawn = ["k_pair", "k_quad", "k_tgate", "k_nswitch", "k_inv", "k_res"];
+    let mut expected: Vec<PathBuf> = Vec::new();
+    for cell in drawn {
+        expected.push(PathBuf::from(format!("gds/{cell}.gds")));
+        expected.push(PathBuf::from(format!("lef/{cell}.lef")));
+    }
+    expected.extend(drawn.iter().chain(&netlist_only).map(|cell| PathBuf::from(format!("spice/{cell}.spice"))));
     expected.sort();
     assert_eq!(files, expected);
     for cell in netlist_only {

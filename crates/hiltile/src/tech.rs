@@ -12,6 +12,10 @@ pub enum Layer {
     Nsdm,
     Psdm,
     Poly,
+    /// poly resistor id over a resistor's body
+    PolyRes,
+    /// high-sheet poly implant over a resistor
+    Rpm,
     Npc,
     Licon,
     Li,
@@ -39,6 +43,8 @@ impl Layer {
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Poly => (66, 20),
+            Layer::PolyRes => (66, 13),
+            Layer::Rpm => (86, 20),
             Layer::Npc => (95, 20),
             Layer::Licon => (66, 44),
             Layer::Li => (67, 20),
@@ -121,6 +127,20 @@ pub const M2_WIDTH: Nm = 140; // m2.1
 pub const M2_SPACE: Nm = 140; // m2.2
 pub const M2_ENC_VIA1: Nm = 55; // m2.4
 pub const M2_ENC_VIA1_DIR: Nm = 85; // m2.5, in one direction
+pub const VIA1_SPACE: Nm = 170; // via.2
+
+// High-sheet poly resistor
+pub const RES_UNIT_W: Nm = 350; // P+ poly.1a, the 0p35 device's width
+pub const RES_SPACE: Nm = 480; // poly.9, to poly, diffusion or tap
+pub const RES_HEAD: Nm = 2160; // licon.1c + li.5, Magic's xpc past the body
+pub const RES_ID_INTO_HEAD: Nm = 80; // Magic's poly_rs reaches this far into each xpc
+pub const RES_DRAWN_MIN_L: Nm = 510; // P+ poly.1a, as Magic sees the body 160 short
+pub const RES_LICON_W: Nm = 190; // licon.1b
+pub const RES_LICON_L: Nm = 2000; // licon.1c
+pub const RPM_WIDTH: Nm = 1270; // rpm.1a
+pub const RPM_ENC_RES: Nm = 200; // rpm.3
+pub const PSDM_ENC_RES: Nm = 110; // rpm.4
+pub const NPC_ENC_RES: Nm = 95; // rpm.5
 
 /// Vertical met2 routing pitch of the tiler; pins sit on it.
 pub const MET2_PITCH: Nm = 460;

@@ -104,6 +104,8 @@ CENTROID = [
     ("offset_y_6nm_a", 1, "0.0060 um apart in y", moved("A", dy=6)),
     ("offset_y_6nm_b", 1, "0.0060 um apart in y", moved("B", dy=-6, first="B")),
     ("no_end_dummies", 1, "as its first device, not a dummy", write(pair_cell("no_dummy", rows=["ABBA", "BAAB"]))),
+    # a switch's single device has nothing to match, so its row needs no dummies
+    ("one_device_without_dummies", 0, "one device, nothing to match", write(pair_cell("single", rows=["AAAA"]))),
     ("one_row_end_without_dummy", 1, "as its last device, not a dummy",
      write(pair_cell("short_row", rows=["DABBA", "DBAABD"]))),
     # A and B in pockets of their own inside one outer ring: one set, compared and apart

@@ -66,6 +66,9 @@ impl Prim {
         match self {
             Prim::Pair(p) => Some(p.draw().map_err(|e| e.to_string())),
             Prim::Quad(p) => Some(p.draw()),
+            Prim::ResistorArray(p) => p.draw(),
+            Prim::Switch(p) => p.draw(),
+            Prim::Inverter(p) => p.draw(),
             Prim::Mirror(p) => p.draw().map(|drawn| drawn.map_err(|e| e.to_string())),
             _ => None,
         }
