@@ -7,17 +7,18 @@ open, and the part stands in ``signoff/pending``. The findings themselves, with 
 failing cases and fixes, are in the design review of the plan under the same ids.
 
 Rust tests are named by their path under ``crates/``. "The sign-off run" is
-``signoff run signoff/iamp.toml``, which CI runs whole. Its benches measure every row of
-the specification on the schematic at tt, ss_hot and ff_cold (the CMRR rows over 30
-mismatch samples at tt), and it ends in SIGNOFF OPEN because every row waits for the
-extracted layout. "The crossing study" is
-``signoff run signoff/crossings.toml --only spec``, run outside CI, which repeats those
-benches at the three corners and adds x_ss_cold, x_ff_hot, x_ss_hot_low, x_ff_cold_high,
-x_sf_cold and x_fs_cold. "The mismatch run" is
+``signoff run signoff/iamp.toml``, which CI runs whole. Its benches measure every row of the
+specification on the schematic at tt, ss_hot and ff_cold (the CMRR rows over 30 mismatch
+samples at tt), and it ends in SIGNOFF OPEN because every row waits for the extracted
+layout. "The crossing study" is ``signoff run signoff/crossings.toml --only spec``, run
+outside CI, which repeats those benches at the three corners and adds x_ss_cold, x_ff_hot,
+x_ss_hot_low, x_ff_cold_high, x_sf_cold and x_fs_cold. "The mismatch run" is
 ``signoff sim signoff/iamp.toml gain --samples 30 --schematic``, the gain bench over 30
-mismatch samples at tt. The bench figures below come from these three runs. The datasheet,
-"iamp: current-conveyor instrumentation amplifier", gives them in full under Results on the
-schematic. "The sizing run" is one run of
+mismatch samples at tt. The bench figures below come from these three runs. The sign-off
+run's are those of its latest run, after the switch netlists took the finger counts of the
+drawn switches. The crossing study and the mismatch run were not run again after that
+change. The datasheet, "iamp: current-conveyor instrumentation amplifier", gives them in
+full under Results on the schematic. "The sizing run" is one run of
 ``python3 sizing/iamp.py --jobs 7 --write`` after ``make tables``, which simulates the whole
 block (its own bias block, CMFB, VCM divider, R1 arrays with switches and trim, and
 inverters, from an ideal 10 uA iref) at the 3 corners tt, ss_hot and ff_cold and the 4
@@ -26,8 +27,10 @@ sizing code prints them, and ``make sizing`` prints the same lines. "The pocket 
 run of ``python3 sizing/iamp.py --jobs 7 --pockets`` after
 ``signoff extract signoff/iamp.toml iamp_inquad iamp_shiftquad``, at the same 7 points. It
 adds every port-to-port capacitance of the two extracted quads to the follower loop benches
-and prints those loops' margins again as "pocketed loop" lines. These runs, like every
-ngspice run of the project, read the kit's ngspice start-up file.
+and prints those loops' margins again as "pocketed loop" lines. "The later sizing run" is
+one run of ``python3 sizing/iamp.py --jobs 5`` at the same 7 points, after the switch
+netlists took their finger counts. These runs, like every ngspice run of the project, read
+the kit's ngspice start-up file.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +46,7 @@ ngspice run of the project, read the kit's ngspice start-up file.
        lines "bottom of swing: VICM window" and "switch drops in the bottom stack" at every
        point. VICM = 1.19 V keeps 55 mV at ss_hot. Its line "THD G=1, 1 MHz, 0.8 Vpp" gives
        -62.5 dB or better at every point, the worst at x_ff_hot. With the inputs at 1.19 V,
-       the thd bench gives -66.74 to -64.96 dB at the three corners of the sign-off run and
+       the thd bench gives -66.94 to -61.20 dB at the three corners of the sign-off run and
        -69.46 to -62.45 dB at the six crossings of the crossing study, against -50 dB. The
        thd_g1 row stays open until the layout is extracted (iamp:spec:thd_g1)
      - covered on the schematic, open for the layout
@@ -51,8 +54,8 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - body effect in the follower; M1 in an isolated p-well with its body on its source
      - iamp_inquad in ``design/iamp/prims.toml`` has M1 with its body on its source, and the
        line "gain at code 4 against R2/R1" of the sizing run gives 0.129 to 0.138 dB at tt,
-       within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.003,
-       20.006 and 40.040 dB after trim at tt. iamp_inquad is drawn as four pockets in one
+       within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.001,
+       20.005 and 40.038 dB after trim at tt. iamp_inquad is drawn as four pockets in one
        deep n-well, each closed by a p+ ring that is its body and carries its source, and
        passes drc, lvs, pex and lef in the sign-off run with xsa and xsb each a body net of
        their own in LVS. ``checks/guardring.py`` passes it, and requires every pocket's p+
@@ -68,28 +71,28 @@ ngspice run of the project, read the kit's ngspice start-up file.
        Ohm per side (worst at x_ss_cold, limit 2 Ohm), and "trim: step/2 + drift + mismatch
        G=100" counts the drift that follows from it (-0.139 dB at x_ss_cold, 0.192 of 0.5 dB
        in all). ``tests/scripts/test_sizing.py`` holds the hand model to ngspice on the
-       whole block at tt. The gain_g100 row after trim reads 39.887 to 40.059 dB at the
+       whole block at tt. The gain_g100 row after trim reads 39.884 to 40.057 dB at the
        three corners in the sign-off run and 39.840 to 39.981 dB at the six crossings of
        the crossing study (39.901 dB at x_ss_cold, the lowest at x_fs_cold), and stays open
        for the layout (iamp:spec:gain_g100)
      - covered on the schematic, open for the layout
    * - R4
      - shared diffusion across different nets
-     - LVS in the sign-off run covers the twelve laid-out cells: the four pairs and the
-       mirrors iamp_nmirror, iamp_cascode, iamp_pmirror, iamp_nbias, iamp_pbias and
-       iamp_vcas, drawn by the matched-set engine, and the quads iamp_inquad and
-       iamp_shiftquad, all on the one finger strip. The library
+     - LVS in the sign-off run covers the 23 laid-out cells. Of these, the four pairs and
+       the mirrors iamp_nmirror, iamp_cascode, iamp_pmirror, iamp_nbias, iamp_pbias and
+       iamp_vcas, drawn by the matched-set engine, the quads iamp_inquad and iamp_shiftquad,
+       and the five switches and two inverters all sit on the one finger strip. The library
        tests ``hiltile::device::mos::tests::breaks_between_unshared_neighbours``,
-       ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net`` cover
-       the strip, and LVS of the fifteen cells of ``make variants`` covers eleven more pairs
-       and four more mirrors. A mirror's ``dummies`` must equal the D count of its pattern,
-       so the netlisted dummies are the drawn ones (CLI test
+       ``dummy_shares_only_with_tie_net`` and ``every_shared_junction_is_one_net`` cover the
+       strip. In ``make variants``, LVS of the fifteen cells of ``tests/cases/variants``
+       covers eleven more pairs and four more mirrors, and that of ``tests/cases/switches``
+       fifteen switches and inverters. A mirror's ``dummies`` must equal the D count of its
+       pattern, so the netlisted dummies are the drawn ones (CLI test
        ``mirror_patterns_that_cannot_be_drawn``, case ``mirror_pattern_dummies``).
        ``hiltile build`` prints each group's fingers beside a diffusion break or a row end.
        Five cells have a group whose share differs from A's and stand as listed cases
-       (checks:edges:iamp_m5pair, iamp_nmirror, iamp_pmirror, iamp_nbias and iamp_vcas).
-       In iamp_nmirror, for one, 4 of the 6 M4b fingers stand there against both M9a
-       fingers
+       (checks:edges:iamp_m5pair, iamp_nmirror, iamp_pmirror, iamp_nbias and iamp_vcas). In
+       iamp_nmirror, for one, 4 of the 6 M4b fingers stand there against both M9a fingers
      - covered, unequal edge shares listed
    * - R5
      - a planted non-centroid fault crashes the build instead of failing the check
@@ -110,7 +113,7 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - a pfet Vgs pins p too low at 1.62 V
      - p sits at Vgs(M6) + Vgs(M5). The sizing run prints "top of swing: vdd - p -
        Vdsat(I1)" at every point (8.9 mV to spare at x_ss_cold, the thin one) and "top of
-       swing: M1 saturated" with the input 0.2 V high. The thd bench gives -65.27 dB at
+       swing: M1 saturated" with the input 0.2 V high. The thd bench gives -61.20 dB at
        ss_hot in the sign-off run, and -67.57 dB at x_ss_cold and -62.61 dB at x_sf_cold,
        where the pfet stacks are tightest, in the crossing study. Every other row is met at
        both crossings too. M6 sits in iamp_shiftquad, with its body on l and both drains on
@@ -124,13 +127,14 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - M2 and M4 at different drain voltages
      - M8 and M7 share vcas in iamp_cascode. The line "THD G=1, 1 MHz, 0.8 Vpp" of the
        sizing run gives -69.5 dB to -62.5 dB over its 7 points against the -56 dB target.
-       The thd bench gives -66.74 to -64.96 dB at the three corners of the sign-off run and
+       The thd bench gives -66.94 to -61.20 dB at the three corners of the sign-off run and
        -69.46 to -62.45 dB at the six crossings of the crossing study, against the -50 dB
        limit. In the layout, M8 and M7 of both sides are four groups of 6 units in
        iamp_cascode, and M9, M2 and M4 of both sides are 2 : 6 : 6 groups in iamp_nmirror,
        each cell one row whose groups mirror about the middle. Both pass drc, lvs, pex and
        lef in the sign-off run. The clean copies of its faults check pass
-       ``make check-centroid`` and ``make check-guardring`` on all twelve laid-out cells, with
+       ``make check-centroid`` on the 19 laid-out cells with MOS devices and
+       ``make check-guardring`` on all 23, with
        every group of iamp_nmirror at (31.28, 10.055) um and of iamp_cascode at
        (27.60, 8.795) um. Both miss the wiring balance of ``make check-balance`` and are
        listed (checks:balance:iamp_nmirror, d2a-d4b 2.172 fF against d2b-d4a 9.273 fF, and
@@ -164,16 +168,23 @@ ngspice run of the project, read the kit's ngspice start-up file.
        is 0.169 dB, its reach is at least 0.345 dB below and 0.251 dB above code 4 against 3
        sigma (0.200 to 0.210 dB) plus offset, and step/2 + drift + mismatch is 0.192 dB at
        worst (G=100, x_ss_cold) against 0.5 dB. The TrimPlan tests of
-       ``tests/scripts/test_sizing.py`` cover the plan and the lines. The gain bench of the
-       sign-off run (``benches/trim.py``) trims the same way and reads -0.069 to 0.032,
-       19.932 to 20.036 and 39.887 to 40.059 dB at the three corners, with the codes of the
+       ``tests/scripts/test_sizing.py`` cover the plan and the lines. In the layout each bit
+       is a branch of its own in iamp_r1, one string from the branch's a end to a pin of its
+       own (``t0_g1`` to ``t2_g100``). The trim gates are the cells iamp_trimsw_g1,
+       iamp_trimsw_g10 and iamp_trimsw_g100, whose netlists carry the drawn finger counts
+       (10 and 20 fingers at G=100). All four pass drc, lvs, pex and lef in the sign-off
+       run, iamp_r1 with 478 units matched one by one. An ngspice op at tt of the committed
+       iamp_r1 subcircuit reads the G=1, G=10 and G=100 branches at code 4 as 9845.5, 983.2
+       and 98.00 Ohm against 9849.8, 983.6 and 98.04 Ohm designed. The gain bench of the
+       sign-off run (``benches/trim.py``) trims the same way and reads -0.071 to 0.032,
+       19.930 to 20.035 and 39.884 to 40.057 dB at the three corners, with the codes of the
        sizing run. The crossing study reads -0.065 to 0.019, 19.937 to 20.023 and 39.840 to
        39.981 dB at its six crossings, with code 4 everywhere except G=100 at
        x_ff_cold_high (code 3). ``tests/scripts/test_benches.py`` holds the bench's gains to
        the sizing code's own sweep within 0.01 dB, with the same codes, at tt. The mismatch
        run trims 30 samples and uses codes 2 to 5 only (R21). The gain rows stay open for
        the layout (iamp:spec:gain_g1, gain_g10, gain_g100)
-     - covered on the schematic, open for the layout
+     - covered on the schematic and in the cells, open for the layout
    * - R10
      - the centroid check compares nothing
      - the set is every finger of one type, W and L in the outermost ring, so A and B are
@@ -205,40 +216,48 @@ ngspice run of the project, read the kit's ngspice start-up file.
    * - R13
      - switch drops in the bottom stack
      - ``make sizing`` sizes the sense and force switches (95 and 11 um at 0.15 um) at the
-       worst point and prints their drop at every point, 28.6 mV at worst (ss_hot) against
-       30 mV. The gain bench simulates the block with these switches at the three corners of
-       the sign-off run and the six of the crossing study (R9). The switch cells are not
-       drawn yet (open:cell:iamp_sense, open:cell:iamp_force, open:cell:switch), so the
-       gain rows stay open
-     - covered on the schematic, open for the cells
+       worst point and prints their drop at every point. The later sizing run gives 21.9 mV
+       at x_ss_cold (ss, -40 C, 1.62 V) and 28.6 mV at worst (ss_hot) against 30 mV. The
+       switches are drawn as iamp_sense, 8 fingers of 11.875 um in an isolated p-well
+       pocket with its body on xs, and iamp_force, one finger, and both pass drc, lvs, pex
+       and lef in the sign-off run. The netlists carry the drawn finger counts, so the gain
+       bench of the sign-off run simulates the drawn devices at its three corners (R9). The
+       crossing study ran before the finger counts. The drops on the extracted block, and
+       with them the gain rows, wait for the block's layout (open:cell:iamp,
+       iamp:spec:gain_g1, gain_g10, gain_g100)
+     - covered on the schematic and in the cells, open for the layout
    * - R14
      - the noise budget misses half the current-source terms
      - the line "output noise G=10, 1 Hz-10 MHz" of the sizing run integrates the output
        noise from 1 Hz with every device of the whole block (0.418 to 0.539 mVrms) and
        prints the share of each device group at tt, the bias lines and the CMFB included.
-       The noise bench of the sign-off run reads 0.482, 0.539 and 0.418 mVrms at tt, ss_hot
+       The noise bench of the sign-off run reads 0.484, 0.541 and 0.419 mVrms at tt, ss_hot
        and ff_cold, and the crossing study 0.435 to 0.520 mVrms at its six crossings,
-       against 1 mVrms. The bench agrees with the sizing line to 0.1 %, because both read
-       ngspice's noise of the same block. The hand cross-check is a budget that the sizing
-       code prints at tt, with each device's drain noise from an ngspice noise run of that
-       device alone, combined by this finding's formula. In a run of
-       ``python3 sizing/iamp.py --quick`` it gives 0.4665 mVrms against the block's
-       0.4815 mVrms, a ratio of 0.969, with the M2 and M4 pairs the largest parts at
-       0.264 mVrms each. ``tests/scripts/test_sizing.py`` holds the ratio within 0.7 to
-       1.3. The datasheet gives every part under Budget. The row stays open for the layout
+       against 1 mVrms. Both read ngspice's noise of the whole block, and the bench agreed
+       with the sizing line to 0.1 % until the switch netlists took their finger counts. It
+       now reads up to 0.4 % more than the sizing run. The hand cross-check is a budget that
+       the sizing code prints at tt, with each device's drain noise from an ngspice noise
+       run of that device alone, combined by this finding's formula. In a run of
+       ``python3 sizing/iamp.py --quick`` it gives 0.4665 mVrms against the block's 0.4815
+       mVrms, a ratio of 0.969, with the M2 and M4 pairs the largest parts at 0.264 mVrms
+       each. ``tests/scripts/test_sizing.py`` holds the ratio within 0.7 to 1.3. The
+       datasheet gives every part under Budget. The row stays open for the layout
        (iamp:spec:noise_g10)
      - covered on the schematic, open for the layout
    * - R15
      - one resistor row sets the block's width
      - the arrays are split into iamp_r1, iamp_r2, iamp_rloop and iamp_vcm in
-       ``design/iamp/prims.toml``. ``sizing/iamp.py`` prints "Array areas, estimated from
-       unit counts", and in the sizing run (``python3 sizing/iamp.py --jobs 7 --write``)
-       R1 with its trim is 476 units, a row of 340.6 um, so the resistor-array primitive
-       needs several rows for it. The MiM array alone is 38,730 um2 against the 30,000 um2
-       stretch area of the whole block. The arrays' layout and the area row are open
-       (open:cell:iamp_r1, open:cell:iamp_r2, open:cell:iamp_vcm, open:cell:iamp_comp,
-       open:cell:resistor_array, and open:cell:iamp for the area)
-     - split in the netlist, open for the layout
+       ``design/iamp/prims.toml``, and the resistor-array generator draws each as one row
+       of units in a p+ ring. All four pass drc, lvs, pex and lef in the sign-off run, and
+       the eight cases of ``tests/cases/resarray``, copies of the four among them, pass drc,
+       lvs and lef in ``make variants``. In the LEF iamp_r2 is 20.24 by 12.345 um,
+       iamp_rloop 12.88 by 12.345 um and iamp_vcm 5.52 by 81.28 um, but iamp_r1 is one row
+       of 478 bodies, 441.6 by 13.625 um, because the generator draws one row only. So the
+       finding still holds for R1. The MiM array alone is 38,730 um2 by the estimate that
+       ``sizing/iamp.py`` prints, against the 30,000 um2 stretch area of the whole block.
+       The MiM array's layout and the area row are open (open:cell:iamp_comp,
+       open:cell:capacitor_array, and open:cell:iamp for the area)
+     - split and drawn, R1 one 441.6 um row, open for the MiM array and the block
    * - R16
      - a third high-impedance node in the follower loop
      - the "follower loop" lines of the sizing run give the margins with the break at the
@@ -252,9 +271,12 @@ ngspice run of the project, read the kit's ngspice start-up file.
        worst gain margins 11.69 dB (G=1, x_ff_cold_high), 28.86 dB (G=100, x_ff_cold_high)
        and 11.90 dB (common mode, ff_cold). Every loop holds, the common-mode phase margin
        by under 1 degree. The G=100 follower still peaks by 1.03 to 1.91 dB and misses our
-       own 1 dB bound at every point (open:budget:follower_peaking_g100). The rest of the
-       extracted netlist waits for the cells and the amplifier's layout
-       (open:cell:iamp_rloop, open:cell:iamp_comp, open:cell:iamp)
+       own 1 dB bound at every point (open:budget:follower_peaking_g100). iamp_rloop and the
+       sense switches are now laid out and extracted, but the pocket run does not add them.
+       Each sense switch's deep n-well sits on xs, three a side, so its junction to the
+       substrate loads xs on top of the quad's pockets (about 149 fF). The rest of the
+       extracted netlist waits for the MiM array and the amplifier's layout
+       (open:cell:iamp_comp, open:cell:iamp)
      - covered on the schematic and with the pockets, open for the layout
    * - R17
      - stretch rows in the open list
@@ -266,10 +288,12 @@ ngspice run of the project, read the kit's ngspice start-up file.
      - ``hiltile::prim::pair::tests::accepts_common_centroid`` shows that the generator
        accepts ``DBAABD / DBAABD``, and the centroid case ``pair_whole_row_swap`` shows that
        the check passes it. The fault swaps one adjacent pair instead (``DBABAD``). It sits
-       in the matched-set engine, so it moves every drawn set, and in the sign-off run
-       ``make check-centroid`` catches it in nine of the twelve laid-out cells. iamp_vcas
-       has both halves on the same nets, so the check sees one group and the swap changes
-       nothing, and the two quads are not drawn by the engine
+       in the matched-set engine, so it moves every set that the engine draws, and in the
+       sign-off run ``make check-centroid`` catches it in nine of those ten cells.
+       iamp_vcas has both halves on the same nets, so the check sees one group and the swap
+       changes nothing. The two quads, the switches and the inverters are not drawn by the
+       engine, and the check passes each switch or inverter device as one device with
+       nothing to match
      - covered
    * - R19
      - a goal cannot read a bench print
@@ -331,11 +355,16 @@ follows.
      - covered
    * - R23
      - the dropped R1 unit can be trimmed back
-     - the sizing code's print of one dropped unit (string opened, unit bridged) against
-       the trim's reach plus 0.5 dB for each branch and corner, and the fault patched into
-       prims.toml and the committed subcircuit together (open:fault:dropped_r1_unit,
-       open:cell:iamp_r1)
-     - open
+     - ``sizing/iamp.py`` prints, for each gain and point, the gain change at code 4 of one
+       dropped unit, as its string opened and as the unit bridged, and the error that the
+       trim's best code leaves. In the later sizing run one of the 8 G=1 strings opened
+       moves the gain by -1.070 dB at code 4 and leaves 0.538 to 0.553 dB after the best
+       code, so it is caught. An opened string at G=10 or G=100 is trimmed back, with 0.001
+       to 0.041 dB left, and a bridged unit in G=100's one-unit strings shorts the branch.
+       The fault itself is not built, because ``prims.toml`` does not yet describe branches
+       string by string and the gain row cannot pass before the block is extracted. It
+       stands in ``signoff/pending`` with these figures (open:fault:dropped_r1_unit)
+     - printed by the sizing code, fault open
    * - R24
      - a 1 : k : k mirror with one diode unit cannot be common-centroid
      - for pairs, ``hiltile::prim::pair::tests::single_units_never_share_a_centroid``
@@ -364,10 +393,13 @@ follows.
    * - R26
      - an own resistor check would judge what LVS judges
      - signoff's lvs on the resistor cells, which compares resistor widths and lengths
-       within 1 %, and one comparison of a unit's extracted resistance with the hand value
-       from the kit's sheet and head resistance. No own resistor check is written
-       (open:cell:resistor_array).
-     - open
+       within 1 %. It passes the four arrays in the sign-off run (iamp_r1 with 478 devices
+       and 16 ports) and the eight cases of ``tests/cases/resarray`` in ``make variants``.
+       signoff's extraction of the one-unit case ra_unit gives l = 4.055 um, which ngspice
+       reads as 5004.37 Ohm at tt and 30 C, the model's reference, equal to the hand value
+       from the kit's sheet and head resistance (4286.8 Ohm of body and 717.6 Ohm of
+       heads). No own resistor check is written
+     - covered
 
 Second review of the plan
 -------------------------

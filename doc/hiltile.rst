@@ -7,12 +7,13 @@ both the drawing and the netlist, LVS of every primitive is the test that the tw
 Magic, Netgen and KLayout judge the results through the installed ``signoff`` command; they
 are not part of the library.
 
-So far the library draws the MOS finger strip, matched sets of one device (the
-common-centroid pair and the mirror, see "Matched sets"), the guard ring in its p+ and n+
-kinds, and the input quad, two nfets in isolated p-well pockets (see "The input quad"). The
-switch and inverter, the resistor and capacitor arrays and a mirror without a pattern are
-written as netlists only (see "Netlist-only cells"). Their layout generators and the tiler
-are not built yet and stand in ``signoff/pending``.
+The library draws the MOS finger strip, matched sets of one device (the common-centroid
+pair and the mirror, see "Matched sets"), the guard ring in its p+ and n+ kinds, the input
+quad, two nfets in isolated p-well pockets (see "The input quad"), the resistor array (see
+"Resistor arrays") and the switch and inverter (see "Switches and inverters"). The
+capacitor array and a mirror without a pattern are written as netlists only (see "Cell
+kinds"). The capacitor array's generator and the tiler are not built yet and stand in
+``signoff/pending``.
 
 Building a design
 -----------------
@@ -86,6 +87,13 @@ Library structure
      - the ring around a matched set, and the isolated p-well pocket
    * - ``prim::quad``
      - the input quad: four pockets, their rows and the channel router
+   * - ``prim::resistor_array``
+     - the resistor row: units, straps, collectors, force and sense pins
+   * - ``prim::switch``, ``prim::inverter``
+     - stacks of one nfet row and an optional pfet row, each in its own ring, and the
+       finger split of wide devices
+   * - ``prim::mim``
+     - the MiM array's subcircuit (no layout yet)
    * - ``netlist``
      - the SPICE writer
    * - ``export``
@@ -105,7 +113,8 @@ counted from the cell's west edge, and labelled in the top cell. A matched cell 
 number of pitches wide, and the pins of counterpart nets mirror about its centre line (see
 "Mirrored pins"). Inside, the cell uses li1,
 met1 and met2 only. The LEF is CLASS BLOCK with the pins as PIN and every other li1, met1
-and met2 shape as OBS.
+and met2 shape as OBS. A net with two pins of one name, such as a resistor array's force
+pin and sense tap, is one PIN with both shapes in its one PORT.
 
 The subcircuit has one kit device line per group, with ``w`` the width over all fingers and
 ``nf`` the finger count (``w=8 l=1 nf=4`` for four 2 um fingers), and never an ``m=``. The
@@ -114,17 +123,16 @@ shorted on both sides. Ports follow the pin order. For a pair that is drains, ga
 sources, then the ring's net, and for a mirror each group's nets as they first appear, then
 the ring's net.
 
-Netlist-only cells
-------------------
+Cell kinds
+----------
 
-The amplifier's schematic needs six more kinds of cell, and we write their subcircuits from
-``prims.toml`` before most of them can be drawn. Each kind is an array of tables next to
-``[[pair]]``, checked in the same way, with every error reported by file, line and key. Of
-these kinds the quad is drawn (see "The input quad"), and the mirror when it has a pattern
-(see "Matched sets"). Any other cell of these kinds gets ``build/spice/<name>.spice`` but
-no GDS or LEF, and the build says so::
+The amplifier's schematic needs six more kinds of cell. Each kind is an array of tables next
+to ``[[pair]]``, checked in the same way, with every error reported by file, line and key.
+The quad, the resistor array, the switch and the inverter are drawn, and the mirror when it
+has a pattern (see "Matched sets"). The MiM array and a mirror without a pattern get
+``build/spice/<name>.spice`` but no GDS or LEF, and the build says so::
 
-   wrote build/spice/iamp_r1.spice (netlist only, no layout generator yet)
+   wrote build/spice/iamp_comp.spice (netlist only, no layout generator yet)
 
 A feedback resistor of two strings of two 10 um units from ``outp`` to ``mid``, with two
 dummies, is written as follows.
@@ -132,7 +140,7 @@ dummies, is written as follows.
 .. code-block:: toml
 
    [[resistor_array]]
-   name = "iamp_r1"
+   name = "r_fb"
    unit_l = 10.0                 # one unit, um
    body = "vss"                  # body of every unit, and the dummies
    dummies = 2
@@ -144,14 +152,14 @@ It gives one instance per unit. Unit ``u`` of string ``k`` is ``xtop_k_u`` and r
 node ``u`` to node ``u + 1`` of its string, where node 0 is ``a``, the last node is ``b``
 and the nodes between are named ``top_k_1``, ``top_k_2`` and so on::
 
-   .subckt iamp_r1 outp mid vss
+   .subckt r_fb outp mid vss
    xtop_0_0 outp top_0_1 vss sky130_fd_pr__res_high_po_0p35 l=10
    xtop_0_1 top_0_1 mid vss sky130_fd_pr__res_high_po_0p35 l=10
    xtop_1_0 outp top_1_1 vss sky130_fd_pr__res_high_po_0p35 l=10
    xtop_1_1 top_1_1 mid vss sky130_fd_pr__res_high_po_0p35 l=10
    xdummy_0 vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
    xdummy_1 vss vss vss sky130_fd_pr__res_high_po_0p35 l=10
-   .ends iamp_r1
+   .ends r_fb
 
 Resistor and capacitor units are never merged into one line with ``m=``, so a single unit
 can be named, and later removed, in LVS or in a trimmed netlist.
@@ -185,7 +193,8 @@ kinds, because they name the files.
      - ``name``, ``wn``, ``wp``, ``l``
      - ``in out vdd vss``
    * - ``[[resistor_array]]``
-     - ``name``, ``unit_l`` (at least 0.5 um), ``body``, ``dummies``, ``branches`` as
+     - ``name``, ``unit_l`` (at least 0.5 um, 0.51 um to be drawn), ``body``, ``dummies``
+       (even to be drawn), ``branches`` as
        ``[{ name, a, b, series, parallel }, ...]``
      - every branch end where it first appears, then ``body``
    * - ``[[mim]]``
@@ -209,10 +218,11 @@ The devices of each kind are listed below, with MOS nodes in the order d, g, s, 
      - one device ``x<group>`` per group with ``nf = units`` and its body on ``ring``, and
        ``xdummy`` with all four nodes on ``ring``
    * - switch
-     - ``xn a on b <body>``, and for a tgate ``xp a onb b vdd``. An nfet switch keeps
-       ``vss`` as its last port even with its body on ``a``.
+     - ``xn a on b <body>``, and for a tgate ``xp a onb b vdd``, each with ``nf`` its drawn
+       finger count (see "Switches and inverters"). An nfet switch keeps ``vss`` as its last
+       port even with its body on ``a``, and its layout puts ``vss`` on the substrate ring.
    * - inverter
-     - ``xn out in vss vss`` and ``xp out in vdd vdd``
+     - ``xn out in vss vss`` and ``xp out in vdd vdd``, with ``nf`` as for the switch
    * - resistor array
      - ``sky130_fd_pr__res_high_po_0p35`` units as above, nodes r0, r1 and body
    * - mim
@@ -221,7 +231,7 @@ The devices of each kind are listed below, with MOS nodes in the order d, g, s, 
 
 The resistor's 0.5 um is the shortest body that the kit's Magic device generator draws for
 this resistor (``lmin`` in ``libs.tech/magic/sky130A.tcl``). The model itself takes any
-length. The capacitor model's first terminal is the capm top plate, reached on met4, and
+length, and the array draws units from 0.51 um (see "Resistor arrays"). The capacitor model's first terminal is the capm top plate, reached on met4, and
 its second is the met3 bottom plate. Magic extracts the device in that order and Netgen
 does not swap the two, so the order matters for LVS. A mirror or capacitor group may not be
 named ``dummy``, because its instances would take the dummies' names, and no node between
@@ -484,7 +494,7 @@ The mirror's pattern
 ~~~~~~~~~~~~~~~~~~~~
 
 A ``[[mirror]]`` with a ``pattern`` key is drawn by the engine and gets GDS, LEF and SPICE.
-Without the key it stays a netlist (see "Netlist-only cells"). Its ``dummies`` must equal
+Without the key it stays a netlist (see "Cell kinds"). Its ``dummies`` must equal
 the number of D in the pattern, because the subcircuit's ``xdummy`` has ``nf = dummies``
 and LVS compares it with the drawn dummies. An nfet mirror gets a p+ ring with its pin on
 the south edge, and a pfet mirror an n+ ring in an n-well with its pin on the north edge.
@@ -962,6 +972,348 @@ Open points
   one shared outer ring is not a case of its own either, because the quads already share
   one.
 
+Resistor arrays
+---------------
+
+A resistor array is one row of vertical res_high_po_0p35 units inside a p+ guard ring on
+the body net. The units stand 0.92 um apart, two met2 pitches, so every head and every gap
+between two heads lies on the pin grid. From west to east the row holds half the dummies,
+each branch string by string in the order of ``branches``, and the other half of the
+dummies.
+
+Example: the G=1 branch of iamp_r1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+R1 at G=1 is 8 strings of 17 units from ``r1a_g1`` to ``r1b_g1``. Its three trim bits are
+branches of their own, each one string from ``r1a_g1`` to an end of its own that a trim
+gate joins to ``r1b_g1`` (see "Gain select and trim" in "iamp: current-conveyor
+instrumentation amplifier").
+
+.. code-block:: toml
+
+   [[resistor_array]]
+   name = "iamp_r1"
+   unit_l = 4.055
+   body = "vss"
+   dummies = 2
+   branches = [
+     { name = "g1", a = "r1a_g1", b = "r1b_g1", series = 17, parallel = 8 },
+     { name = "g1_t0", a = "r1a_g1", b = "t0_g1", series = 108, parallel = 1 },
+     { name = "g1_t1", a = "r1a_g1", b = "t1_g1", series = 54, parallel = 1 },
+     { name = "g1_t2", a = "r1a_g1", b = "t2_g1", series = 27, parallel = 1 },
+     # the G=10 and G=100 branches and their bits follow
+   ]
+
+Counting the units of the row from 0, unit 0 is a dummy and string k of the branch is units
+17k + 1 to 17k + 17. Each string starts with ``r1a_g1`` on the south head of its first unit.
+Its units are joined head to head on li1 and met1, on the north heads of its first two
+units, the south heads of the next two and so on, so the string runs up and down the row.
+With 17 units in series it ends on the north head of its last unit, at ``r1b_g1``. A branch
+with an odd number of units in series has its ends at opposite edges, and one with an even
+number at the same edge.
+
+Each branch end net has one met1 collector, 1.0 um wide, in the channel below or above the
+heads. A met2 riser with a via1 column at each end joins every end head of the net to it.
+The collector of ``r1a_g1`` runs along the south channel and takes 11 heads, the first unit
+of each of the 8 strings and of the 3 trim strings. The collector of ``r1b_g1`` runs along
+the north channel and takes the last units of the 8 strings. The middle riser of each
+collector (unit 86 for ``r1a_g1``) runs on to the cell's edge as the force pin. One met2
+pitch east of it, in the gap to the next unit, a met1 stub from the same head feeds a via1
+column and a second met2 wire to a second pin of the same name. That pin is the sense tap,
+meant for the sense switch, while the force switch takes the force pin. The pin places are
+those of the LEF that ``hiltile build design/iamp`` writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - edge
+     - heads collected
+     - force pin, um from the west edge
+     - sense pin, um from the west edge
+   * - r1a_g1
+     - south
+     - 11 (units 1, 18, ... 120, 137, 245, 299)
+     - 80.50
+     - 80.96
+   * - r1b_g1
+     - north
+     - 8 (units 17, 34, ... 136)
+     - 63.94
+     - 64.40
+   * - t0_g1
+     - south
+     - 1 (unit 244)
+     - 225.86
+     - 226.32
+   * - t1_g1
+     - south
+     - 1 (unit 298)
+     - 275.54
+     - 276.00
+   * - t2_g1
+     - north
+     - 1 (unit 325)
+     - 300.38
+     - 300.84
+
+Nets whose collectors keep apart share a track level, and a net that lies under another's
+span takes the next level out. ``t0_g1`` and ``t1_g1`` lie under ``r1a_g1``, so the south
+channel of iamp_r1 has two levels and the cell is 13.625 um tall, 1.28 um (one track and
+its space) more than iamp_r2. Its 478 units, 476 and two dummies, make it 441.6 um wide.
+The ring's pin ``vss`` is on the south edge, in the gap nearest the middle of the row that
+no south sense tap takes. Dummy heads, and branch ends on the body net, reach the ring on a
+met2 riser and a via.
+
+In the LEF the two pins of a net are two shapes of one PIN, so the sense tap and the force
+pin look like one pin to a router (see "Open points" below).
+
+The unit and the rules
+~~~~~~~~~~~~~~~~~~~~~~
+
+A unit is a 0.35 um poly strip with the poly resistor marker exactly ``unit_l`` long and a
+2.08 um poly head at each end. Each head holds a 0.19 by 2.0 um licon slot, li1 and met1
+2.16 um long with six mcons, and, where the head leaves the unit, a via1 column. One rpm and
+one npc cover the whole row, heads included, and psdm fills the inside of the ring. The rule
+figures (constants in ``tech``) are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - asks
+     - the array keeps
+   * - poly.1a (P+ poly)
+     - a 0.35 um wide body
+     - 0.35 um
+   * - poly.9
+     - 0.48 um from the resistor to other poly or tap
+     - 0.57 um between units, at least 0.48 um to the ring
+   * - licon.1b, licon.1c
+     - a 0.19 by 2.0 um slot in the head
+     - one slot per head
+   * - Magic's head (xpc)
+     - 2.16 um past the body
+     - 2.08 um of poly past the marker, because Magic counts the first 0.08 um of the head
+       as body
+   * - rpm.1a, rpm.3
+     - rpm 1.27 um wide and 0.2 um past the poly
+     - one rpm 0.2 um past the row, widened to 1.27 um for a short row
+   * - rpm.4
+     - psdm 0.11 um past the resistor
+     - psdm over the whole inside of the ring
+   * - rpm.5
+     - npc 0.095 um past the resistor
+     - one npc 0.095 um past the row
+   * - li.5
+     - li1 0.08 um past the licon at its ends
+     - li1 and met1 2.16 um long over the 2.0 um slot
+   * - via.2
+     - via1 0.17 um apart
+     - via1 columns at 0.17 um
+
+Magic reads the body 0.16 um shorter than the marker and holds that length to the 0.35 um
+of poly.1a, so the array draws units from 0.51 um, where the file check accepts the kit's
+0.5 um. When the cell is drawn, the generator refuses an odd dummy count, a unit shorter
+than 0.51 um, and a set of branches that would put a net's heads at both edges. The build
+then names the file and the cell but no line or key. Three one-unit branches p from x to y,
+q from y to z and r from z to x form such a loop::
+
+   net 'x' would need heads at both the north and the south edge of the row; branch 'r'
+   (1 in series) closes a loop of branches with an odd number of units
+
+Zero counts and lengths off the 5 nm grid are refused by the file check, with line and
+key, and the generator checks them again.
+
+One unit against the hand value
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ra_unit`` in ``tests/cases/resarray`` is one 4.055 um unit alone. ``signoff extract``
+gives it a single res_high_po_0p35 of l = 4.055 um, so Magic reads the marker's length as
+drawn. The hand value takes the constants of the kit's combined library. The body is
+325 Ohm/sq times (l + 0.247 um) over an effective width of 0.326152 um, and the two heads
+are 345.83 Ohm um over 0.48195 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - resistance of one unit (Ohm)
+   * - hand, body plus heads (4286.8 + 717.6)
+     - 5004.37
+   * - ngspice, tt, 30 C (the model's reference temperature)
+     - 5004.37
+   * - ngspice, tt, 27 C
+     - 4997.8
+
+The sizing code uses the ngspice value at tt and 27 C, and picks l = 4.055 um for a
+5000 Ohm unit. signoff's pex of the arrays extracts capacitance only, so no figure here
+includes the resistance of the collectors or the straps.
+
+The amplifier's arrays
+~~~~~~~~~~~~~~~~~~~~~~
+
+The four arrays pass drc, lvs, pex and lef in the sign-off run
+(``signoff run signoff/iamp.toml``). LVS matches every unit as its own device, 478 of them
+in iamp_r1, and ``checks/guardring.py`` finds every body inside the p+ ring. The sizes are
+those of the LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - unit_l (um)
+     - bodies, dummies included
+     - branches
+     - size (um)
+   * - iamp_r1
+     - 4.055
+     - 478
+     - 12
+     - 441.6 x 13.625
+   * - iamp_r2
+     - 4.055
+     - 20
+     - 2
+     - 20.24 x 12.345
+   * - iamp_rloop
+     - 4.055
+     - 12
+     - 6
+     - 12.88 x 12.345
+   * - iamp_vcm
+     - 72.99
+     - 4
+     - 2
+     - 5.52 x 81.28
+
+``hiltile::prim::resistor_array::tests`` check the subcircuit, the straps alternating along
+a string, every body ``unit_l`` long and 0.48 um inside the ring, the pins on the grid at
+their edges with a force and a sense pin for every branch end, a branch to the body net
+landing on the ring, and the refusals.
+
+Open points
+~~~~~~~~~~~
+
+* The LEF merges each sense tap with its force pin into one PIN. The tiler must still
+  route the sense switch to the sense tap and the force switch to the force pin
+  (open:cell:iamp).
+* Extraction carries no wire resistance, so the collectors are not in any simulated
+  figure. They matter most in R1's G=100 branch, and the datasheet gives an estimate under
+  "Resistors and capacitors".
+* Each branch's units sit together. R1's groups are not interleaved, and neither are R2's
+  two halves, so a gradient along the row reaches R2/R1 and the split of R2.
+* iamp_r1 is one row 441.6 um long (R15 in "Design review findings"). The generator draws
+  one row only.
+* The file check accepts a unit of 0.5 um, but the array draws from 0.51 um, and odd dummy
+  counts also fail only when the cell is drawn, without a line or key.
+
+Switches and inverters
+----------------------
+
+A switch is one nfet, or an nfet and a pfet as a transmission gate, and an inverter is an
+nfet and a pfet between the rails. Both are stacks of one or two rows of equal fingers drawn
+by the same finger strip as the matched sets (``mos::draw_row``), each row in a ring on its
+body net.
+
+Example: iamp_trimsw_g100
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The G=100 trim gate is a transmission gate of 138.5 and 277 um at 0.15 um.
+
+.. code-block:: toml
+
+   [[switch]]
+   name = "iamp_trimsw_g100"
+   kind = "tgate"
+   l = 0.15
+   wn = 138.5
+   wp = 277.0
+   body = "vss"
+
+A device up to 14 um wide is one finger. A wider one is split into the fewest equal fingers
+of 7 to 14 um on the 5 nm grid. The widest model bin of both devices starts at 7 um, so a
+split never moves a device into another bin. Here the nfet becomes 10 fingers of 13.85 um
+and the pfet 20, and the subcircuit writes the same counts::
+
+   .subckt iamp_trimsw_g100 a b on onb vdd vss
+   xn a on b vss sky130_fd_pr__nfet_01v8 w=138.5 l=0.15 nf=10
+   xp a onb b vdd sky130_fd_pr__pfet_01v8 w=277 l=0.15 nf=20
+   .ends iamp_trimsw_g100
+
+The rows have no dummies, because the netlists have none. The nfet row sits in a p+ ring on
+``vss``, and the pfet row above it in an n-well with an n+ ring on ``vdd``. The two rings'
+taps are 0.31 um apart, difftap.11's 0.13 um from the p+ tap to the n-well and difftap.10's
+0.18 um of n-well past the n+ tap. Each gate runs down on li1 to a met1 track below its row,
+and each source and drain column up on met2 to a met1 track above it, on a 0.42 um track
+pitch. The nets leave on met2 spines beside the rows, ``a`` and ``on`` to the west and ``b``
+and ``onb`` to the east. ``a``, ``b``, ``onb`` and the n+ ring's ``vdd`` have their pins on
+the north edge, ``on`` and the p+ ring's ``vss`` on the south edge, and both ring pins sit
+at the centre line. The cell is 24.84 by 34.925 um, 54 met2 pitches wide.
+
+An nfet switch is the nfet row alone. The sense switch has its body on ``a`` and sits in a
+pocket of its own: a p+ ring on ``a`` as the body, the n+ ring of the pocket's n-well, and a
+p+ substrate ring on ``vss``. The cell has no supply port, so the n-well and the deep n-well
+are tied to ``a`` as well. The pocket is placed and checked by the quad's pocket code
+(nwell.5a, nwell.1, see "The input quad"). An inverter has ``in`` and ``vss`` on the south
+edge and ``out`` and ``vdd`` on the north edge.
+
+The amplifier's seven cells pass drc, lvs, pex and lef in the sign-off run. The sizes are
+those of the LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices, W / L (um)
+     - fingers
+     - size (um)
+   * - iamp_sense
+     - nfet 95 / 0.15, body on ``a``, in a pocket
+     - 8 of 11.875 um
+     - 16.56 x 19.63
+   * - iamp_force
+     - nfet 11 / 0.15
+     - 1
+     - 4.6 x 14.555
+   * - iamp_trimsw_g1
+     - nfet 13 and pfet 26 / 0.15
+     - 1 and 2
+     - 6.44 x 33.225
+   * - iamp_trimsw_g10
+     - nfet 23.5 and pfet 47 / 0.15
+     - 2 and 4
+     - 8.28 x 30.725
+   * - iamp_trimsw_g100
+     - nfet 138.5 and pfet 277 / 0.15
+     - 10 and 20
+     - 24.84 x 34.925
+   * - iamp_invin
+     - nfet 0.42 and pfet 0.84 / 0.15
+     - 1 and 1
+     - 3.68 x 8.485
+   * - iamp_invdrive
+     - nfet 1 and pfet 2 / 0.15
+     - 1 and 1
+     - 3.68 x 10.225
+
+``checks/centroid.py`` sees each device as a set of one group and passes it (see "Layout
+checks"). ``hiltile::prim::switch::tests`` check the finger split, the drawn widths and
+finger counts against the subcircuit, the pins at their edges and the pocket, and
+``hiltile::prim::inverter::tests`` the inverter's devices and pins at three sizes.
+
+Open points
+~~~~~~~~~~~
+
+* The rows have no dummies, so the outer fingers of a row stand at the end of its
+  diffusion.
+* The sense switch's n-well and deep n-well are on ``a``, which is ``xs`` in the amplifier.
+  The deep n-well's junction to the substrate therefore loads ``xs``, three pockets a side,
+  on top of the pocket capacitance of iamp_inquad. The pocket run of the sizing code
+  (``sizing/iamp.py --pockets``) does not include it.
+* A device wider than 14 um that no equal split on the grid divides (14.005 um, say) is
+  drawn as one finger.
+
 Layout checks
 -------------
 
@@ -991,6 +1343,16 @@ Note that swapping every A and B of one row (``DBAABD / DBAABD``) keeps both cen
 passes. Swapping one adjacent A and B (``DBABAD``) moves them half a finger pitch apart,
 0.945 um in this cell, and fails.
 
+A set of one group is one device with nothing to match. The check passes it and asks for no
+end dummies, which the rows of a switch or an inverter do not have. iamp_vcas passes the
+same way, because its two halves share their nets. For ``iamp_sense``, as
+``hiltile build design/iamp`` draws it, the check prints::
+
+    iamp_sense: set 1: 8 nfet W 11.875 L 0.150 um in ring 1 (0.125 0.125 16.435 19.505) um, 1 group, 1 row
+    iamp_sense:   group gate on, source/drain a b: 8 fingers, centroid (8.2800, 9.6625) um
+    iamp_sense:   one device, nothing to match
+    iamp_sense: centroid pass, 1 set
+
 ``checks/guardring.py`` finds the closed tap rings, merged tap shapes with an opening, and
 checks each for its kind and its layers. A ring wholly in an n-well is an n+ ring and needs
 nsdm over all of its tap, and a ring outside every n-well is a p+ ring and needs psdm. li1
@@ -1019,8 +1381,9 @@ pocket without its p+ ring, because its diffusion then sits in the n+ ring. For
     iamp_inquad: ring 6 holds 1 nfet diffusion
     iamp_inquad: guard ring pass, 6 closed rings, 4 bodies
 
-``make checks`` runs both on ``build/gds/*.gds``, and ``make`` runs them before the
-sign-off. ``make variants`` runs them on the variant cells too.
+``make checks`` runs the guard-ring check on every cell in ``build/gds`` and the centroid
+check on all of them but the four resistor arrays, which hold no MOS devices. ``make`` runs
+both before the sign-off, and ``make variants`` runs them on the variant cells too.
 
 Two faults in ``tests/faults`` are planted by the sign-off run against these checks, each
 in a copy of the project that is rebuilt with ``make build``:
@@ -1051,8 +1414,10 @@ Tests and checks
 patterns), the model-bin probe, the layout checks on the built cells and on their own
 cases, ``make check-balance`` with the balance check's own tests, and ``make variants``.
 The variants are fifteen more cells in ``tests/cases/variants``, eleven pairs and four
-mirrors, and four quads in ``tests/cases/pocket``. Each folder is built, checked for
-centroid and guard ring, and run through signoff's drc, lvs and lef checks.
+mirrors, four quads in ``tests/cases/pocket``, eight resistor arrays in
+``tests/cases/resarray`` and fifteen switches and inverters in ``tests/cases/switches``.
+Each folder is built, checked for guard rings and, except the resistor arrays, for
+centroids, and run through signoff's drc, lvs and lef checks.
 
 .. list-table::
    :header-rows: 1
@@ -1102,6 +1467,50 @@ The pocket cells all pass drc, lvs and lef in
    * - ``p_inquad``, ``p_shiftquad``
      - copies of the amplifier's two quads
      - 32.2 x 93.48, 18.4 x 45.48
+
+The resistor arrays all pass drc, lvs and lef in
+``signoff run tests/cases/resarray/resarray.toml --only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it covers
+   * - ``ra_unit``
+     - one 4.055 um unit without dummies, the cell of the unit's extracted resistance
+   * - ``ra_series``
+     - two 2 um units in series, both ends at the south edge
+   * - ``ra_parallel``
+     - three one-unit strings of the shortest drawn unit, 0.51 um, with two dummies
+   * - ``ra_dummies``
+     - four dummies, a 2 x 2 branch and a branch of three 10 um units to the body net
+   * - ``ra_r1``, ``ra_r2``, ``ra_rloop``, ``ra_vcm``
+     - copies of the amplifier's four arrays
+
+The switches and inverters all pass drc, lvs and lef in
+``signoff run tests/cases/switches/switches.toml --only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it covers
+   * - ``s_sense``, ``s_force``, ``s_tgate_g1``, ``s_tgate_g10``, ``s_tgate_g100``,
+       ``s_invin``, ``s_invdrive``
+     - copies of the amplifier's seven cells
+   * - ``s_nfet_min``, ``s_pocket_min``, ``s_tgate_min``, ``s_inv_min``
+     - the smallest of each kind, 0.42 / 0.15 um devices
+   * - ``s_nfet_max``
+     - an nfet of 500 / 1.155 um, 40 fingers
+   * - ``s_pocket_max``
+     - an nfet of 300 / 0.5 um in a pocket, 24 fingers
+   * - ``s_tgate_max``
+     - an nfet of 400 and a pfet of 1000 / 0.155 um, 32 and 80 fingers
+   * - ``s_inv_max``
+     - an nfet of 20 and a pfet of 40 / 2.005 um
+
+Three of the largest cases have gate lengths of an odd number of 5 nm steps (1.155, 0.155
+and 2.005 um), so their gate heads move half a step (see "The finger strip").
 
 The layout checks are tested on geometry that ``tests/cases/checks/cases.py`` draws at test
 time: centroid offsets of 5 nm (pass) and 6 nm (miss) in each axis with either group moved
