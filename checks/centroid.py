@@ -107,19 +107,50 @@ def check_set(cell, number, key, devices, rings, out):
     return misses
 
 
+def check_mim(cell, number, units, out):
+    """The MiM units of an array, grouped by their top-plate nets, share one centroid."""
+    groups = defaultdict(list)
+    for unit in units:
+        groups[unit.top].append(unit)
+    out.append(f"{cell}: set {number}: {len(units)} cap_mim_m3_1 units, {len(groups)} group{'s' if len(groups) != 1 else ''} by top plate")
+    centroids = {}
+    for name in sorted(groups):
+        members = groups[name]
+        x = sum(u.centre[0] for u in members) / len(members)
+        y = sum(u.centre[1] for u in members) / len(members)
+        centroids[name] = (x, y)
+        out.append(f"{cell}:   group top {name}: {len(members)} unit{'s' if len(members) != 1 else ''}, centroid ({x / 1000:.4f}, {y / 1000:.4f}) um")
+    misses = []
+    names = sorted(centroids)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            for axis, label in ((0, "x"), (1, "y")):
+                apart = abs(centroids[first][axis] - centroids[second][axis])
+                if apart > TOLERANCE:
+                    misses.append(
+                        f"set {number}: MiM groups top {first} and top {second} have centroids "
+                        f"{apart / 1000:.4f} um apart in {label}, more than {TOLERANCE / 1000:.4f} um"
+                    )
+    return misses
+
+
 def check_cell(path):
     """Report lines and misses for one GDS file."""
     gds, top = layout.load(path)
     cell = top.name
     devices = layout.mos_devices(gds, top)
-    if not devices:
-        raise layout.CheckError(f"{path}: cell {cell} has no MOS devices to check")
+    units = layout.mim_units(gds, top)
+    if not devices and not units:
+        raise layout.CheckError(f"{path}: cell {cell} has no MOS devices or MiM units to check")
     rings = layout.closed_rings(layout.region(gds, top, layout.TAP))
     out = []
     misses = []
-    sets = matched_sets(devices, rings)
+    sets = matched_sets(devices, rings) if devices else {}
     for number, key in enumerate(sorted(sets), start=1):
         misses += check_set(cell, number, key, sets[key], rings, out)
+    if units:
+        misses += check_mim(cell, len(sets) + 1, units, out)
+        sets = dict(sets, mim=units)
     for miss in misses:
         out.append(f"{cell}: centroid miss: {miss}")
     verdict = "pass" if not misses else f"FAIL ({len(misses)} miss{'es' if len(misses) != 1 else ''})"

@@ -23,10 +23,13 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 
 # pin and label purposes of the routing layers that can name a net
-PINS = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
-LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PINS = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+LABELS = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 
 class CheckError(Exception):
@@ -250,3 +253,73 @@ def run(check, check_cell, paths):
         if misses and status == 0:
             status = 1
     return status
+
+
+def texts(layout, top, layer):
+    """(text, point) of every label on a layer, flattened."""
+    index = layout.find_layer(*layer)
+    found = []
+    if index is None:
+        return found
+    iterator = top.begin_shapes_rec(index)
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            text = shape.text.transformed(iterator.trans())
+            found.append((text.string, text.position()))
+        iterator.next()
+    return found
+
+
+@dataclass
+class MimUnit:
+    box: db.Box
+    top: str  # name of the met4 net over the unit's capm
+
+    @property
+    def centre(self):
+        return ((self.box.left + self.box.right) / 2, (self.box.bottom + self.box.top) / 2)
+
+
+def mim_units(layout, top):
+    """Every cap_mim_m3_1 unit (a capm shape) with the net of its top plate, traced through
+    via3 over the capm to met4 and down the metal stack, and named by the top cell's labels."""
+    capm_region = region(layout, top, CAPM)
+    if capm_region.is_empty():
+        return []
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    names = {"li": LI, "mcon": MCON, "met1": MET1, "via1": VIA1, "met2": MET2, "via2": VIA2, "met3": MET3, "met4": MET4}
+    layers = {name: _layer(layout, l2n, spec, name) for name, spec in names.items()}
+    capm = _layer(layout, l2n, CAPM, "capm")
+    via3 = _layer(layout, l2n, VIA3, "via3")
+    # via3 lands on the top plate over capm and on met3 elsewhere
+    via3_top = via3 & capm
+    via3_bottom = via3 - capm
+    l2n.register(via3_top, "via3_top")
+    l2n.register(via3_bottom, "via3_bottom")
+    stack = [layers[n] for n in ("li", "mcon", "met1", "via1", "met2", "via2", "met3")]
+    for item in stack + [layers["met4"], capm, via3_top, via3_bottom]:
+        l2n.connect(item)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layers["met3"], via3_bottom)
+    l2n.connect(via3_bottom, layers["met4"])
+    l2n.connect(capm, via3_top)
+    l2n.connect(via3_top, layers["met4"])
+    for metal, name in ((LI, "li"), (MET1, "met1"), (MET2, "met2"), (MET3, "met3"), (MET4, "met4")):
+        pin = _layer(layout, l2n, PINS[metal], name + "_pin")
+        text = _text_layer(layout, l2n, LABELS[metal], name + "_label")
+        l2n.connect(pin)
+        l2n.connect(layers[name], pin)
+        l2n.connect(layers[name], text)
+        l2n.connect(pin, text)
+    l2n.extract_netlist()
+
+    units = []
+    for polygon in capm_region.each():
+        box = polygon.bbox()
+        net = l2n.probe_net(capm, db.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu))
+        if net is None:
+            raise CheckError(f"capm unit {box_um(box)}: no net found at its centre")
+        units.append(MimUnit(box, net.expanded_name()))
+    return units

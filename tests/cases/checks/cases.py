@@ -50,6 +50,24 @@ def pockets(name, layout):
     return write(cell)
 
 
+def mim_grid(name, places, moved=None, first=None):
+    """MiM units on a 6 um grid, group letter by place; moved shifts one group's units by
+    (dx, dy) nm; first draws that group before the others."""
+    def draw(path):
+        cell = s.Sketch(name)
+        order = sorted(places.items(), key=lambda item: (item[1] != first, item[0]))
+        for (column, row), group in order:
+            dx, dy = moved[1] if moved and moved[0] == group else (0, 0)
+            s.mim_unit(cell, "t" + group.lower(), column * 6000 + dx, row * 6000 + dy)
+        cell.write(path)
+    return draw
+
+
+# a 2 x 2 cross of A and B inside a ring of dummies on vss
+MIM_CROSS = {(1, 1): "A", (2, 2): "A", (2, 1): "B", (1, 2): "B"}
+MIM_CROSS.update({(c, r): "D" for c in range(4) for r in range(4) if (c, r) not in MIM_CROSS})
+
+
 def empty_cell(path):
     import klayout.db as db
 
@@ -112,12 +130,18 @@ CENTROID = [
     ("two_pockets_one_set", 1, "set 1: groups gate ga, source/drain da sa and gate gb, source/drain db sb",
      pockets("two_pockets", {(0, 0): "DAD", (1, 0): "DBD"})),
     ("quad_pockets", 0, "2 groups, 2 rows", pockets("quad", {(0, 0): "DAD", (1, 0): "DBD", (0, 1): "DBD", (1, 1): "DAD"})),
+    ("mim_cross", 0, "3 groups by top plate", mim_grid("mim", MIM_CROSS)),
+    ("mim_cross_b_first", 0, "centroid pass", mim_grid("mim", MIM_CROSS, first="B")),
+    ("mim_b_5nm", 0, "centroid pass", mim_grid("mim", MIM_CROSS, moved=("B", (5, 0)))),
+    ("mim_b_6nm", 1, "MiM groups top ta and top tb have centroids 0.0060 um apart in x", mim_grid("mim", MIM_CROSS, moved=("B", (6, 0)))),
+    ("mim_a_6nm_a_first", 1, "MiM groups top ta and top tb have centroids 0.0060 um apart in y",
+     mim_grid("mim", MIM_CROSS, moved=("A", (0, -6)), first="A")),
     ("missing_gds", 2, "no such file", missing),
     ("empty_file", 2, "empty file", empty_file),
     ("empty_cell", 2, "has no shapes", empty_cell),
     ("garbled_gds", 2, "cannot read it as GDS", garbled),
     ("truncated_gds", 2, "cannot read it as GDS", truncated),
-    ("no_devices", 2, "has no MOS devices", no_devices),
+    ("no_devices", 2, "has no MOS devices or MiM units", no_devices),
 ]
 
 

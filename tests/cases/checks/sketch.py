@@ -20,6 +20,11 @@ LI = (67, 20)
 LI_LABEL = (67, 5)
 MCON = (67, 44)
 MET1 = (68, 20)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+CAPM = (89, 44)
 
 CUT = 170
 RING_WIDTH = 340
@@ -52,8 +57,8 @@ class Sketch:
             if layer in self.shapes:
                 self.shapes[layer] -= db.Region(db.Box(x0, y0, x1, y1))
 
-    def label(self, text, x, y):
-        self.labels.append((text, x, y))
+    def label(self, text, x, y, layer=LI_LABEL):
+        self.labels.append((text, x, y, layer))
 
     def write(self, path):
         layout = db.Layout()
@@ -62,10 +67,9 @@ class Sketch:
         for layer in self.order:
             index = layout.layer(*layer)
             cell.shapes(index).insert(self.shapes[layer])
-        if self.labels:
-            index = layout.layer(*LI_LABEL)
-            for text, x, y in self.labels:
-                cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
+        for text, x, y, layer in self.labels:
+            index = layout.layer(*layer)
+            cell.shapes(index).insert(db.Text(text, db.Trans(db.Point(x, y))))
         layout.write(path)
 
 
@@ -205,3 +209,14 @@ def resistor(sketch, x, y, length=4000, width=350):
     sketch.add(PSDM, x - 200, y - 1200, x + width + 200, y + length + 1200)
     contact(sketch, "ra", x + width // 2, y - 500)
     contact(sketch, "rb", x + width // 2, y + length + 500)
+
+
+def mim_unit(sketch, top, x, y, side=4000):
+    """A cap_mim_m3_1 unit with its lower left corner at (x, y): a met3 bottom plate, capm,
+    via3 on the capm and a met4 top plate labelled with its net."""
+    sketch.add(MET3, x - 400, y - 400, x + side + 400, y + side + 400)
+    sketch.add(CAPM, x, y, x + side, y + side)
+    middle = side // 2
+    sketch.add(VIA3, x + middle - 100, y + middle - 100, x + middle + 100, y + middle + 100)
+    sketch.add(MET4, x + 200, y + 200, x + side - 200, y + side - 200)
+    sketch.label(top, x + middle, y + middle, MET4_LABEL)
