@@ -23,8 +23,10 @@ RESISTOR_CELLS := iamp_r1 iamp_r2 iamp_vcm iamp_rloop
 check-centroid: build
 	$(PYTHON) checks/centroid.py $(filter-out $(RESISTOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
+# the MiM array holds no MOS or resistor body to guard
+CAPACITOR_CELLS := iamp_comp
 check-guardring: build
-	$(PYTHON) checks/guardring.py build/gds/*.gds
+	$(PYTHON) checks/guardring.py $(filter-out $(CAPACITOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
 # wiring balance of the matched cells from their extracted netlists; a miss fails unless
 # signoff/pending lists it as checks:balance:CELL
@@ -62,7 +64,7 @@ build/tables/%.csv: sizing/gmid.sh sizing/gmid.sp.in
 sizing: tables $(HILTILE)
 	python3 sizing/iamp.py
 
-# pair, mirror, pocket, resistor, switch and inverter cases beyond the amplifier's cells,
+# pair, mirror, pocket, resistor, switch, inverter and MiM cases beyond the amplifier's cells,
 # through DRC, LVS and LEF
 variants: $(HILTILE)
 	$(HILTILE) build tests/cases/variants --out build/variants
@@ -80,6 +82,9 @@ variants: $(HILTILE)
 	$(PYTHON) checks/centroid.py build/switches/gds/*.gds
 	$(PYTHON) checks/guardring.py build/switches/gds/*.gds
 	signoff run tests/cases/switches/switches.toml --only drc,lvs,lef
+	$(HILTILE) build tests/cases/mim --out build/mim
+	$(PYTHON) checks/centroid.py build/mim/gds/*.gds
+	signoff run tests/cases/mim/mim.toml --only drc,lvs,lef
 
 signoff: checks
 	signoff run signoff/iamp.toml

@@ -127,8 +127,34 @@ def resistors(name, unit_l, branches, note):
     return lines + ["]", ""]
 
 
+def mim_grid_shape(units, odd_group):
+    """Inner rows and columns of a MiM array as hiltile draws it: the smallest array with its
+    ring of dummies, then the squarest, then the wider; odd sides when a group is odd."""
+    best = None
+    for columns in range(1, units + 1):
+        if odd_group and columns % 2 == 0:
+            continue
+        rows = -(-units // columns)
+        if odd_group and rows % 2 == 0:
+            rows += 1
+        key = ((rows + 2) * (columns + 2), abs(rows - columns), rows > columns)
+        if best is None or key < best[0]:
+            best = (key, (rows, columns))
+    return best[1]
+
+
+def mim_dummies(counts):
+    """Dummy units of a MiM array: its ring and the inner cells the groups leave."""
+    if sum(1 for count in counts if count % 2) > 1:
+        raise BlockError(f"MiM counts {counts}: more than one odd group cannot share one centroid")
+    units = sum(counts)
+    rows, columns = mim_grid_shape(units, any(count % 2 for count in counts))
+    return 2 * (rows + columns) + 4 + rows * columns - units
+
+
 def mim_cell(name, side, groups, note):
-    lines = [f"# {note}", "[[mim]]", f'name = "{name}"', f"unit_w = {fmt(side)}", f"unit_l = {fmt(side)}", "dummies = 1",
+    dummies = mim_dummies([units for _, units, _, _ in groups])
+    lines = [f"# {note}", "[[mim]]", f'name = "{name}"', f"unit_w = {fmt(side)}", f"unit_l = {fmt(side)}", f"dummies = {dummies}",
              'dummy_net = "vss"', "groups = ["]
     for group, units, top, bottom in groups:
         lines.append(f'  {{ name = "{group}", units = {units}, top = "{top}", bottom = "{bottom}" }},')

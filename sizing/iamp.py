@@ -5,8 +5,8 @@ usage: sizing/iamp.py [--write] [--quick] [--pockets] [--jobs N] [--out build/si
 It sizes the conveyor, its bias, CMFB, arrays, switches and trims, writes the cells as
 prims.toml, builds them with hiltile, and simulates the whole block built from them.
 --write rewrites design/iamp/prims.toml and design/iamp/iamp.spice; without it both must
-equal what the sizing gives. --quick runs the tt corner alone. --pockets runs the follower
-loops again with the pocket capacitances of the extracted quads (signoff extract first).
+equal what the sizing gives. --quick runs the tt corner alone. --pockets runs the loops again
+with the capacitances of the extracted quads and compensation array (signoff extract first).
 The exit status is 1 when a line misses its limit and 2 when a table or a run fails.
 """
 
@@ -92,7 +92,9 @@ GAINS = (1, 10, 100)
 R_TEE_UNITS = ("series", 3)  # from the T-network's middle to vss
 R_SERIES_UNITS = ("series", 1)  # T-network to p
 R_DEGEN_UNITS = ("series", 1)  # M3's source degeneration
-C_TEE_UNITS = 7  # MiM units in each T-network capacitor
+# MiM units in each T-network capacitor; an even count, so that every group of the
+# compensation array can share one centroid (7 gave 2 to 5 degrees less phase margin)
+C_TEE_UNITS = 8
 C_UNIT_SIDE = 20.0  # um, square MiM unit
 # MiM units from M9's node to vss. They roll the loop off above its crossover, where the
 # T-network's capacitors are shorts; without them the G=1 and common-mode loops keep only
@@ -670,12 +672,13 @@ class Build:
     iamp_text: str
 
 
-POCKET_CELLS = ("iamp_inquad", "iamp_shiftquad")
+POCKET_CELLS = ("iamp_inquad", "iamp_shiftquad", "iamp_comp")
 
 
 def pocket_capacitors(folder=os.path.join(ROOT, "build", "extracted")):
     """Capacitor lines for a flat deck: every capacitance between two ports of the extracted
-    quads, which holds the pockets' junctions to the deep n-well on vdd (design review R16)."""
+    quads and compensation array, which holds the pockets' junctions to the deep n-well on
+    vdd and the MiM bottom plates' capacitance to the substrate (design review R16, R8)."""
     lines = []
     for cell in POCKET_CELLS:
         path = os.path.join(folder, f"{cell}.spice")
@@ -689,7 +692,7 @@ def pocket_capacitors(folder=os.path.join(ROOT, "build", "extracted")):
             if one in ports and two in ports and farads > 0:
                 lines.append(f"cpk_{cell}_{k} {one} {two} {farads:.6g}")
     if not lines:
-        raise spice.SimError("the extracted quads hold no capacitance between their ports")
+        raise spice.SimError("the extracted cells hold no capacitance between their ports")
     return lines
 
 
@@ -804,9 +807,9 @@ def sim_point(point, vicm, build, root, power_up, pockets=()):
     folder = os.path.join(root, point.name)
     f = {}
     if pockets:
-        for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10)):
-            f[f"pocket_loop_{mode}"] = loop_sweep(point, build, vicm, os.path.join(folder, "pockets"),
-                                                  "dm" if mode != "cm" else "cm", gain, extra=pockets)
+        for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10), ("cmfb", 10)):
+            kind = "dm" if mode in ("g1", "g100") else mode
+            f[f"pocket_loop_{mode}"] = loop_sweep(point, build, vicm, os.path.join(folder, "pockets"), kind, gain, extra=pockets)
     f["gains"], f["idd"], f["cm_error"] = sweep_codes(point, build, vicm, folder, "codes")
     f["gains27"], _, _ = sweep_codes(trim_point(point), build, vicm, folder, "codes_27c")
     for mode, gain in (("g1", 1), ("g100", 100), ("cm", 10), ("cmfb", 10)):
@@ -996,7 +999,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIZING_JOBS", "2")))
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "sizing"))
     parser.add_argument("--pockets", action="store_true",
-                        help="also run the follower loops with the pocket capacitances of build/extracted")
+                        help="also run the loops with the capacitances of the extracted quads and compensation array in build/extracted")
     args = parser.parse_args(argv)
     points = POINTS[:1] if args.quick else POINTS
 
@@ -1135,11 +1138,11 @@ def main(argv):
             lines.append(Line(f"{loop}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
             lines.append(Line(f"{loop}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
         if pockets:
-            for mode, label in (("g1", "G=1"), ("g100", "G=100"), ("cm", "common mode")):
+            for mode, label in (("g1", "G=1"), ("g100", "G=100"), ("cm", "common mode"), ("cmfb", "CMFB")):
                 m = f[f"pocket_loop_{mode}"]
-                note = f"with the extracted pockets, crossover {m.crossover_hz / 1e6:.1f} MHz"
-                lines.append(Line(f"pocketed loop {label}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
-                lines.append(Line(f"pocketed loop {label}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
+                note = f"with the extracted pockets and MiM plates, crossover {m.crossover_hz / 1e6:.1f} MHz"
+                lines.append(Line(f"extracted-cap loop {label}: phase margin", name, m.phase_deg, PHASE_MARGIN, "min", "deg", note))
+                lines.append(Line(f"extracted-cap loop {label}: gain margin", name, min(m.gain_db, 99.0), GAIN_MARGIN, "min", "dB"))
         lines.append(Line("follower output impedance 100 kHz", name, f["zout"], ZOUT_MAX, "max", "Ohm"))
         for gain in (1, 100):
             # a second-order loop with 60 degrees of phase margin peaks by about 0.3 dB when closed

@@ -518,7 +518,7 @@ class PocketCapacitors(unittest.TestCase):
         try:
             self.write(folder, iamp.POCKET_CELLS)
             lines = iamp.pocket_capacitors(folder)
-            values = sorted(line.split()[1:] for line in lines if "iamp_inquad" in line)
+            values = sorted(line.split()[1:] for line in lines if "_iamp_inquad_" in line)
             # the two xsa lines add up; the inner node stays out
             self.assertEqual(values, [["vdd", "xsa", "2e-13"], ["vdd", "xsb", "1.4e-13"]])
         finally:

@@ -177,8 +177,8 @@ fn good_design_writes_every_view() {
 fn every_kind_builds_its_netlist() {
     let (out, stdout) = built_saying("tests/cases/cli/kinds_good", "kinds");
     let files: Vec<PathBuf> = snapshot(&out).into_keys().collect();
-    let netlist_only = ["k_mirror", "k_mim"];
-    let drawn = ["k_pair", "k_quad", "k_tgate", "k_nswitch", "k_inv", "k_res"];
+    let netlist_only = ["k_mirror"];
+    let drawn = ["k_pair", "k_quad", "k_tgate", "k_nswitch", "k_inv", "k_res", "k_mim"];
     let mut expected: Vec<PathBuf> = Vec::new();
     for cell in drawn {
         expected.push(PathBuf::from(format!("gds/{cell}.gds")));

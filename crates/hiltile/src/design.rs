@@ -1114,14 +1114,13 @@ b = { d = "db", g = "gb", s = "s" }
         let Prim::ResistorArray(array) = &design.cells[6] else { panic!("not a resistor array") };
         assert_eq!((array.unit_l, array.branches.len(), array.branches[0].series), (10_000, 2, 2));
 
-        // gds and lef for every cell but the mirror without a pattern and the capacitors, a
-        // netlist for every cell
+        // gds and lef for every cell but the mirror without a pattern, a netlist for every cell
         let outputs = design.outputs().unwrap();
         let paths: Vec<String> = outputs.iter().map(|o| o.path.display().to_string()).collect();
         assert_eq!(&paths[..6], ["gds/k_pair.gds", "lef/k_pair.lef", "spice/k_pair.spice", "gds/k_quad.gds", "lef/k_quad.lef", "spice/k_quad.spice"]);
-        assert_eq!(outputs.len(), 6 * 3 + 2);
+        assert_eq!(outputs.len(), 7 * 3 + 1);
         for output in &outputs {
-            let netlist_only = ["k_mirror.spice", "k_mim.spice"].iter().any(|name| output.path.ends_with(name));
+            let netlist_only = output.path.ends_with("k_mirror.spice");
             let pair_gds = output.path.ends_with("k_pair.gds");
             assert_eq!(output.note.is_some(), netlist_only || pair_gds, "{}", output.path.display());
         }

@@ -114,7 +114,7 @@ pub fn lef_macro(cell: &Cell) -> LefMacro {
     }
 
     let mut obs = Vec::new();
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2] {
+    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
         let mut pieces: Vec<Rect> = cell.shapes_on(layer).copied().collect();
         for pin in cell.pins.iter().filter(|p| p.layer == layer) {
             pieces = pieces.iter().flat_map(|r| r.subtract(&pin.rect)).collect();

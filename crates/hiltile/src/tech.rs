@@ -23,6 +23,11 @@ pub enum Layer {
     Met1,
     Via1,
     Met2,
+    Met3,
+    Via3,
+    Met4,
+    /// MIM capacitor top plate over met3
+    Capm,
 }
 
 /// What a GDS shape on a layer stands for.
@@ -52,6 +57,10 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via1 => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
+            Layer::Capm => (89, 44),
         };
         match purpose {
             Purpose::Drawing => (layer, drawing),
@@ -66,6 +75,8 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }
@@ -141,6 +152,26 @@ pub const RPM_WIDTH: Nm = 1270; // rpm.1a
 pub const RPM_ENC_RES: Nm = 200; // rpm.3
 pub const PSDM_ENC_RES: Nm = 110; // rpm.4
 pub const NPC_ENC_RES: Nm = 95; // rpm.5
+
+// Via 3, metal 3 and metal 4
+pub const VIA3: Nm = 200; // via3.1
+pub const VIA3_SPACE: Nm = 200; // via3.2
+pub const M3_ENC_VIA3: Nm = 60; // via3.4
+pub const M3_ENC_VIA3_DIR: Nm = 90; // via3.5, on two adjacent sides
+pub const M4_ENC_VIA3: Nm = 65; // m4.3
+pub const M3_WIDTH: Nm = 300; // m3.1
+pub const M3_WIDE_SPACE: Nm = 400; // m3.3d, beside metal over 3 um wide
+pub const M4_WIDTH: Nm = 300; // m4.1
+pub const M4_WIDE_SPACE: Nm = 400; // m4.5ab, beside metal over 3 um wide
+
+// MIM capacitor
+pub const CAPM_WIDTH: Nm = 1000; // capm.1
+pub const CAPM_SPACE: Nm = 840; // capm.2a
+pub const CAPM_PLATE_SPACE: Nm = 1200; // capm.2b, between bottom plates
+pub const M3_ENC_CAPM: Nm = 140; // capm.3
+pub const CAPM_ENC_VIA3: Nm = 140; // capm.4
+pub const CAPM_VIA3_SPACE: Nm = 140; // capm.5
+pub const CAPM_M3_SPACE: Nm = 1340; // capm.11, Magic's value to unrelated met3 (KLayout asks 0.5)
 
 /// Vertical met2 routing pitch of the tiler; pins sit on it.
 pub const MET2_PITCH: Nm = 460;

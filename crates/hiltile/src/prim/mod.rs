@@ -61,7 +61,7 @@ impl Prim {
         set.edge_note().ok()
     }
 
-    /// The drawn cell, or None for a kind without a layout generator.
+    /// The drawn cell, or None for a kind or a cell without a layout (a mirror without a pattern).
     pub fn draw(&self) -> Option<Result<Cell, String>> {
         match self {
             Prim::Pair(p) => Some(p.draw().map_err(|e| e.to_string())),
@@ -70,7 +70,7 @@ impl Prim {
             Prim::Switch(p) => p.draw(),
             Prim::Inverter(p) => p.draw(),
             Prim::Mirror(p) => p.draw().map(|drawn| drawn.map_err(|e| e.to_string())),
-            _ => None,
+            Prim::Mim(p) => p.draw(),
         }
     }
 }

@@ -74,7 +74,7 @@ branches = [
 name = "k_mim"
 unit_w = 5.0
 unit_l = 5.0
-dummies = 1
+dummies = 12
 dummy_net = "vss"
 groups = [
   { name = "cc", units = 2, top = "x", bottom = "outp" },
