@@ -23,8 +23,8 @@ RESISTOR_CELLS := iamp_r1 iamp_r2 iamp_vcm iamp_rloop
 check-centroid: build
 	$(PYTHON) checks/centroid.py $(filter-out $(RESISTOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 
-# the MiM array holds no MOS or resistor body to guard
-CAPACITOR_CELLS := iamp_comp
+# the MiM arrays hold no MOS or resistor body to guard
+CAPACITOR_CELLS := iamp_tee_a iamp_tee_b iamp_gcap iamp_cmcap
 check-guardring: build
 	$(PYTHON) checks/guardring.py $(filter-out $(CAPACITOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
 

@@ -274,11 +274,20 @@ def prims_toml(sizes):
         ("sera", "tpa", "pa", lu["rser"], 1), ("serb", "tpb", "pb", lu["rser"], 1),
     ], "M3's degeneration and the T-networks' resistors of both sides")
     mu = sizes.mim_units
-    out += mim_cell("iamp_comp", sizes.mim_side, [
-        ("cqa", mu["cq"], "qa", "teea"), ("cpa", mu["cp"], "teea", "tpa"), ("cga", mu["cg"], "gda", "vss"),
-        ("cqb", mu["cq"], "qb", "teeb"), ("cpb", mu["cp"], "teeb", "tpb"), ("cgb", mu["cg"], "gdb", "vss"),
-        ("ccm", mu["cc"], "vcmfb", "cm"),
-    ], "T-network capacitors and M9's roll-off of both sides, and the CMFB capacitor on I5's side")
+    # one array per function: in one array for all, the routing coupled M9's node to the
+    # T-network's middle and the two sides to each other, and cost 4 dB of gain margin
+    # both bottom plates, with their capacitance to the substrate, on the T-network's middle,
+    # which its resistor to vss holds low; the tp node sees only a top plate, since its
+    # 5 kOhm to p made a pole of the bottom plate's 130 fF and cost gain margin
+    for side in ("a", "b"):
+        out += mim_cell(f"iamp_tee_{side}", sizes.mim_side, [
+            (f"cq{side}", mu["cq"], f"q{side}", f"tee{side}"), (f"cp{side}", mu["cp"], f"tp{side}", f"tee{side}"),
+        ], f"T-network capacitors of side {side}, both bottom plates on the middle")
+    out += mim_cell("iamp_gcap", sizes.mim_side, [
+        ("cga", mu["cg"], "gda", "vss"), ("cgb", mu["cg"], "gdb", "vss"),
+    ], "M9's roll-off capacitors of both sides")
+    out += mim_cell("iamp_cmcap", sizes.mim_side, [("ccm", mu["cc"], "vcmfb", "cm")],
+                    "CMFB capacitor from the centre tap to the I5 gate line, on I5's side")
     out += switch("iamp_sense", sizes.sense_w, sizes.switch_l, "a", "R1 sense switch, in M1's pocket: body on xs (terminal a)")
     out += switch("iamp_force", sizes.force_w, sizes.switch_l, "vss", "R1 force switch, inside the follower loop")
     for gain in GAINS:
@@ -327,7 +336,7 @@ def read_ports(spice_folder):
 
 NAMED_CELLS = ["iamp_inquad", "iamp_shiftquad", "iamp_m5pair", "iamp_m3pair", "iamp_nmirror", "iamp_cascode",
                "iamp_pmirror", "iamp_nbias", "iamp_pbias", "iamp_vcas", "iamp_cmfbpair", "iamp_cmfbload",
-               "iamp_r1", "iamp_r2", "iamp_vcm", "iamp_rloop", "iamp_comp"]
+               "iamp_r1", "iamp_r2", "iamp_vcm", "iamp_rloop", "iamp_tee_a", "iamp_tee_b", "iamp_gcap", "iamp_cmcap"]
 
 
 def instance(name, cell, ports, nets, joins):

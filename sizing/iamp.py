@@ -99,7 +99,7 @@ C_UNIT_SIDE = 20.0  # um, square MiM unit
 # MiM units from M9's node to vss. They roll the loop off above its crossover, where the
 # T-network's capacitors are shorts; without them the G=1 and common-mode loops keep only
 # 3 to 8 dB of gain margin.
-C_MIRROR_UNITS = 4
+C_MIRROR_UNITS = 6
 
 # Trim (design review R9): the step's design target leaves room below the 0.2 dB limit
 TRIM_STEP_DESIGN = 0.17
@@ -672,12 +672,12 @@ class Build:
     iamp_text: str
 
 
-POCKET_CELLS = ("iamp_inquad", "iamp_shiftquad", "iamp_comp")
+POCKET_CELLS = ("iamp_inquad", "iamp_shiftquad", "iamp_tee_a", "iamp_tee_b", "iamp_gcap", "iamp_cmcap")
 
 
 def pocket_capacitors(folder=os.path.join(ROOT, "build", "extracted")):
     """Capacitor lines for a flat deck: every capacitance between two ports of the extracted
-    quads and compensation array, which holds the pockets' junctions to the deep n-well on
+    quads and compensation arrays, which holds the pockets' junctions to the deep n-well on
     vdd and the MiM bottom plates' capacitance to the substrate (design review R16, R8)."""
     lines = []
     for cell in POCKET_CELLS:
@@ -1092,7 +1092,7 @@ def main(argv):
     mim_units = 2 * (2 * C_TEE_UNITS + C_MIRROR_UNITS) + CMFB_CAP_UNITS
     side = mim_area(mim_units)
     area_total += side * side
-    print(f"  iamp_comp   {mim_units:4d} MiM units with a ring of dummies: {side:6.1f} x {side:5.1f} um, {side * side:8.0f} um2")
+    print(f"  MiM arrays  {mim_units:4d} MiM units, estimated as one array with a ring of dummies: {side:6.1f} x {side:5.1f} um, {side * side:8.0f} um2")
     print(f"  arrays alone {area_total:.0f} um2 against the stretch area of {AREA_STRETCH:.0f} um2 for the whole block (printed only)")
     print()
 

@@ -970,7 +970,7 @@ b = { d = "db", g = "gb", s = "s" }
         let names: Vec<&str> = design.cells.iter().map(|c| c.name()).collect();
         // the first cells and one of each kind that the amplifier needs; the whole list is
         // written by sizing/iamp.py
-        for name in ["iamp_cmfbpair", "iamp_cmfbload", "iamp_inquad", "iamp_nmirror", "iamp_r1", "iamp_comp", "iamp_sense",
+        for name in ["iamp_cmfbpair", "iamp_cmfbload", "iamp_inquad", "iamp_nmirror", "iamp_r1", "iamp_tee_a", "iamp_sense",
                      "iamp_trimsw_g1", "iamp_invdrive"] {
             assert!(names.contains(&name), "{name} is not in design/iamp/prims.toml");
         }
