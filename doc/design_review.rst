@@ -15,19 +15,22 @@ outside CI, which repeats those benches at the three corners and adds x_ss_cold,
 x_ss_hot_low, x_ff_cold_high, x_sf_cold and x_fs_cold. "The mismatch run" is
 ``signoff sim signoff/iamp.toml gain --samples 30 --schematic``, the gain bench over 30
 mismatch samples at tt. The bench figures below come from these three runs. The sign-off
-run's are those of its latest run, after the switch netlists took the finger counts of the
-drawn switches. The crossing study and the mismatch run were not run again after that
-change. The datasheet, "iamp: current-conveyor instrumentation amplifier", gives them in
+run's are those of its latest run, after the compensation capacitors were split into the
+four MiM arrays. The crossing study and the mismatch run were made with the earlier
+capacitors and the switch netlists before they took the finger counts of the drawn
+switches, and were not run again. The datasheet, "iamp: current-conveyor instrumentation amplifier", gives them in
 full under Results on the schematic. "The sizing run" is one run of
 ``python3 sizing/iamp.py --jobs 7 --write`` after ``make tables``, which simulates the whole
 block (its own bias block, CMFB, VCM divider, R1 arrays with switches and trim, and
 inverters, from an ideal 10 uA iref) at the 3 corners tt, ss_hot and ff_cold and the 4
 crossings x_ss_cold, x_ff_hot, x_ss_hot_low and x_ff_cold_high. Its lines are named as the
-sizing code prints them, and ``make sizing`` prints the same lines. "The pocket run" is one
-run of ``python3 sizing/iamp.py --jobs 7 --pockets`` after
-``signoff extract signoff/iamp.toml iamp_inquad iamp_shiftquad``, at the same 7 points. It
-adds every port-to-port capacitance of the two extracted quads to the follower loop benches
-and prints those loops' margins again as "pocketed loop" lines. "The later sizing run" is
+sizing code prints them, and ``make sizing`` prints the same lines. "The extracted-cap run" is one
+run of ``python3 sizing/iamp.py --jobs 7 --pockets`` after ``signoff extract
+signoff/iamp.toml iamp_inquad iamp_shiftquad iamp_tee_a iamp_tee_b iamp_gcap iamp_cmcap``,
+at the same 7 points and on the cells as now drawn. It prints every line of the sizing run,
+and then adds every port-to-port capacitance of the two extracted quads and the four
+extracted MiM arrays, the bottom-plate parasitics included, to the loop benches and prints
+the loops' margins again as "extracted-cap loop" lines. "The later sizing run" is
 one run of ``python3 sizing/iamp.py --jobs 5`` at the same 7 points, after the switch
 netlists took their finger counts. These runs, like every ngspice run of the project, read
 the kit's ngspice start-up file.
@@ -46,7 +49,7 @@ the kit's ngspice start-up file.
        lines "bottom of swing: VICM window" and "switch drops in the bottom stack" at every
        point. VICM = 1.19 V keeps 55 mV at ss_hot. Its line "THD G=1, 1 MHz, 0.8 Vpp" gives
        -62.5 dB or better at every point, the worst at x_ff_hot. With the inputs at 1.19 V,
-       the thd bench gives -66.94 to -61.20 dB at the three corners of the sign-off run and
+       the thd bench gives -65.10 to -60.99 dB at the three corners of the sign-off run and
        -69.46 to -62.45 dB at the six crossings of the crossing study, against -50 dB. The
        thd_g1 row stays open until the layout is extracted (iamp:spec:thd_g1)
      - covered on the schematic, open for the layout
@@ -54,8 +57,8 @@ the kit's ngspice start-up file.
      - body effect in the follower; M1 in an isolated p-well with its body on its source
      - iamp_inquad in ``design/iamp/prims.toml`` has M1 with its body on its source, and the
        line "gain at code 4 against R2/R1" of the sizing run gives 0.129 to 0.138 dB at tt,
-       within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.001,
-       20.005 and 40.038 dB after trim at tt. iamp_inquad is drawn as four pockets in one
+       within 0.15 dB at every gain. The gain bench of the sign-off run reads 0.003,
+       20.007 and 39.967 dB after trim at tt (G=100 at code 3). iamp_inquad is drawn as four pockets in one
        deep n-well, each closed by a p+ ring that is its body and carries its source, and
        passes drc, lvs, pex and lef in the sign-off run with xsa and xsb each a body net of
        their own in LVS. ``checks/guardring.py`` passes it, and requires every pocket's p+
@@ -71,14 +74,14 @@ the kit's ngspice start-up file.
        Ohm per side (worst at x_ss_cold, limit 2 Ohm), and "trim: step/2 + drift + mismatch
        G=100" counts the drift that follows from it (-0.139 dB at x_ss_cold, 0.192 of 0.5 dB
        in all). ``tests/scripts/test_sizing.py`` holds the hand model to ngspice on the
-       whole block at tt. The gain_g100 row after trim reads 39.884 to 40.057 dB at the
+       whole block at tt. The gain_g100 row after trim reads 39.906 to 39.980 dB at the
        three corners in the sign-off run and 39.840 to 39.981 dB at the six crossings of
        the crossing study (39.901 dB at x_ss_cold, the lowest at x_fs_cold), and stays open
        for the layout (iamp:spec:gain_g100)
      - covered on the schematic, open for the layout
    * - R4
      - shared diffusion across different nets
-     - LVS in the sign-off run covers the 23 laid-out cells. Of these, the four pairs and
+     - LVS in the sign-off run covers all 27 cells. Of these, the four pairs and
        the mirrors iamp_nmirror, iamp_cascode, iamp_pmirror, iamp_nbias, iamp_pbias and
        iamp_vcas, drawn by the matched-set engine, the quads iamp_inquad and iamp_shiftquad,
        and the five switches and two inverters all sit on the one finger strip. The library
@@ -113,28 +116,28 @@ the kit's ngspice start-up file.
      - a pfet Vgs pins p too low at 1.62 V
      - p sits at Vgs(M6) + Vgs(M5). The sizing run prints "top of swing: vdd - p -
        Vdsat(I1)" at every point (8.9 mV to spare at x_ss_cold, the thin one) and "top of
-       swing: M1 saturated" with the input 0.2 V high. The thd bench gives -61.20 dB at
+       swing: M1 saturated" with the input 0.2 V high. The thd bench gives -60.99 dB at
        ss_hot in the sign-off run, and -67.57 dB at x_ss_cold and -62.61 dB at x_sf_cold,
        where the pfet stacks are tightest, in the crossing study. Every other row is met at
        both crossings too. M6 sits in iamp_shiftquad, with its body on l and both drains on
        vdd, and the cell passes drc, lvs, pex and lef in the sign-off run,
        ``checks/centroid.py`` (both groups at (9.2000, 22.7400) um), ``checks/guardring.py``
        and the wiring balance of ``make check-balance`` (worst la-pb 0.921 fF against lb-pa
-       0.848 fF). Its pockets add about 45 fF from each l to vdd, which the pocket run
-       counts (R16). The thd_g1 row stays open for the layout (iamp:spec:thd_g1)
+       0.848 fF). Its pockets add about 45 fF from each l to vdd, which the extracted-cap
+       run counts (R16). The thd_g1 row stays open for the layout (iamp:spec:thd_g1)
      - covered on the schematic and in the cell, open for the layout
    * - R7
      - M2 and M4 at different drain voltages
      - M8 and M7 share vcas in iamp_cascode. The line "THD G=1, 1 MHz, 0.8 Vpp" of the
        sizing run gives -69.5 dB to -62.5 dB over its 7 points against the -56 dB target.
-       The thd bench gives -66.94 to -61.20 dB at the three corners of the sign-off run and
+       The thd bench gives -65.10 to -60.99 dB at the three corners of the sign-off run and
        -69.46 to -62.45 dB at the six crossings of the crossing study, against the -50 dB
        limit. In the layout, M8 and M7 of both sides are four groups of 6 units in
        iamp_cascode, and M9, M2 and M4 of both sides are 2 : 6 : 6 groups in iamp_nmirror,
        each cell one row whose groups mirror about the middle. Both pass drc, lvs, pex and
        lef in the sign-off run. The clean copies of its faults check pass
-       ``make check-centroid`` on the 19 laid-out cells with MOS devices and
-       ``make check-guardring`` on all 23, with
+       ``make check-centroid`` on the 19 cells with MOS devices and the 4 MiM arrays and
+       ``make check-guardring`` on the 23 cells outside the MiM arrays, with
        every group of iamp_nmirror at (31.28, 10.055) um and of iamp_cascode at
        (27.60, 8.795) um. Both miss the wiring balance of ``make check-balance`` and are
        listed (checks:balance:iamp_nmirror, d2a-d4b 2.172 fF against d2b-d4a 9.273 fF, and
@@ -147,15 +150,20 @@ the kit's ngspice start-up file.
      - the CMFB loop oscillates
      - the lines "CMFB loop: phase margin" and "CMFB loop: gain margin" of
        ``sizing/iamp.py``, with the break at the I5 gate line on the whole block with its
-       own CMFB and bias. The sizing run gives 77.6 degrees (ff_cold) and 13.2 dB
-       (x_ff_cold_high) at worst over its 7 points. Its lines "power-up: output common-mode
+       own CMFB and bias, and the lines "extracted-cap loop CMFB: phase margin" and
+       "extracted-cap loop CMFB: gain margin", which add the extracted capacitances of the
+       quads and of the four MiM arrays, the bottom-plate parasitics included. The CMFB
+       capacitor is 6 units in iamp_cmcap, top plate on the I5 gate line and bottom plate on
+       the centre tap. The extracted-cap run gives 77.7 degrees (ff_cold) and 13.2 dB
+       (x_ff_cold_high) at worst on the schematic and 77.6 degrees and 13.2 dB at the same
+       points with the extracted capacitances. Its lines "power-up: output common-mode
        ripple" and "power-up: settled common mode error" at tt, ss_hot and ff_cold give 0 mV
        as printed and 0.96 mV at worst. The op bench of the sign-off run ramps the supply in
        1 us at G=10 and reads the cm_ripple row (at most 1 mV, our own bound) as 0 mV at the
-       three corners, with the common mode settled 0.73 to 0.96 mV below vdd/2, and as 0 mV
-       at the six crossings of the crossing study. The row
-       stays open until the layout is extracted (iamp:spec:cm_ripple)
-     - covered on the schematic, open for the layout
+       three corners, and the crossing study, made with the earlier capacitors, as 0 mV at
+       its six crossings. The row stays open until the layout is extracted
+       (iamp:spec:cm_ripple)
+     - covered on the schematic and with the extracted cells, open for the layout
    * - R9
      - a raise-only trim cannot reach the target
      - each R1 is a branch with three binary-weighted bits across it, with the nominal gain
@@ -176,9 +184,9 @@ the kit's ngspice start-up file.
        run, iamp_r1 with 478 units matched one by one. An ngspice op at tt of the committed
        iamp_r1 subcircuit reads the G=1, G=10 and G=100 branches at code 4 as 9845.5, 983.2
        and 98.00 Ohm against 9849.8, 983.6 and 98.04 Ohm designed. The gain bench of the
-       sign-off run (``benches/trim.py``) trims the same way and reads -0.071 to 0.032,
-       19.930 to 20.035 and 39.884 to 40.057 dB at the three corners, with the codes of the
-       sizing run. The crossing study reads -0.065 to 0.019, 19.937 to 20.023 and 39.840 to
+       sign-off run (``benches/trim.py``) trims the same way and reads -0.068 to 0.033,
+       19.934 to 20.037 and 39.906 to 39.980 dB at the three corners, with the codes of the
+       extracted-cap run (code 3 at G=100 everywhere, open:budget:nominal_code4_g100). The crossing study reads -0.065 to 0.019, 19.937 to 20.023 and 39.840 to
        39.981 dB at its six crossings, with code 4 everywhere except G=100 at
        x_ff_cold_high (code 3). ``tests/scripts/test_benches.py`` holds the bench's gains to
        the sizing code's own sweep within 0.01 dB, with the same codes, at tt. The mismatch
@@ -231,11 +239,11 @@ the kit's ngspice start-up file.
      - the line "output noise G=10, 1 Hz-10 MHz" of the sizing run integrates the output
        noise from 1 Hz with every device of the whole block (0.418 to 0.539 mVrms) and
        prints the share of each device group at tt, the bias lines and the CMFB included.
-       The noise bench of the sign-off run reads 0.484, 0.541 and 0.419 mVrms at tt, ss_hot
+       The noise bench of the sign-off run reads 0.486, 0.543 and 0.421 mVrms at tt, ss_hot
        and ff_cold, and the crossing study 0.435 to 0.520 mVrms at its six crossings,
-       against 1 mVrms. Both read ngspice's noise of the whole block, and the bench agreed
-       with the sizing line to 0.1 % until the switch netlists took their finger counts. It
-       now reads up to 0.4 % more than the sizing run. The hand cross-check is a budget that
+       against 1 mVrms. Both read ngspice's noise of the whole block, and the bench agrees
+       with the extracted-cap run's line (0.421 to 0.543 mVrms over its 7 points) to the
+       printed digits. The hand cross-check is a budget that
        the sizing code prints at tt, with each device's drain noise from an ngspice noise
        run of that device alone, combined by this finding's formula. In a run of
        ``python3 sizing/iamp.py --quick`` it gives 0.4665 mVrms against the block's 0.4815
@@ -253,31 +261,44 @@ the kit's ngspice start-up file.
        lvs and lef in ``make variants``. In the LEF iamp_r2 is 20.24 by 12.345 um,
        iamp_rloop 12.88 by 12.345 um and iamp_vcm 5.52 by 81.28 um, but iamp_r1 is one row
        of 478 bodies, 441.6 by 13.625 um, because the generator draws one row only. So the
-       finding still holds for R1. The MiM array alone is 38,730 um2 by the estimate that
-       ``sizing/iamp.py`` prints, against the 30,000 um2 stretch area of the whole block.
-       The MiM array's layout and the area row are open (open:cell:iamp_comp,
-       open:cell:capacitor_array, and open:cell:iamp for the area)
-     - split and drawn, R1 one 441.6 um row, open for the MiM array and the block
+       finding still holds for R1. The compensation capacitors are drawn as four MiM arrays,
+       iamp_tee_a and iamp_tee_b (151.81 by 138.53 um each), iamp_gcap (144.61 by 115.85 um)
+       and iamp_cmcap (127.13 by 94.37 um), 70,811 um2 together against the 47,524 um2 that
+       ``sizing/iamp.py`` estimates for one array of their 50 units, and against the
+       30,000 um2 stretch area of the whole block. The area row waits for the block's own
+       layout (open:cell:iamp)
+     - split and drawn, R1 one 441.6 um row, open for the block
    * - R16
      - a third high-impedance node in the follower loop
-     - the "follower loop" lines of the sizing run give the margins with the break at the
-       gates of M2 and M4 at G=1, G=100 and in common mode at every point, measured by
+     - the "follower loop" lines of ``sizing/iamp.py`` give the margins with the break at
+       the gates of M2 and M4 at G=1, G=100 and in common mode at every point, measured by
        double injection and checked against a loop of known gain in
-       ``tests/scripts/test_sizing.py``. The worst are 62.1 degrees and 12.6 dB. A capacitor
-       at M9's node holds the gain margin. The pocket run adds the extracted quads, mainly
-       about 149 fF from each xs and 45 fF from each l to vdd. Its worst phase margins are
-       64.63, 62.89 and 60.99 degrees at G=1, G=100 and in common mode (all x_ss_hot_low),
-       against 66.20, 63.02 and 62.43 degrees on its own lines without the pockets, and its
-       worst gain margins 11.69 dB (G=1, x_ff_cold_high), 28.86 dB (G=100, x_ff_cold_high)
-       and 11.90 dB (common mode, ff_cold). Every loop holds, the common-mode phase margin
-       by under 1 degree. The G=100 follower still peaks by 1.03 to 1.91 dB and misses our
-       own 1 dB bound at every point (open:budget:follower_peaking_g100). iamp_rloop and the
-       sense switches are now laid out and extracted, but the pocket run does not add them.
+       ``tests/scripts/test_sizing.py``. The "extracted-cap loop" lines repeat them with
+       every port-to-port capacitance of the extracted quads (about 149 fF from each xs and
+       45 fF from each l to vdd) and of the four extracted MiM arrays, the bottom-plate
+       parasitics included. Six MiM units at M9's node (iamp_gcap) hold the gain margin.
+       The worst figures of the extracted-cap run are:
+
+       * schematic: 64.2 degrees / 15.0 dB at G=1, 62.1 / 32.6 at G=100, 60.9 / 15.2 in
+         common mode and 77.7 / 13.2 in the CMFB loop
+       * with the extracted capacitances: 61.8 / 11.2 at G=1, 62.7 / 28.7 at G=100, 58.5
+         degrees (x_ss_hot_low) / 11.3 dB in common mode and 77.6 / 13.2 in the CMFB loop
+
+       The common-mode phase margin misses 60 degrees by 1.5 degrees with the extracted
+       capacitances (open:budget:cm_phase_margin_extracted). With one array for all the
+       capacitors, the extracted routing coupled M9's node to the T-network's middle (gda to
+       teea 61 fF) and the two sides to each other (teeb to tpa 72 fF), and the extracted
+       gain margins fell to 5.5 dB. One array per function, with both T-network bottom
+       plates on tee (15 kOhm to vss) instead of one on tp (5 kOhm to p, which made a pole
+       with the plate's 130 fF), brought them to 8.7 dB, and 6 roll-off units in place of 4
+       to 11.2 dB. The G=100 follower still peaks by 1.02 to 1.92 dB and misses our own
+       1 dB bound at every point (open:budget:follower_peaking_g100). The resistor arrays
+       and the sense switches are laid out and extracted, but the run does not add them.
        Each sense switch's deep n-well sits on xs, three a side, so its junction to the
-       substrate loads xs on top of the quad's pockets (about 149 fF). The rest of the
-       extracted netlist waits for the MiM array and the amplifier's layout
-       (open:cell:iamp_comp, open:cell:iamp)
-     - covered on the schematic and with the pockets, open for the layout
+       substrate loads xs on top of the quad's pockets. The rest of the extracted netlist
+       waits for the amplifier's top level (open:cell:iamp)
+     - covered on the schematic and with the extracted cells, common-mode phase margin
+       open, open for the layout
    * - R17
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd, and

@@ -10,10 +10,10 @@ are not part of the library.
 The library draws the MOS finger strip, matched sets of one device (the common-centroid
 pair and the mirror, see "Matched sets"), the guard ring in its p+ and n+ kinds, the input
 quad, two nfets in isolated p-well pockets (see "The input quad"), the resistor array (see
-"Resistor arrays") and the switch and inverter (see "Switches and inverters"). The
-capacitor array and a mirror without a pattern are written as netlists only (see "Cell
-kinds"). The capacitor array's generator and the tiler are not built yet and stand in
-``signoff/pending``.
+"Resistor arrays"), the switch and inverter (see "Switches and inverters") and the MiM
+capacitor array (see "MiM arrays"). A mirror without a pattern is written as a netlist
+only (see "Cell kinds"). The tiler and router that would join the cells into a block are
+not built yet and stand in ``signoff/pending``.
 
 Building a design
 -----------------
@@ -93,7 +93,7 @@ Library structure
      - stacks of one nfet row and an optional pfet row, each in its own ring, and the
        finger split of wide devices
    * - ``prim::mim``
-     - the MiM array's subcircuit (no layout yet)
+     - the MiM array: unit grid, plate tracks, trunks and pins, and its subcircuit
    * - ``netlist``
      - the SPICE writer
    * - ``export``
@@ -112,8 +112,9 @@ Every pin is on met2 at the cell's north or south edge, centred on the 0.46 um m
 counted from the cell's west edge, and labelled in the top cell. A matched cell is an even
 number of pitches wide, and the pins of counterpart nets mirror about its centre line (see
 "Mirrored pins"). Inside, the cell uses li1,
-met1 and met2 only. The LEF is CLASS BLOCK with the pins as PIN and every other li1, met1
-and met2 shape as OBS. A net with two pins of one name, such as a resistor array's force
+met1 and met2 only. The MiM array is the exception. Its plates and wiring are on met3 and
+met4 and its signal pins on those layers (see "MiM arrays"). The LEF is CLASS BLOCK with
+the pins as PIN and every other li1, met1, met2, met3 and met4 shape as OBS. A net with two pins of one name, such as a resistor array's force
 pin and sense tap, is one PIN with both shapes in its one PORT.
 
 The subcircuit has one kit device line per group, with ``w`` the width over all fingers and
@@ -128,11 +129,9 @@ Cell kinds
 
 The amplifier's schematic needs six more kinds of cell. Each kind is an array of tables next
 to ``[[pair]]``, checked in the same way, with every error reported by file, line and key.
-The quad, the resistor array, the switch and the inverter are drawn, and the mirror when it
-has a pattern (see "Matched sets"). The MiM array and a mirror without a pattern get
-``build/spice/<name>.spice`` but no GDS or LEF, and the build says so::
-
-   wrote build/spice/iamp_comp.spice (netlist only, no layout generator yet)
+The quad, the resistor array, the switch, the inverter and the MiM array are drawn, and the
+mirror when it has a pattern (see "Matched sets"). A mirror without a pattern gets
+``build/spice/<name>.spice`` but no GDS or LEF, and the build says so.
 
 A feedback resistor of two strings of two 10 um units from ``outp`` to ``mid``, with two
 dummies, is written as follows.
@@ -233,7 +232,9 @@ The resistor's 0.5 um is the shortest body that the kit's Magic device generator
 this resistor (``lmin`` in ``libs.tech/magic/sky130A.tcl``). The model itself takes any
 length, and the array draws units from 0.51 um (see "Resistor arrays"). The capacitor model's first terminal is the capm top plate, reached on met4, and
 its second is the met3 bottom plate. Magic extracts the device in that order and Netgen
-does not swap the two, so the order matters for LVS. A mirror or capacitor group may not be
+does not swap the two, so the order matters for LVS. A MiM array may hold at most one group
+with an odd unit count, and ``dummies`` must equal its ring plus the spare inner cells (see
+"MiM arrays"). A mirror or capacitor group may not be
 named ``dummy``, because its instances would take the dummies' names, and no node between
 resistor units may share its name with a port.
 
@@ -949,9 +950,10 @@ n+ ring.
 
 In ``signoff extract signoff/iamp.toml iamp_inquad iamp_shiftquad`` the quads hold about
 149 fF from each ``xs`` to ``vdd`` and 45 fF from each ``l`` to ``vdd``, mostly the junctions of the
-pockets to the deep n-well. ``sizing/iamp.py --pockets`` adds them to its loop benches. The
-datasheet, "iamp: current-conveyor instrumentation amplifier", gives the margins under
-"Loop with the extracted pockets".
+pockets to the deep n-well. ``sizing/iamp.py --pockets`` adds them, with the extracted
+plate capacitances of the four MiM arrays, to its loop benches. The datasheet, "iamp:
+current-conveyor instrumentation amplifier", gives the margins under "Loop with the
+extracted capacitances".
 
 Open points
 ~~~~~~~~~~~
@@ -1309,10 +1311,189 @@ Open points
   diffusion.
 * The sense switch's n-well and deep n-well are on ``a``, which is ``xs`` in the amplifier.
   The deep n-well's junction to the substrate therefore loads ``xs``, three pockets a side,
-  on top of the pocket capacitance of iamp_inquad. The pocket run of the sizing code
-  (``sizing/iamp.py --pockets``) does not include it.
+  on top of the pocket capacitance of iamp_inquad. The sizing code's run with the extracted
+  capacitances (``sizing/iamp.py --pockets``) does not include it.
 * A device wider than 14 um that no equal split on the grid divides (14.005 um, say) is
   drawn as one finger.
+
+MiM arrays
+----------
+
+A MiM array holds identical ``cap_mim_m3_1`` units, one instance each, in a grid whose
+inner cells are point-symmetric about the centre, inside one ring of dummy units and a p+
+substrate ring. Each group's units are dealt out in pairs of cells mirrored about the
+centre, so every group's centroid is the grid's centre. A group with an odd count takes the
+centre cell, and so at most one group may be odd.
+
+Example: iamp_tee_a
+~~~~~~~~~~~~~~~~~~~
+
+iamp_tee_a holds the two T-network capacitors of side a, 8 units of 20 x 20 um each, with
+both bottom plates on the network's middle node.
+
+.. code-block:: toml
+
+   [[mim]]
+   name = "iamp_tee_a"
+   unit_w = 20.0
+   unit_l = 20.0
+   dummies = 20
+   dummy_net = "vss"
+   groups = [
+     { name = "cqa", units = 8, top = "qa", bottom = "teea" },
+     { name = "cpa", units = 8, top = "tpa", bottom = "teea" },
+   ]
+
+The 16 units fit a 4 x 4 inner grid, and the ring around it takes the 20 dummies. Rows
+from north to south, with A for cqa, B for cpa and D for a dummy::
+
+   DDDDDD
+   DABABD
+   DABABD
+   DBABAD
+   DBABAD
+   DDDDDD
+
+The grid is the smallest that holds the units with their ring, then the squarest, then the
+wider of two shapes. With an odd group both counts are odd, so that a centre cell exists.
+Inner cells that no group fills become dummies. The first pairs dealt are the spare ones,
+so they sit in the south-west and north-east inner corners. ``dummies`` must equal the
+ring plus the spare cells, and the build says which count it expects otherwise.
+
+Every unit, dummy or not, is the same drawing: the capm, its met3 bottom plate 0.14 um
+larger on every side with an ear reaching west, and a column of via3 on the capm under the
+met4 track of its own top net. The units stand on a pitch of 24.68 um across and 21.48 um
+up, which leaves 1.2 um between bottom plates (capm.2b) and a channel west of each column.
+
+The nets of iamp_tee_a are wired as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - plates
+     - wiring
+     - pin
+   * - qa, tpa
+     - top of cqa, of cpa
+     - a met4 track over every column with a unit of the net, and a met3 trunk north
+     - met4, north edge
+   * - teea
+     - bottom of both groups
+     - a met4 jumper from each plate's ear west to a met3 track in the channel, and a met4
+       trunk south
+     - met3, south edge
+   * - vss
+     - both plates of the dummies
+     - as a top net and as a bottom net, the two trunks joined by a bypass east of the
+       array (met3, then met4)
+     - met4, north edge, and met2 on the substrate ring, south edge
+
+A top net's pin rises on met4 from its trunk through a channel, and a net with bottom
+plates only drops on met3 from its trunk under a column. Every track, trunk and riser is
+0.8 um wide, room for two via3 cuts, and stands at the 0.4 um spacing of wide metal. The
+cell is 151.81 x 138.53 um in the LEF that ``hiltile build design/iamp`` writes, and its
+subcircuit lists ``xcqa_0`` to ``xcqa_7``, ``xcpa_0`` to ``xcpa_7`` and ``xdummy_0`` to
+``xdummy_19``, top plate first.
+
+The substrate ring is on met1 and met2 and the dummies' plates on met3 and met4, and inside
+the cell the two meet nowhere. The level above joins them. signoff therefore takes every
+MiM array with ``joined = ["vss"]``, so that LVS reads the two vss pins as one net.
+
+The MiM unit and its rules
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One 20 x 20 um unit reads 812.045 fF in an ngspice op at tt. That equals the kit model's
+2 fF/um2 over (20 + 0.15)^2 um2, and ``sizing/block.py`` counts the units with the same
+model. The array draws from these rule values, each held in ``tech`` and checked against the
+wire and plate constants when the library compiles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value (um)
+     - what it sets
+   * - capm.1
+     - 1.0
+     - the smallest unit side
+   * - capm.2a
+     - 0.84
+     - capm to capm
+   * - capm.2b
+     - 1.2
+     - bottom plate to bottom plate, the gap between rows
+   * - capm.3
+     - 0.14
+     - met3 around the capm
+   * - capm.4
+     - 0.14
+     - capm around a via3 on the top plate
+   * - capm.5
+     - 0.14
+     - via3 on met3 to a capm, at the plate's ear
+   * - capm.11
+     - 1.34
+     - capm to unrelated met3, Magic's value (the KLayout deck asks 0.5)
+   * - via3.1, via3.2
+     - 0.2, 0.2
+     - cut size and spacing
+   * - via3.4, via3.5
+     - 0.06, 0.09
+     - met3 around a via3, on all sides and on two adjacent sides
+   * - m3.1, m4.1
+     - 0.3
+     - the narrowest wire
+   * - m3.3d, m4.5ab
+     - 0.4
+     - spacing beside metal over 3 um wide
+
+A unit side under 1 um or off the 5 nm grid, more than one odd group, a dummy count unlike
+the grid's, or more top nets than the 0.8 um tracks that fit over one column are refused,
+and the build says why.
+
+The amplifier's arrays
+~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier's compensation capacitors are four arrays of 20 x 20 um units, one per
+function. All four pass drc, lvs, pex and lef in ``signoff run signoff/iamp.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - groups
+     - dummies
+     - size in the LEF (um)
+   * - iamp_tee_a, iamp_tee_b
+     - cq 8 (q to tee), cp 8 (tp to tee)
+     - 20
+     - 151.81 x 138.53
+   * - iamp_gcap
+     - cga 6 (gda to vss), cgb 6 (gdb to vss)
+     - 18
+     - 144.61 x 115.85
+   * - iamp_cmcap
+     - ccm 6 (vcmfb to cm)
+     - 14
+     - 127.13 x 94.37
+
+``checks/centroid.py`` judges every MiM array. It groups the units by the net of their top
+plate, traced through via3 over the capm and down the metal stack to the top cell's labels,
+and every two groups must share one centroid within 5 nm. The guard-ring check skips the
+MiM arrays, which hold no MOS or resistor body. ``make variants`` builds four more arrays in
+``tests/cases/mim`` (see "Tests and checks").
+
+Open points
+~~~~~~~~~~~
+
+* The wiring is not the same for every group. Each bottom plate reaches its track through a
+  jumper to the west, and a net with plates of both kinds takes a bypass east of the array,
+  so the groups see different lengths and neighbours.
+* The met4 tracks of other top nets cross the units of a column, over their capm.
+* Spare inner dummies sit in two opposite corners of the inner grid, not spread evenly.
+* The substrate ring and the vss plates are joined only at the level above.
+* Units that are not square have not been drawn or checked.
 
 Layout checks
 -------------
@@ -1381,8 +1562,10 @@ pocket without its p+ ring, because its diffusion then sits in the n+ ring. For
     iamp_inquad: ring 6 holds 1 nfet diffusion
     iamp_inquad: guard ring pass, 6 closed rings, 4 bodies
 
-``make checks`` runs the guard-ring check on every cell in ``build/gds`` and the centroid
-check on all of them but the four resistor arrays, which hold no MOS devices. ``make`` runs
+``make checks`` runs the guard-ring check on every cell in ``build/gds`` but the four MiM
+arrays, and the centroid check on all of them but the four resistor arrays, which hold no
+MOS devices. For a MiM array the centroid check compares the units grouped by top plate
+(see "MiM arrays"). ``make`` runs
 both before the sign-off, and ``make variants`` runs them on the variant cells too.
 
 Two faults in ``tests/faults`` are planted by the sign-off run against these checks, each
@@ -1415,9 +1598,10 @@ patterns), the model-bin probe, the layout checks on the built cells and on thei
 cases, ``make check-balance`` with the balance check's own tests, and ``make variants``.
 The variants are fifteen more cells in ``tests/cases/variants``, eleven pairs and four
 mirrors, four quads in ``tests/cases/pocket``, eight resistor arrays in
-``tests/cases/resarray`` and fifteen switches and inverters in ``tests/cases/switches``.
-Each folder is built, checked for guard rings and, except the resistor arrays, for
-centroids, and run through signoff's drc, lvs and lef checks.
+``tests/cases/resarray``, fifteen switches and inverters in ``tests/cases/switches`` and
+four MiM arrays in ``tests/cases/mim``. Each folder is built, checked for guard rings
+(except the MiM arrays) and for centroids (except the resistor arrays), and run through
+signoff's drc, lvs and lef checks.
 
 .. list-table::
    :header-rows: 1
@@ -1509,6 +1693,25 @@ The switches and inverters all pass drc, lvs and lef in
    * - ``s_inv_max``
      - an nfet of 20 and a pfet of 40 / 2.005 um
 
+The MiM arrays all pass drc, lvs and lef in
+``signoff run tests/cases/mim/mim.toml --only drc,lvs,lef``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - what it covers
+   * - ``m_unit``
+     - one 20 x 20 um unit in its ring of dummies, the cell of the unit's extracted plate
+       capacitance
+   * - ``m_pair``
+     - a 1 : 1 pair of 10 x 10 um units, two each
+   * - ``m_binary``
+     - 2 : 4 : 8 units of 6 x 6 um on a common bottom plate
+   * - ``m_comp8``
+     - the amplifier's compensation capacitors as one array, with eight units to each
+       T-network capacitor
+
 Three of the largest cases have gate lengths of an odd number of 5 nm steps (1.155, 0.155
 and 2.005 um), so their gate heads move half a step (see "The finger strip").
 
@@ -1520,7 +1723,8 @@ of the wrong kind either way round, or missing implant, li1, met1, licons or mco
 side, a 2 um and a 2.01 um stretch without licons, a pair in a pocket (pass) and the same
 pocket inside a substrate ring (pass), a pocket without its n-well ring, with that ring
 open by 0.3 um, or without its p+ ring (all three miss), and missing, empty, garbled and
-truncated files. ``tests/scripts/checks.py`` runs them, and a case that does not behave as
+truncated files. MiM cases on a 6 um grid check the grouping by top plate and a 5 nm
+(pass) and 6 nm (miss) offset of one group in x and y. ``tests/scripts/checks.py`` runs them, and a case that does not behave as
 expected fails the run unless ``tests/cases/checks/misses`` lists it.
 
 ``make`` builds the amplifier's cells, runs both layout checks on them and runs
