@@ -5,7 +5,7 @@ DESIGN := design/iamp
 # a Python with KLayout's module, for the layout checks
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all build checks check-centroid check-guardring check-balance test tables sizing variants signoff views clean
+.PHONY: all build cells checks check-centroid check-guardring check-balance test tables sizing variants signoff views clean bench
 
 all: signoff
 
@@ -15,23 +15,30 @@ $(HILTILE): Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Carg
 build: $(HILTILE)
 	$(HILTILE) build $(DESIGN) --out build
 
+# the cells alone, without the block, for the faults that plant a bug in one generator
+cells: $(HILTILE)
+	$(HILTILE) build $(DESIGN) --out build --cells
+
 # own layout checks on every built cell
 checks: check-centroid check-guardring
 
+# the primitive checks read each cell alone; the tiled block holds them all as subcells
+BLOCK_GDS := build/gds/iamp.gds
+
 # resistor arrays hold no MOS devices, so the centroid check reads every other cell
 RESISTOR_CELLS := iamp_r1 iamp_r2 iamp_vcm iamp_rloop
-check-centroid: build
-	$(PYTHON) checks/centroid.py $(filter-out $(RESISTOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
+check-centroid: cells
+	$(PYTHON) checks/centroid.py $(filter-out $(RESISTOR_CELLS:%=build/gds/%.gds) $(BLOCK_GDS),$(wildcard build/gds/*.gds))
 
 # the MiM arrays hold no MOS or resistor body to guard
 CAPACITOR_CELLS := iamp_tee_a iamp_tee_b iamp_gcap iamp_cmcap
-check-guardring: build
-	$(PYTHON) checks/guardring.py $(filter-out $(CAPACITOR_CELLS:%=build/gds/%.gds),$(wildcard build/gds/*.gds))
+check-guardring: cells
+	$(PYTHON) checks/guardring.py $(filter-out $(CAPACITOR_CELLS:%=build/gds/%.gds) $(BLOCK_GDS),$(wildcard build/gds/*.gds))
 
 # wiring balance of the matched cells from their extracted netlists; a miss fails unless
 # signoff/pending lists it as checks:balance:CELL
 BALANCED := iamp_cmfbpair iamp_cmfbload iamp_m5pair iamp_m3pair iamp_nmirror iamp_cascode iamp_pmirror iamp_nbias iamp_pbias \
-	iamp_inquad iamp_shiftquad
+	iamp_inquad iamp_shiftquad iamp
 check-balance: build
 	signoff extract signoff/iamp.toml $(BALANCED)
 	python3 checks/balance.py --pending signoff/pending $(BALANCED:%=build/extracted/%.spice)
@@ -43,6 +50,7 @@ test: variants checks check-balance tables
 	python3 tests/scripts/test_sizing.py
 	python3 tests/scripts/test_benches.py
 	python3 tests/scripts/test_balance.py
+	bash tests/scripts/test_build_time.sh
 	bash tests/scripts/m1_vgs.sh
 	bash tests/scripts/mos_bins.sh
 	sizing/mos_bins.sh build/mos_bins
@@ -96,3 +104,7 @@ views: build
 
 clean:
 	rm -rf build target
+
+# time of the whole block's build against the kit's Magic generator drawing one nfet
+bench: $(HILTILE)
+	benches/build_time.sh $(HILTILE)

@@ -245,9 +245,10 @@ def check_cell(path, counterparts, config):
     if cell not in counterparts:
         raise CheckError(f"{path}: cell {cell} has no entry in {config}")
     pairs = counterparts[cell]
-    missing = sorted({net for pair in pairs for net in pair} - set(netlist.ports))
+    # a block's counterparts are mostly inner nets, so any net of the netlist will do
+    missing = sorted({net for pair in pairs for net in pair} - netlist.nets)
     if missing:
-        raise CheckError(f"{path}: {config} pairs {', '.join(missing)}, not {'ports' if len(missing) > 1 else 'a port'} of cell {cell}")
+        raise CheckError(f"{path}: {config} pairs {', '.join(missing)}, not {'nets' if len(missing) > 1 else 'a net'} of cell {cell}")
     found = comparisons(netlist, pairs)
     if not found:
         raise CheckError(f"{path}: cell {cell}: the swap maps every net pair to itself, so there is nothing to compare")

@@ -145,8 +145,13 @@ class CannotCheck(unittest.TestCase):
         self.assertCannot("continuation line with no line before it", case("stray_continuation.spice"))
         self.assertCannot("no capacitors", case("no_capacitors.spice"))
 
-    def test_a_counterpart_that_is_no_port_fails(self):
-        self.assertCannot("pairs gb, not a port of cell pair", case("not_a_port.spice"))
+    def test_an_inner_counterpart_is_read(self):
+        status, text = run(case("not_a_port.spice"))
+        self.assertEqual(status, 0, text)
+        self.assertIn("pair: balance pass", text)
+
+    def test_a_counterpart_that_is_no_net_fails(self):
+        self.assertCannot("pairs gb, not a net of cell pair", case("not_a_net.spice"))
 
     def test_a_cell_without_an_entry_fails(self):
         self.assertCannot("cell other has no entry", case("no_entry.spice"))
@@ -198,15 +203,23 @@ class OpenList(unittest.TestCase):
 
 
 class CommittedConfig(unittest.TestCase):
-    def test_every_pair_names_ports_of_the_cells_schematic(self):
+    def test_every_pair_names_nets_of_the_cells_schematic(self):
         counterparts = balance.read_config(balance.CONFIG)
         self.assertTrue(counterparts)
         for cell, pairs in counterparts.items():
-            with open(os.path.join(ROOT, "views", "spice", f"{cell}.spice")) as source:
-                header = next(line.split() for line in source if line.lower().startswith(".subckt"))
+            # a primitive's counterparts are its ports; the block's are nets of its top level
+            path = os.path.join(ROOT, "views", "spice", f"{cell}.spice")
+            if cell == "iamp":
+                path = os.path.join(ROOT, "design", "iamp", "iamp.spice")
+            with open(path) as source:
+                lines = [line.split() for line in source if not line.startswith("*")]
+            header = next(words for words in lines if words and words[0].lower() == ".subckt")
             self.assertEqual(header[1], cell)
+            nets = set(header[2:])
+            if cell == "iamp":
+                nets |= {word for words in lines if words and words[0].lower().startswith("x") for word in words[1:-1]}
             for pair in pairs:
-                self.assertLessEqual(set(pair), set(header[2:]), f"{cell}: {pair}")
+                self.assertLessEqual(set(pair), nets, f"{cell}: {pair}")
 
     def test_the_config_is_plain_toml(self):
         with open(balance.CONFIG, "rb") as source:

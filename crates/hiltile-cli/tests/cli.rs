@@ -48,12 +48,17 @@ fn run(design: &str, out: &Path) -> (bool, String, String) {
 }
 
 fn refused(case: &str, expected: &str) {
+    refused_in(case, "prims.toml", expected);
+}
+
+/// A case refused with an error in `file` of its folder, and nothing written.
+fn refused_in(case: &str, file: &str, expected: &str) {
     let design = format!("tests/cases/cli/{case}");
     let out = used_folder(case);
     let before = snapshot(&out);
     let (ok, _, stderr) = run(&design, &out);
     assert!(!ok, "{case}: the build passed");
-    let wanted = format!("{design}/prims.toml{expected}");
+    let wanted = format!("{design}/{file}{expected}");
     assert!(stderr.contains(&wanted), "{case}: wanted '{wanted}' in:\n{stderr}");
     assert_eq!(snapshot(&out), before, "{case}: the output folder changed");
     fs::remove_dir_all(&out).unwrap();
@@ -312,4 +317,69 @@ fn bad_arguments() {
         assert!(!output.status.success(), "{args:?} passed");
     }
     assert!(!out.exists());
+}
+
+#[test]
+fn block_places_routes_and_mirrors() {
+    let (out, stdout) = built_saying("tests/cases/cli/block_good", "block");
+    assert!(out.join("gds/blk.gds").is_file());
+    let lef = fs::read_to_string(out.join("lef/blk.lef")).unwrap();
+    for port in ["in", "ina", "inb", "outa", "outb", "vdd", "vss"] {
+        assert!(lef.contains(&format!("PIN {port} ")), "no pin {port} in the block's LEF");
+    }
+
+    // the cells are subcells, the b switch a flipped one
+    let library = gds21::GdsLibrary::load(out.join("gds/blk.gds")).unwrap();
+    let top = library.structs.iter().find(|s| s.name == "blk").unwrap();
+    let refs: Vec<(String, bool)> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            gds21::GdsElement::GdsStructRef(r) => Some((r.name.clone(), r.strans.as_ref().is_some_and(|t| t.reflected))),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(refs.len(), 4);
+    assert!(refs.contains(&("sw".to_string(), true)));
+
+    // a mirrored pair has equal wire length and vias
+    let figures = |net: &str| -> String {
+        let line = stdout.lines().find(|l| l.trim_start().starts_with(&format!("net {net}:"))).unwrap();
+        line.split_once(':').unwrap().1.to_string()
+    };
+    assert_eq!(figures("outa"), figures("outb"));
+    assert_eq!(figures("ina"), figures("inb"));
+    fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn block_faults_name_file_line_and_key() {
+    refused_in("block_unknown_instance", "floorplan.toml", ":9: key 'row[0].cells[1].instance': no instance 'xinv3' in blk");
+    refused_in("block_unplaced", "blk.spice", ":4: key 'xinv2': instance is not placed in the floorplan");
+    refused_in("block_pin_count", "blk.spice", ":5: key 'xswa': 5 nodes for the 4 pins of sw (a b on vss)");
+    refused_in("block_one_pin_net", "blk.spice", ":4: key 'sel2': net has one pin");
+    refused_in("block_not_mirrored", "floorplan.toml", ":3: key 'mirrored': nets 'ina' and 'outb' cannot be routed as mirror images");
+    refused_in("block_port_missing", "blk.spice", ":2: key 'outb': port of blk with no [[port]] entry");
+}
+
+#[test]
+fn blocked_pin_is_named() {
+    refused_in("block_blocked_pin", "blk.spice", ":3: key 'xinv1': pin in: has no free track within 8 rows outside xinv1");
+}
+
+#[test]
+fn cells_alone_leave_the_block_out() {
+    let out = std::env::temp_dir().join(format!("hiltile-cli-{}-cells", std::process::id()));
+    let _ = fs::remove_dir_all(&out);
+    let output = Command::new(env!("CARGO_BIN_EXE_hiltile"))
+        .current_dir(root())
+        .args(["build", "tests/cases/cli/block_good", "--out"])
+        .arg(&out)
+        .arg("--cells")
+        .output()
+        .unwrap();
+    assert!(output.status.success());
+    assert!(out.join("gds/sw.gds").is_file());
+    assert!(!out.join("gds/blk.gds").exists());
+    fs::remove_dir_all(&out).unwrap();
 }

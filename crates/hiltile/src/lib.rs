@@ -9,3 +9,4 @@ pub mod geom;
 pub mod netlist;
 pub mod prim;
 pub mod tech;
+pub mod tile;

@@ -1,4 +1,4 @@
-* Test input for checks/balance.py: gb, named in balance.toml, is an inner node and no port
+* Test input for checks/balance.py: gb, named in balance.toml, is an inner node and no port, which the check reads
 .subckt pair da db ga tail vss
 X0 da ga tail vss sky130_fd_pr__nfet_01v8 w=5 l=1
 X1 db gb tail vss sky130_fd_pr__nfet_01v8 w=5 l=1

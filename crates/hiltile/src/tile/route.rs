@@ -1,0 +1,647 @@
+//! Grid router: met2 and met4 vertical, met3 horizontal, A* for each net.
+
+use std::cmp::Reverse;
+use std::collections::{BinaryHeap, HashSet};
+
+use crate::geom::{Nm, Rect};
+use crate::tech::Layer;
+
+/// Column pitch: every met2 track, and met4 on every second one.
+pub const PITCH_X: Nm = 460;
+/// Row pitch of the met3 tracks.
+pub const PITCH_Y: Nm = 680;
+
+pub const MET2: usize = 0;
+pub const MET3: usize = 1;
+pub const MET4: usize = 2;
+const LAYERS: usize = 3;
+
+// drawn widths and via pads
+const M2_WIRE: Nm = 260;
+const M3_WIRE: Nm = 330;
+const M4_WIRE: Nm = 300;
+const VIA2: Nm = 200;
+const M2_PAD: (Nm, Nm) = (280, 370); // via2.4 and via2.4a along the track
+const M3_PAD_VIA2: Nm = 330; // via2.5
+const M3_PAD_VIA3: (Nm, Nm) = (380, 330); // via3.5 along the track, via3.4 across
+const M4_PAD: Nm = 330; // m4.3
+const VIA3: Nm = 200;
+
+/// Half size of the box that a node's wire or pad can reach, with half a pitch along
+/// the track so that a wire between two free nodes is clear as well.
+fn reach(layer: usize) -> (Nm, Nm) {
+    match layer {
+        MET2 => (M2_PAD.0 / 2, PITCH_Y / 2),
+        MET3 => (PITCH_X / 2, M3_WIRE / 2),
+        _ => (M4_PAD / 2, PITCH_Y / 2),
+    }
+}
+
+pub fn layer_of(index: usize) -> Layer {
+    match index {
+        MET2 => Layer::Met2,
+        MET3 => Layer::Met3,
+        _ => Layer::Met4,
+    }
+}
+
+const FREE: i32 = -1;
+const BLOCKED: i32 = -2;
+
+// path costs per step and per via
+const COST_M2: u32 = 1360;
+const COST_M3: u32 = 460;
+const COST_M4: u32 = 680;
+const COST_VIA2: u32 = 1500;
+const COST_VIA3: u32 = 1500;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Node {
+    pub layer: usize,
+    pub col: usize,
+    pub row: usize,
+}
+
+impl Node {
+    pub fn new(layer: usize, col: usize, row: usize) -> Node {
+        Node { layer, col, row }
+    }
+}
+
+/// A net to route: each terminal is a set of nodes, any one of which reaches it.
+#[derive(Clone, Debug)]
+pub struct NetSpec {
+    pub name: String,
+    pub terminals: Vec<Vec<Node>>,
+}
+
+/// The wiring of one routed net.
+#[derive(Clone, Debug, Default)]
+pub struct Wiring {
+    pub nodes: Vec<Node>,
+    /// Pairs of neighbouring nodes on one layer, or one above the other (a via).
+    pub edges: Vec<(Node, Node)>,
+}
+
+impl Wiring {
+    pub fn length(&self) -> Nm {
+        self.edges
+            .iter()
+            .filter(|(a, b)| a.layer == b.layer)
+            .map(|(a, _)| if a.layer == MET3 { PITCH_X } else { PITCH_Y })
+            .sum()
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Grid {
+    pub cols: usize,
+    pub rows: usize,
+    owner: Vec<i32>,
+    stamp: Vec<u32>,
+    cost: Vec<u32>,
+    back: Vec<u32>,
+    generation: u32,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum RouteError {
+    Unrouted { net: String, terminal: usize },
+    NotMirrored { net: String, counterpart: String },
+}
+
+impl std::fmt::Display for RouteError {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        match self {
+            RouteError::Unrouted { net, terminal } => {
+                write!(f, "net '{net}' is unrouted: no path reaches its terminal {terminal} from the rest")
+            }
+            RouteError::NotMirrored { net, counterpart } => {
+                write!(f, "nets '{net}' and '{counterpart}' cannot be routed as mirror images: their pins are not")
+            }
+        }
+    }
+}
+
+const NONE: u32 = u32::MAX;
+
+impl Grid {
+    pub fn new(cols: usize, rows: usize) -> Grid {
+        let size = LAYERS * cols * rows * 2;
+        let mut grid = Grid {
+            cols,
+            rows,
+            owner: vec![FREE; LAYERS * cols * rows],
+            stamp: vec![0; size],
+            cost: vec![0; size],
+            back: vec![NONE; size],
+            generation: 0,
+        };
+        // the outer ring of nodes stays empty, for the block's edge
+        for layer in 0..LAYERS {
+            for col in 0..cols {
+                for row in 0..rows {
+                    let odd_met4 = layer == MET4 && col % 2 == 1;
+                    if col == 0 || row == 0 || col + 1 == cols || row + 1 == rows || odd_met4 {
+                        let at = grid.index(Node::new(layer, col, row));
+                        grid.owner[at] = BLOCKED;
+                    }
+                }
+            }
+        }
+        grid
+    }
+
+    pub fn x(col: usize) -> Nm {
+        col as Nm * PITCH_X
+    }
+
+    pub fn y(row: usize) -> Nm {
+        row as Nm * PITCH_Y
+    }
+
+    fn index(&self, node: Node) -> usize {
+        (node.layer * self.cols + node.col) * self.rows + node.row
+    }
+
+    fn node(&self, index: usize) -> Node {
+        let row = index % self.rows;
+        let rest = index / self.rows;
+        Node::new(rest / self.cols, rest % self.cols, row)
+    }
+
+    pub fn owner(&self, node: Node) -> Option<usize> {
+        let value = self.owner[self.index(node)];
+        (value >= 0).then_some(value as usize)
+    }
+
+    pub fn is_blocked(&self, node: Node) -> bool {
+        self.owner[self.index(node)] == BLOCKED
+    }
+
+    /// Blocks every node whose reach comes within `space` of `rect` on `layer`.
+    pub fn block(&mut self, layer: usize, rect: &Rect, space: Nm) {
+        let (hx, hy) = reach(layer);
+        let x0 = rect.x0 - space - hx;
+        let x1 = rect.x1 + space + hx;
+        let y0 = rect.y0 - space - hy;
+        let y1 = rect.y1 + space + hy;
+        let col0 = (x0.div_euclid(PITCH_X) + 1).max(0) as usize;
+        let col1 = ((x1 - 1).div_euclid(PITCH_X)).min(self.cols as Nm - 1);
+        let row0 = (y0.div_euclid(PITCH_Y) + 1).max(0) as usize;
+        let row1 = ((y1 - 1).div_euclid(PITCH_Y)).min(self.rows as Nm - 1);
+        if col1 < 0 || row1 < 0 {
+            return;
+        }
+        for col in col0..=col1 as usize {
+            for row in row0..=row1 as usize {
+                let at = self.index(Node::new(layer, col, row));
+                self.owner[at] = BLOCKED;
+            }
+        }
+    }
+
+    /// Nodes of `layer` whose reach comes within `space` of `rect`.
+    pub fn nodes_near(&self, layer: usize, rect: &Rect, space: Nm) -> Vec<Node> {
+        let (hx, hy) = reach(layer);
+        let col0 = ((rect.x0 - space - hx).div_euclid(PITCH_X) + 1).max(0) as usize;
+        let col1 = ((rect.x1 + space + hx - 1).div_euclid(PITCH_X)).min(self.cols as Nm - 1);
+        let row0 = ((rect.y0 - space - hy).div_euclid(PITCH_Y) + 1).max(0) as usize;
+        let row1 = ((rect.y1 + space + hy - 1).div_euclid(PITCH_Y)).min(self.rows as Nm - 1);
+        let mut nodes = Vec::new();
+        if col1 < 0 || row1 < 0 {
+            return nodes;
+        }
+        for col in col0..=col1 as usize {
+            for row in row0..=row1 as usize {
+                nodes.push(Node::new(layer, col, row));
+            }
+        }
+        nodes
+    }
+
+    /// Renames the owners after the nets are put in a new order: net `order[k]` becomes `k`.
+    pub fn renumber(&mut self, order: &[usize]) {
+        let mut new_id = vec![0i32; order.len()];
+        for (k, &old) in order.iter().enumerate() {
+            new_id[old] = k as i32;
+        }
+        for owner in self.owner.iter_mut() {
+            if *owner >= 0 {
+                *owner = new_id[*owner as usize];
+            }
+        }
+    }
+
+    /// Gives a node to a net, such as a terminal's node, whatever blocked it.
+    pub fn reserve(&mut self, node: Node, net: usize) {
+        let at = self.index(node);
+        self.owner[at] = net as i32;
+    }
+
+    pub fn release(&mut self, node: Node) {
+        let at = self.index(node);
+        self.owner[at] = FREE;
+    }
+
+    /// The node's image about the column `axis`.
+    pub fn mirror(&self, node: Node, axis: usize) -> Option<Node> {
+        let col = (2 * axis).checked_sub(node.col)?;
+        (col < self.cols).then_some(Node::new(node.layer, col, node.row))
+    }
+
+    /// Whether `net` may put wire on `node`: the node is free or its own, and on met3 no
+    /// other net holds a neighbour on the same row, whose pad would come too close.
+    fn usable(&self, node: Node, net: usize) -> bool {
+        let owner = self.owner[self.index(node)];
+        if owner != FREE && owner != net as i32 {
+            return false;
+        }
+        if node.layer == MET3 {
+            for col in [node.col.wrapping_sub(1), node.col + 1] {
+                if col < self.cols {
+                    let other = self.owner[self.index(Node::new(MET3, col, node.row))];
+                    if other >= 0 && other != net as i32 {
+                        return false;
+                    }
+                }
+            }
+        }
+        true
+    }
+
+    fn neighbours(&self, node: Node) -> Vec<(Node, u32, bool)> {
+        let mut list = Vec::with_capacity(4);
+        match node.layer {
+            MET3 => {
+                if node.col > 0 {
+                    list.push((Node::new(MET3, node.col - 1, node.row), COST_M3, false));
+                }
+                if node.col + 1 < self.cols {
+                    list.push((Node::new(MET3, node.col + 1, node.row), COST_M3, false));
+                }
+                list.push((Node::new(MET2, node.col, node.row), COST_VIA2, true));
+                if node.col % 2 == 0 {
+                    list.push((Node::new(MET4, node.col, node.row), COST_VIA3, true));
+                }
+            }
+            layer => {
+                let step = if layer == MET2 { COST_M2 } else { COST_M4 };
+                if node.row > 0 {
+                    list.push((Node::new(layer, node.col, node.row - 1), step, false));
+                }
+                if node.row + 1 < self.rows {
+                    list.push((Node::new(layer, node.col, node.row + 1), step, false));
+                }
+                list.push((Node::new(MET3, node.col, node.row), if layer == MET2 { COST_VIA2 } else { COST_VIA3 }, true));
+            }
+        }
+        list
+    }
+
+    /// Routes each net in order; a pair in `mirrored` is routed as the image of its first
+    /// net about column `axis`, at the first net's turn.
+    pub fn route(&mut self, nets: &[NetSpec], mirrored: &[(usize, usize)], axis: usize) -> Result<Vec<Wiring>, RouteError> {
+        let mut wirings = vec![Wiring::default(); nets.len()];
+        let mut done = vec![false; nets.len()];
+        for (net, spec) in nets.iter().enumerate() {
+            for terminal in &spec.terminals {
+                for &node in terminal {
+                    self.reserve(node, net);
+                }
+            }
+        }
+
+        for net in 0..nets.len() {
+            if done[net] {
+                continue;
+            }
+            let partner = mirrored.iter().find_map(|&(a, b)| if a == net { Some(b) } else { None });
+            if let Some(other) = partner {
+                if !self.terminals_mirror(&nets[net], &nets[other], axis) {
+                    return Err(RouteError::NotMirrored { net: nets[net].name.clone(), counterpart: nets[other].name.clone() });
+                }
+            }
+            let wiring = self.route_net(net, &nets[net], partner.map(|other| (other, axis)))?;
+            if let Some(other) = partner {
+                let image = self.image(&wiring, axis);
+                self.commit(other, &image);
+                wirings[other] = image;
+                done[other] = true;
+            }
+            self.commit(net, &wiring);
+            wirings[net] = wiring;
+            done[net] = true;
+        }
+        Ok(wirings)
+    }
+
+    pub fn terminals_mirror(&self, a: &NetSpec, b: &NetSpec, axis: usize) -> bool {
+        let image: Vec<Vec<Node>> = a
+            .terminals
+            .iter()
+            .map(|t| {
+                let mut nodes: Vec<Node> = t.iter().filter_map(|&n| self.mirror(n, axis)).collect();
+                nodes.sort();
+                nodes
+            })
+            .collect();
+        let mut theirs: Vec<Vec<Node>> = b
+            .terminals
+            .iter()
+            .map(|t| {
+                let mut nodes = t.clone();
+                nodes.sort();
+                nodes
+            })
+            .collect();
+        let mut ours = image;
+        ours.sort();
+        theirs.sort();
+        ours == theirs
+    }
+
+    fn image(&self, wiring: &Wiring, axis: usize) -> Wiring {
+        let flip = |n: Node| self.mirror(n, axis).expect("checked during the search");
+        Wiring {
+            nodes: wiring.nodes.iter().map(|&n| flip(n)).collect(),
+            edges: wiring.edges.iter().map(|&(a, b)| (flip(a), flip(b))).collect(),
+        }
+    }
+
+    fn commit(&mut self, net: usize, wiring: &Wiring) {
+        for &node in &wiring.nodes {
+            self.reserve(node, net);
+        }
+    }
+
+    /// A tree over the net's terminals: each search runs from the tree so far to the
+    /// nearest terminal not yet reached.
+    fn route_net(&mut self, net: usize, spec: &NetSpec, partner: Option<(usize, usize)>) -> Result<Wiring, RouteError> {
+        let mut wiring = Wiring::default();
+        if spec.terminals.is_empty() {
+            return Ok(wiring);
+        }
+        let mut reached = vec![false; spec.terminals.len()];
+        reached[0] = true;
+        // a terminal's own nodes other than the one taken stay reserved until the end
+        let first = spec.terminals[0][0];
+        wiring.nodes.push(first);
+        let mut on_tree: HashSet<Node> = HashSet::from([first]);
+        loop {
+            let left: Vec<usize> = (0..spec.terminals.len()).filter(|&t| !reached[t]).collect();
+            if left.is_empty() {
+                break;
+            }
+            // the terminal nearest the tree goes next, so that the search has a tight bound
+            let distance = |node: &Node| -> usize {
+                wiring.nodes.iter().map(|n| n.col.abs_diff(node.col) + n.row.abs_diff(node.row)).min().unwrap_or(0)
+            };
+            let next = *left
+                .iter()
+                .min_by_key(|&&t| (spec.terminals[t].iter().map(distance).min().unwrap_or(usize::MAX), t))
+                .unwrap();
+            let Some(path) = self.search(net, &wiring, spec, &[next], partner) else {
+                return Err(RouteError::Unrouted { net: spec.name.clone(), terminal: next });
+            };
+            let end = *path.last().unwrap();
+            for &t in &left {
+                if spec.terminals[t].contains(&end) {
+                    reached[t] = true;
+                }
+            }
+            for pair in path.windows(2) {
+                wiring.edges.push((pair[0], pair[1]));
+            }
+            for &node in &path {
+                if on_tree.insert(node) {
+                    wiring.nodes.push(node);
+                }
+            }
+            // the tree may already pass another terminal's node
+            for t in 0..spec.terminals.len() {
+                if !reached[t] && spec.terminals[t].iter().any(|n| on_tree.contains(n)) {
+                    reached[t] = true;
+                }
+            }
+        }
+
+        // alternatives that were not taken go back to the pool
+        for terminal in &spec.terminals {
+            for &node in terminal {
+                if !on_tree.contains(&node) {
+                    self.release(node);
+                    if let Some((_, axis)) = partner {
+                        if let Some(image) = self.mirror(node, axis) {
+                            self.release(image);
+                        }
+                    }
+                }
+            }
+        }
+        Ok(wiring)
+    }
+
+    fn state(&self, node: Node, by_via: bool) -> usize {
+        self.index(node) * 2 + by_via as usize
+    }
+
+    fn search(&mut self, net: usize, tree: &Wiring, spec: &NetSpec, left: &[usize], partner: Option<(usize, usize)>) -> Option<Vec<Node>> {
+        self.generation += 1;
+        let generation = self.generation;
+        let mut targets: Vec<Node> = Vec::new();
+        for &t in left {
+            targets.extend(spec.terminals[t].iter().copied());
+        }
+        let col0 = targets.iter().map(|n| n.col).min()?;
+        let col1 = targets.iter().map(|n| n.col).max()?;
+        let row0 = targets.iter().map(|n| n.row).min()?;
+        let row1 = targets.iter().map(|n| n.row).max()?;
+        let heuristic = |n: Node| -> u32 {
+            let dx = if n.col < col0 { col0 - n.col } else { n.col.saturating_sub(col1) };
+            let dy = if n.row < row0 { row0 - n.row } else { n.row.saturating_sub(row1) };
+            (dx as u32) * COST_M3 + (dy as u32) * COST_M4
+        };
+        let target_set: HashSet<Node> = targets.iter().copied().collect();
+        let is_target = |n: Node| target_set.contains(&n);
+
+        let mut heap: BinaryHeap<Reverse<(u32, u32, usize)>> = BinaryHeap::new();
+        let mut along: HashSet<Node> = HashSet::new();
+        for &(a, b) in &tree.edges {
+            if a.layer == b.layer {
+                along.insert(a);
+                along.insert(b);
+            }
+        }
+        let terminal_nodes: HashSet<Node> = spec.terminals.iter().flatten().copied().collect();
+        for &node in &tree.nodes {
+            // a lone pad may not take a second via, so a source that no wire runs through
+            // on its own layer starts as if it came by via
+            let by_via = !(along.contains(&node) || terminal_nodes.contains(&node));
+            let state = self.state(node, by_via);
+            self.stamp[state] = generation;
+            self.cost[state] = 0;
+            self.back[state] = NONE;
+            heap.push(Reverse((heuristic(node), u32::MAX, state)));
+        }
+
+        // on equal estimates the deeper state goes first, which keeps the search narrow
+        while let Some(Reverse((_, depth, state))) = heap.pop() {
+            let cost = u32::MAX - depth;
+            if self.stamp[state] == generation && self.cost[state] < cost {
+                continue;
+            }
+            let node = self.node(state / 2);
+            let by_via = state % 2 == 1;
+            if is_target(node) && cost > 0 {
+                return Some(self.trace(state));
+            }
+            for (next, step, via) in self.neighbours(node) {
+                if via && by_via {
+                    continue;
+                }
+                if !self.usable(next, net) {
+                    continue;
+                }
+                if let Some((other, axis)) = partner {
+                    match self.mirror(next, axis) {
+                        Some(image) if image != next && self.usable(image, other) => {}
+                        _ => continue,
+                    }
+                }
+                let next_state = self.state(next, via);
+                let next_cost = cost + step;
+                if self.stamp[next_state] != generation || next_cost < self.cost[next_state] {
+                    self.stamp[next_state] = generation;
+                    self.cost[next_state] = next_cost;
+                    self.back[next_state] = state as u32;
+                    heap.push(Reverse((next_cost + heuristic(next), u32::MAX - next_cost, next_state)));
+                }
+            }
+        }
+        None
+    }
+
+    fn trace(&self, mut state: usize) -> Vec<Node> {
+        let mut path = vec![self.node(state / 2)];
+        while self.back[state] != NONE {
+            state = self.back[state] as usize;
+            path.push(self.node(state / 2));
+        }
+        path.reverse();
+        path
+    }
+}
+
+/// The drawn shapes of a net's wiring: wires, via cuts and their pads.
+pub fn shapes(wiring: &Wiring) -> Vec<(Layer, Rect)> {
+    let mut out = Vec::new();
+    let centre = |n: Node| (Grid::x(n.col), Grid::y(n.row));
+    for &(a, b) in &wiring.edges {
+        let (xa, ya) = centre(a);
+        let (xb, yb) = centre(b);
+        if a.layer == b.layer {
+            match a.layer {
+                MET2 => out.push((Layer::Met2, Rect::new(xa - M2_WIRE / 2, ya.min(yb) - M2_PAD.1 / 2, xa + M2_WIRE / 2, ya.max(yb) + M2_PAD.1 / 2))),
+                MET3 => out.push((Layer::Met3, Rect::new(xa.min(xb) - M3_PAD_VIA3.0 / 2, ya - M3_WIRE / 2, xa.max(xb) + M3_PAD_VIA3.0 / 2, ya + M3_WIRE / 2))),
+                _ => out.push((Layer::Met4, Rect::new(xa - M4_WIRE / 2, ya.min(yb) - M4_PAD / 2, xa + M4_WIRE / 2, ya.max(yb) + M4_PAD / 2))),
+            }
+            continue;
+        }
+        let (low, _) = if a.layer < b.layer { (a, b) } else { (b, a) };
+        if low.layer == MET2 {
+            out.push((Layer::Via2, Rect::centred(xa, ya, VIA2, VIA2)));
+            out.push((Layer::Met2, Rect::centred(xa, ya, M2_PAD.0, M2_PAD.1)));
+            out.push((Layer::Met3, Rect::centred(xa, ya, M3_PAD_VIA2, M3_PAD_VIA2)));
+        } else {
+            out.push((Layer::Via3, Rect::centred(xa, ya, VIA3, VIA3)));
+            out.push((Layer::Met3, Rect::centred(xa, ya, M3_PAD_VIA3.0, M3_PAD_VIA3.1)));
+            out.push((Layer::Met4, Rect::centred(xa, ya, M4_PAD, M4_PAD)));
+        }
+    }
+
+    // two pieces of one net on neighbouring met3 nodes would leave a gap under the
+    // spacing rule, so they are bridged
+    let on_met3: Vec<Node> = wiring.nodes.iter().copied().filter(|n| n.layer == MET3).collect();
+    for &node in &on_met3 {
+        let right = Node::new(MET3, node.col + 1, node.row);
+        let drawn = |n: Node| wiring.edges.iter().any(|&(a, b)| a == n || b == n);
+        if on_met3.contains(&right) && drawn(node) && drawn(right) && !wiring.edges.iter().any(|&e| e == (node, right) || e == (right, node)) {
+            let (x, y) = centre(node);
+            out.push((Layer::Met3, Rect::new(x, y - M3_WIRE / 2, x + PITCH_X, y + M3_WIRE / 2)));
+        }
+    }
+    out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn two_pin(name: &str, a: Node, b: Node) -> NetSpec {
+        NetSpec { name: name.to_string(), terminals: vec![vec![a], vec![b]] }
+    }
+
+    #[test]
+    fn crossing_nets_take_different_layers() {
+        let mut grid = Grid::new(21, 21);
+        let across = two_pin("across", Node::new(MET3, 2, 10), Node::new(MET3, 18, 10));
+        let up = two_pin("up", Node::new(MET2, 10, 2), Node::new(MET2, 10, 18));
+        let wirings = grid.route(&[across, up], &[], 10).unwrap();
+        let layers = |w: &Wiring| -> Vec<usize> {
+            let mut l: Vec<usize> = w.nodes.iter().filter(|n| n.col == 10 && n.row == 10).map(|n| n.layer).collect();
+            l.sort();
+            l
+        };
+        let a = layers(&wirings[0]);
+        let b = layers(&wirings[1]);
+        assert!(!a.is_empty() && !b.is_empty());
+        assert!(a.iter().all(|l| !b.contains(l)), "{a:?} {b:?}");
+    }
+
+    #[test]
+    fn mirrored_pair_has_equal_length() {
+        let mut grid = Grid::new(41, 21);
+        // an obstacle on one side only, which the image must respect as well
+        grid.block(MET3, &Rect::new(Grid::x(26), Grid::y(9), Grid::x(27), Grid::y(9)), 0);
+        let a = two_pin("pa", Node::new(MET2, 12, 3), Node::new(MET2, 16, 15));
+        let b = two_pin("pb", Node::new(MET2, 28, 3), Node::new(MET2, 24, 15));
+        let wirings = grid.route(&[a, b], &[(0, 1)], 20).unwrap();
+        assert!(wirings[0].length() > 0);
+        assert_eq!(wirings[0].length(), wirings[1].length());
+        for node in &wirings[1].nodes {
+            assert!(wirings[0].nodes.contains(&grid.mirror(*node, 20).unwrap()));
+        }
+    }
+
+    #[test]
+    fn pair_whose_pins_are_not_images_is_refused() {
+        let mut grid = Grid::new(41, 21);
+        let a = two_pin("pa", Node::new(MET2, 12, 3), Node::new(MET2, 16, 15));
+        let b = two_pin("pb", Node::new(MET2, 28, 3), Node::new(MET2, 26, 15));
+        let err = grid.route(&[a, b], &[(0, 1)], 20).unwrap_err();
+        assert_eq!(err, RouteError::NotMirrored { net: "pa".into(), counterpart: "pb".into() });
+    }
+
+    #[test]
+    fn walled_in_pin_is_named() {
+        let mut grid = Grid::new(21, 21);
+        for layer in [MET2, MET3, MET4] {
+            grid.block(layer, &Rect::new(Grid::x(12), Grid::y(2), Grid::x(18), Grid::y(18)), 0);
+        }
+        let spec = two_pin("vbp", Node::new(MET2, 3, 10), Node::new(MET2, 15, 10));
+        let err = grid.route(&[spec], &[], 10).unwrap_err();
+        assert_eq!(err, RouteError::Unrouted { net: "vbp".into(), terminal: 1 });
+        assert!(err.to_string().contains("'vbp'"));
+    }
+
+    #[test]
+    fn neighbouring_met3_nodes_of_two_nets_are_kept_apart() {
+        let mut grid = Grid::new(21, 21);
+        grid.reserve(Node::new(MET3, 10, 10), 0);
+        assert!(!grid.usable(Node::new(MET3, 11, 10), 1));
+        assert!(grid.usable(Node::new(MET3, 11, 10), 0));
+        assert!(grid.usable(Node::new(MET3, 12, 10), 1));
+        assert!(grid.usable(Node::new(MET3, 11, 11), 1));
+    }
+}

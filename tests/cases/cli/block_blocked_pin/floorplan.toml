@@ -1,0 +1,52 @@
+top = "blk"
+margin = 0
+mirrored = [["ina", "inb"], ["outa", "outb"]]
+
+[[row]]
+gap = 0
+cells = [
+  { instance = "xinv1" },
+  { instance = "xinv2", space = 4 },
+]
+
+[[row]]
+gap = 0
+cells = [
+  { instance = "xswa" },
+  { instance = "xswb", orient = "MY", space = 10 },
+]
+
+[[port]]
+net = "in"
+edge = "bottom"
+track = -6
+
+[[port]]
+net = "ina"
+edge = "top"
+track = -12
+
+[[port]]
+net = "inb"
+edge = "top"
+track = 12
+
+[[port]]
+net = "outa"
+edge = "top"
+track = -4
+
+[[port]]
+net = "outb"
+edge = "top"
+track = 4
+
+[[port]]
+net = "vdd"
+edge = "bottom"
+track = -14
+
+[[port]]
+net = "vss"
+edge = "bottom"
+track = 14
