@@ -106,5 +106,6 @@ clean:
 	rm -rf build target
 
 # time of the whole block's build against the kit's Magic generator drawing one nfet
-bench: $(HILTILE)
-	benches/build_time.sh $(HILTILE)
+bench:
+	$(CARGO) build --release --locked --workspace
+	benches/build_time.sh target/release/hiltile

@@ -12,8 +12,8 @@ pair and the mirror, see "Matched sets"), the guard ring in its p+ and n+ kinds,
 quad, two nfets in isolated p-well pockets (see "The input quad"), the resistor array (see
 "Resistor arrays"), the switch and inverter (see "Switches and inverters") and the MiM
 capacitor array (see "MiM arrays"). A mirror without a pattern is written as a netlist
-only (see "Cell kinds"). The tiler and router that would join the cells into a block are
-not built yet and stand in ``signoff/pending``.
+only (see "Cell kinds"). The tiler places the cells in rows after a floorplan, and the
+router wires them into a block (see "Tiling and routing a block").
 
 Building a design
 -----------------
@@ -100,6 +100,9 @@ Library structure
      - GDS through gds21 and LEF through lef21
    * - ``design``
      - reading and checking ``prims.toml``, and drawing every output in memory
+   * - ``tile``
+     - the block: reading the schematic and ``floorplan.toml``, placement, the grid router,
+       and the block's GDS and LEF
 
 All coordinates are in nanometres. Rule values in ``tech`` carry the rule names of the kit's
 KLayout deck and of Magic's tech file, because Magic checks several rules (licon.9 with
@@ -1494,6 +1497,478 @@ Open points
 * Spare inner dummies sit in two opposite corners of the inner grid, not spread evenly.
 * The substrate ring and the vss plates are joined only at the level above.
 * Units that are not square have not been drawn or checked.
+
+Tiling and routing a block
+--------------------------
+
+A design folder that holds ``floorplan.toml`` beside ``prims.toml`` is also built into a
+block. The tiler reads the block's schematic, places each instance's cell where the
+floorplan puts it, and routes the nets between the cells on met2, met3 and met4 above
+them. Every connection comes from the schematic, and the tiler adds none. The floorplan
+only says where the cells and the ports go, which pairs of nets are routed as mirror
+images, and which nets reach a resistor array through a force and a sense pin. A folder
+without ``floorplan.toml`` builds its cells only.
+
+Example: a small block
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/cli/block_good`` holds two inverters in a chain that drive the gates of two
+nfet switches. Its ``prims.toml`` draws one inverter cell, ``inv``, and one switch cell,
+``sw``, and its schematic ``blk.spice`` joins four instances of them::
+
+   * two inverters in a chain drive a pair of switches that mirror each other
+   .subckt blk in ina inb outa outb vdd vss
+   xinv1 in mid vdd vss inv
+   xinv2 mid sel vdd vss inv
+   xswa ina outa sel vss sw
+   xswb inb outb sel vss sw
+   .ends blk
+
+The floorplan puts the inverters in the bottom row and the switches above them, with
+``xswb`` flipped left to right so that its pins are the images of those of ``xswa``:
+
+.. code-block:: toml
+
+   top = "blk"
+   margin = 4
+   mirrored = [["ina", "inb"], ["outa", "outb"]]
+
+   [[row]]
+   gap = 2
+   cells = [
+     { instance = "xinv1" },
+     { instance = "xinv2", space = 4 },
+   ]
+
+   [[row]]
+   gap = 6
+   cells = [
+     { instance = "xswa" },
+     { instance = "xswb", orient = "MY", space = 10 },
+   ]
+
+It ends with one ``[[port]]`` table for each port of ``blk``, the first of which is
+
+.. code-block:: toml
+
+   [[port]]
+   net = "in"
+   edge = "bottom"
+   track = -6
+
+The seven ports are placed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - edge
+     - track
+   * - ``in``
+     - bottom
+     - -6
+   * - ``ina``, ``inb``
+     - top
+     - -12, 12
+   * - ``outa``, ``outb``
+     - top
+     - -4, 4
+   * - ``vdd``
+     - bottom
+     - -14
+   * - ``vss``
+     - bottom
+     - 14
+
+``hiltile build tests/cases/cli/block_good --out build`` writes the two cells as usual,
+then ``build/gds/blk.gds`` and ``build/lef/blk.lef``, and prints::
+
+   blk: 18.4 x 25.84 um, 475.456 um2, 4 cells in 2 rows, axis at x = 9.2 um
+     row from xinv1: 9.2 x 8.485 um
+     row from xswa: 13.8 x 5.555 um
+     net in: 2 pins, 4.32 um, 2 vias
+     net ina: 2 pins, 2.04 um, 0 vias
+     net inb: 2 pins, 2.04 um, 0 vias
+     net mid: 2 pins, 13.2 um, 4 vias
+     net outa: 2 pins, 3.88 um, 2 vias
+     net outb: 2 pins, 3.88 um, 2 vias
+     net sel: 3 pins, 17.2 um, 5 vias
+     net vdd: 3 pins, 24.16 um, 5 vias
+     net vss: 5 pins, 37.22 um, 9 vias
+
+The switch cell is 4.6 um wide, which is ten met2 tracks. The switch row takes
+10 + 10 + 10 = 30 tracks (13.8 um) and is the wider of the two. With the margin of 4 and
+the empty outer track on each side, the block is 2 x (1 + 4 + 15) = 40 tracks wide, and
+its axis is track 20 at x = 9.2 um. The switch row runs from track 5 to track 35, and
+``xswb`` fills its slot from track 25 to 35 with its west edge on the right. The ``a`` pin
+of ``xswa`` then sits on track -12 from the axis and that of ``xswb`` on track 12, straight
+below the ports of ``ina`` and ``inb``. Both nets take three met2 steps and no via.
+``outa`` leaves its ``b`` pin on track -8 and jogs on met3 to its port on track -4, and
+``outb`` is its image. The two lines print the same length and via count. ``vss`` has
+five pins, one on each cell and the port.
+
+If the floorplan pairs ``ina`` with ``outb`` instead, as in
+``tests/cases/cli/block_not_mirrored``, the build stops before anything is routed::
+
+   tests/cases/cli/block_not_mirrored/floorplan.toml:3: key 'mirrored': nets 'ina' and
+   'outb' cannot be routed as mirror images: their pins are not images about the axis
+   hiltile: the block cannot be built; nothing written
+
+For the amplifier, ``hiltile build design/iamp`` places the 56 instances of
+``design/iamp/iamp.spice`` in fourteen rows and prints a block of 465.52 x 694.28 um.
+
+The schematic
+~~~~~~~~~~~~~
+
+The schematic is the subcircuit named by ``top`` in ``<top>.spice`` in the design folder.
+The amplifier's, ``design/iamp/iamp.spice``, is written by ``sizing/iamp.py``. The reader
+takes a small subset of SPICE:
+
+* ``.subckt`` with a name and its ports, and ``.ends`` with or without the name,
+* X instances, each with its nodes by position and the cell's name last,
+* comment lines, which begin with ``*``, and blank lines,
+* continuation lines, which begin with ``+`` and extend the line just before them.
+
+Anything else is refused with the file, the line and the name on the card. That includes
+device cards such as ``M1``, control cards such as ``.include`` or ``.param``,
+``name=value`` parameters on an instance or a ``.subckt`` line, nested or repeated
+subcircuits, a port or an instance listed twice, and a ``+`` line after a comment or a
+blank line. Keywords and the leading X are read in any case. A transistor line
+``M1 mid in vss vss nfet`` in place of ``xinv1`` in the example, for one, gives::
+
+   blk.spice:3: key 'M1': device card not read; only X instances of subcircuits are
+
+An instance's cell must be one that ``prims.toml`` draws. A mirror without a pattern has
+no drawn cell and cannot be placed. The instance's nodes map to the cell's ports in their
+order (see "Views" and the ports column under "Cell kinds"), and their count must match.
+The tiler takes every net of the top subcircuit, ports and inner nets alike, from these
+nodes. A net must reach at least two pins, counting its port as one.
+
+The floorplan
+~~~~~~~~~~~~~
+
+``floorplan.toml`` is checked in the same way as ``prims.toml``. An unknown key, a wrong
+type, a negative count, an unknown orientation or edge, or an instance placed twice is
+reported with the file, the line and the key. Distances are whole tracks, met2 tracks
+(0.46 um) across and met3 tracks (0.68 um) up, and port tracks are counted from the
+block's axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+     - default
+   * - ``top``
+     - the top subcircuit, read from ``<top>.spice``, and the block's name
+     - required
+   * - ``margin``
+     - met2 tracks of room left and right of the widest row, and met3 tracks below the
+       first row and above the last, inside the block's outer track
+     - 4
+   * - ``mirrored``
+     - pairs of nets routed as mirror images about the axis, as
+       ``[["vinp", "vinn"], ...]``
+     - none
+   * - ``kelvin``
+     - nets that reach a resistor array's force and sense pins, each as
+       ``[net, array instance, sense instance]``
+     - none
+   * - ``wide``
+     - nets drawn three tracks wide wherever the tracks beside them are free, as
+       ``["vdd", "vss"]``
+     - none
+   * - ``[[row]]``
+     - one row of cells. The rows are stacked from the bottom in the order of the file
+     - at least one
+   * - ``row.gap``
+     - met3 tracks of room below the row
+     - 0
+   * - ``row.centre``
+     - the instance centred on the axis; it must be an even number of tracks wide
+     - the row as a whole is centred
+   * - ``row.cells``
+     - the row's cells from left to right, at least one, each as
+       ``{ instance, orient, space }``
+     - required
+   * - ``instance``
+     - the instance's name in the schematic
+     - required
+   * - ``orient``
+     - ``N`` (as drawn), ``MX`` (flipped top to bottom), ``MY`` (flipped left to right)
+       or ``R180`` (turned half a turn)
+     - ``N``
+   * - ``space``
+     - met2 tracks of room left of the cell
+     - 0
+   * - ``[[port]]``
+     - one port of the top subcircuit
+     - one for each port
+   * - ``port.net``
+     - the port's net
+     - required
+   * - ``port.edge``
+     - ``bottom`` or ``top``, the block's edge that the pin reaches
+     - required
+   * - ``port.track``
+     - the pin's met2 track, counted from the axis and negative to the left
+     - required
+
+Every instance of the top subcircuit must be placed, and every placed instance must be in
+it. A port's track must lie inside the block and must not be taken by a cell's shape.
+
+Placement
+~~~~~~~~~
+
+Each cell is placed where its met2 pins land on the block's tracks, and takes the whole
+tracks that it then covers. A row is as wide as its spaces and cells together. It is
+centred on the block's vertical axis, which is itself a met2 track, or, with ``centre``,
+the named cell is centred on the axis and the others sit left and right of it as listed.
+A row of an odd number of tracks without ``centre`` sits half a track right of centre.
+The row that reaches furthest from the axis and the margin set the block's width.
+
+A cell in ``N`` or ``MX`` sits at the left of its slot. A cell in ``MY`` or ``R180`` is
+right-aligned in its slot to keep its pins, which are counted from its west edge (see
+"Views"), on the tracks. A cell that is a whole number of tracks wide, as the matched
+cells are, fills its slot either way. A row of an even number of tracks is centred on the
+axis to the track, and a cell and its ``MY`` copy at equal distances either side of the
+axis then have their pins on tracks that are images of each other.
+
+The cells of a row share its bottom edge, and the row is as tall as its tallest cell. The
+first row starts ``gap`` met3 tracks above the bottom margin, and each later row ``gap``
+tracks above the top of the row below.
+
+The router
+~~~~~~~~~~
+
+The router works on a grid of nodes with its origin at the block's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - direction
+     - tracks
+     - wire width (um)
+     - via pads (um)
+   * - met2
+     - vertical
+     - every column, 0.46 um apart
+     - 0.26
+     - 0.28 x 0.37 at a via2
+   * - met3
+     - horizontal
+     - every row, 0.68 um apart
+     - 0.33
+     - 0.33 x 0.33 at a via2, 0.38 x 0.33 at a via3
+   * - met4
+     - vertical
+     - every second column, 0.92 um apart
+     - 0.3
+     - 0.33 x 0.33 at a via3
+
+The pads follow the kit's enclosure rules (via2.4, via2.4a, via2.5, via3.4, via3.5, m4.3),
+the via2 and via3 cuts are 0.2 um square, and a wire runs half a pad past its end nodes. A
+net changes layer through a via2 or a via3 at a node where both layers have one. Two vias
+are not stacked on one node, so a path from met2 to met4 takes at least one met3 step. The
+outermost ring of nodes is kept empty for the block's edge.
+
+Each met2, met3 and met4 shape of the placed cells blocks the nodes whose wire or pad
+would come within spacing of it. The spacing is 0.14 um on met2 and 0.3 um on met3 and
+met4, or 0.28 and 0.4 um beside a shape wider than 3 um. met3 nodes are also kept
+1.34 um from capm. A met3 node next to another net's met3 node on the same row is
+refused, because two pads 0.46 um apart would be closer than the met3 spacing. Two pieces
+of one net on neighbouring met3 nodes are bridged for the same reason.
+
+Each pin of a placed cell leaves the cell through a stub, a short wire on the pin's layer
+from the cell's top or bottom edge outward to the first grid node that it reaches clear
+of other shapes, within 8 rows. On met2 the stub is a 0.26 um wire along the track
+nearest the pin's centre. A met3 or met4 pin, such as a MiM array's, gets a piece as wide
+as the pin out to the node's row and a 0.33 um piece across to the node, which for met4
+is on the nearest even column.
+A pin on li1 or met1, or on neither the top nor the bottom edge of its cell, is refused.
+The nodes around each stub are kept for its net before any net is routed, which keeps
+other nets off its way out.
+
+Each pin of an instance is one terminal of its net. A pin with several shapes on one
+layer is one terminal, reached at any of its shapes, because the cell joins them. A port
+is one more terminal, at its track's met2 node next to the block's edge. A net is routed
+as a tree that starts at its first terminal. Each search runs from the tree so far to the
+unreached terminal nearest to it, until all are reached. The search is A* with the wire
+length as its cost, met2 counted double and 1.5 um added for each via. A long vertical
+run therefore goes up to met4. The distance estimate of the search is weighted by 1.5,
+which makes the amplifier's routing about five times faster for 0.2 % more wire, so a
+path can be a little longer than the shortest.
+
+The nets are routed one after another in this order:
+
+#. the mirrored pairs, in the order of ``mirrored``,
+#. the other nets by their span, the width plus the height of the box around their
+   terminals in grid steps, shortest first,
+#. the nets of 8 or more terminals (in the amplifier, ``vdd`` and ``vss``), again by span.
+
+A net that is routed keeps its wiring, and later nets go around it.
+
+Mirrored pairs
+~~~~~~~~~~~~~~
+
+A mirrored pair is two nets whose pins are images of each other about the axis, such as
+the amplifier's inputs ``vinp`` and ``vinn``. Before routing, each terminal of the first
+net must have its image among the nodes of one terminal of the second, or the build is
+refused. A terminal with several shapes keeps only the nodes whose images the other net
+has, so that R2's force and sense pins, which are not images of each other, pair on their
+force pins. The pair is
+then routed as one search. The first net may take a node only if the node's image is free
+for the second net, and nodes on the axis itself are taken by neither. The second net is
+drawn as the image of the first.
+
+Equal length means here that the two nets' wiring on the grid is one shape and its
+image, with the same length on each layer and the same vias, and the report prints the
+same figures for both. Only the pair's wiring is mirrored. A net routed later may pass
+beside one of the two and not the other, and the wiring inside the cells is outside the
+router's reach (see "Wiring balance"). The amplifier mirrors ``vinp`` and ``vinn``,
+``xsa`` and ``xsb``, ``xfa`` and ``xfb``, ``voutn`` and ``voutp``, ``d2a`` and ``d2b``,
+``d4a`` and ``d4b``, ``la`` and ``lb``, and ``qa`` and ``qb``. A mirrored net cannot be
+``wide``.
+
+Wide nets
+~~~~~~~~~
+
+After every net is routed, each ``wide`` net is widened to three tracks wherever the
+tracks beside it are free. A met3 run then covers the rows above and below it (1.69 um)
+and a met4 run the met4 tracks left and right of it (2.14 um). A stretch is widened only
+where both neighbouring tracks are free or the net's own, and a met3 stretch also stops
+one node short of another net's node on a neighbouring row, whose pad would come too
+close. The tracks that a wide stretch covers become the net's, so a later wide net keeps
+clear of it. Vias stay single, and met2 and the pin stubs stay narrow. The report gives
+the length drawn wide. In the amplifier the supplies and the six R1 force nets are wide.
+
+Kelvin nets
+~~~~~~~~~~~
+
+A Kelvin net is a net that meets a resistor array at a force pin and a sense tap, two
+shapes of one pin (see "Views"). Its ``kelvin`` entry names the net, the array's instance
+and the sense switch's instance. The array's pin must have two shapes. The first is taken
+as the force pin and is routed with the rest of the net. The second, the sense pin, is
+routed to the sense instance's pin as a separate net, which the report prints as
+``<net> (sense)``. The force pin carries the current, and the sense pin goes to the sense
+switch alone. The two wires are joined only inside the array. The amplifier has six
+Kelvin nets, ``r1a_g1`` to ``r1b_g100``, all on ``xr1``. A ``kelvin`` entry whose net does
+not join the two instances, or whose array pin does not have two shapes, is refused.
+
+Refused blocks
+~~~~~~~~~~~~~~
+
+A block that cannot be built is refused with one message, and nothing is written, the
+cells included. The output folder is left as it was. Besides the input checks above, the
+build refuses:
+
+* a net that no path completes, reported against the floorplan as
+  ``net 'NAME' is unrouted: no path reaches its terminal N from the rest``, with the
+  terminals counted from 0 in the order of the schematic and the port last,
+* a mirrored pair whose pins are not images about the axis, as in the example above,
+* a pin whose stub finds no free node within 8 rows outside its cell,
+* two pins of different nets whose stubs come within spacing of each other, reported
+  against the schematic as
+  ``the pin of net 'A' at (x0, y0) to (x1, y1) is too close to a pin of net 'B'``.
+
+The CLI tests hold the block cases of ``tests/cases/cli`` to the messages below, which
+are given without the case's folder. In each case the output folder is checked to be
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - fault
+     - message
+   * - ``block_unknown_instance``
+     - the floorplan places ``xinv3``
+     - ``floorplan.toml:9: key 'row[0].cells[1].instance': no instance 'xinv3' in blk``
+   * - ``block_unplaced``
+     - ``xinv2`` is not placed
+     - ``blk.spice:4: key 'xinv2': instance is not placed in the floorplan``
+   * - ``block_pin_count``
+     - ``xswa`` has a fifth node
+     - ``blk.spice:5: key 'xswa': 5 nodes for the 4 pins of sw (a b on vss)``
+   * - ``block_one_pin_net``
+     - ``xinv2`` drives ``sel2``, which nothing else uses
+     - ``blk.spice:4: key 'sel2': net has one pin``
+   * - ``block_not_mirrored``
+     - ``ina`` and ``outb`` as a mirrored pair
+     - ``floorplan.toml:3: key 'mirrored': nets 'ina' and 'outb' cannot be routed as
+       mirror images: their pins are not images about the axis``
+   * - ``block_port_missing``
+     - no ``[[port]]`` for ``outb``
+     - ``blk.spice:2: key 'outb': port of blk with no [[port]] entry in floorplan.toml``
+   * - ``block_blocked_pin``
+     - margin and gaps of 0
+     - ``blk.spice:3: key 'xinv1': pin in: has no free track within 8 rows outside xinv1``
+
+In ``block_blocked_pin`` the bottom row sits directly on the block's outer ring of
+nodes, and the ``in`` pin at the bottom of ``xinv1`` finds no node below it.
+``hiltile build DESIGN --out OUT --cells`` draws the cells alone and leaves the block
+out. The two layout faults use it, because a bug planted in one generator can move pins
+that the block's routing needs.
+
+Outputs
+~~~~~~~
+
+A block that passes adds two files to the cells' outputs. ``build/gds/<top>.gds`` holds
+the top cell, with the routing, the stubs and the port pins with their labels, and
+references to the placed cells in their orientations. The cells themselves are subcells
+in the same file. ``build/lef/<top>.lef`` is a CLASS BLOCK abstract of the block's outline
+with the ports as met2 pins (``vdd`` as POWER, ``vss`` as GROUND and the others as
+SIGNAL). li1, met1, met2, met3 and met4 are obstructed over the whole outline but for
+0.14 um around each pin. A port pin is 0.26 um wide and runs from the block's edge to its
+node next to the edge. No SPICE is written for the block, whose netlist is the schematic.
+
+The build prints one line for the block, with its size, area, cell and row counts and the
+x of its axis, one line for each row, with its first instance, its width including the
+spaces and its height, and one line for each net in name order. A net's line gives its
+terminals as pins, the length of its grid wiring from node to node (stubs and the wiring
+inside the cells not included), and its via2 and via3 count.
+
+Open points
+~~~~~~~~~~~
+
+* A wide net is widened only where the tracks beside it are free after all nets are
+  routed, and its vias stay single, so it is not three tracks wide end to end.
+* A net that cannot be routed is not ripped up and retried, and the nets before it keep
+  their wiring. The remedy is a change to the floorplan, such as more space or gap near
+  the pin that fails, a wider margin, another port track, or another order of cells.
+
+Build time
+~~~~~~~~~~
+
+``make bench`` builds the release binary and runs ``benches/build_time.sh``, which times
+``hiltile build design/iamp`` with it. After one warm-up it runs the build five
+times under GNU time and takes the median wall time and the peak memory of the five. For
+comparison it times the kit's Magic device generator drawing one guarded nfet of 8
+fingers of 2 by 1 um in the same way. It prints both with the ratio of the two medians
+and whether that ratio is below 1. The bench needs GNU time, Magic on the path and
+``PDK_ROOT`` set. The figures are as follows.
+
+One run of ``taskset -c 7 make bench`` on one core of this machine, with ngspice runs on
+the other cores, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - median (s)
+     - peak memory (MB)
+   * - ``hiltile build design/iamp``, 27 cells and the block
+     - 0.34
+     - 90.3
+   * - Magic, one guarded nfet of 8 fingers
+     - 0.46
+     - 66.8
+
+The ratio is 0.74, below the goal of 1. The router's grid takes most of the memory. Before
+the search's estimate was weighted (see "The router") the same build took 1.42 s, a ratio
+of 4.18. The timer counts in 10 ms steps, so the ratio moves by a few hundredths between
+runs.
 
 Layout checks
 -------------

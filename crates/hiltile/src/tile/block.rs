@@ -45,6 +45,8 @@ pub struct NetReport {
     pub terminals: usize,
     pub length: Nm,
     pub vias: usize,
+    /// length drawn three tracks wide
+    pub wide: Nm,
 }
 
 #[derive(Clone, Debug)]
@@ -193,19 +195,30 @@ impl Block {
             };
             Ok((bbox, (east + PITCH_X - 1) / PITCH_X, origin))
         };
-        let mut widths = Vec::new();
+        // each row's reach left and right of the axis, in tracks
+        let mut spans = Vec::new();
         for (r, row) in plan.rows.iter().enumerate() {
             let mut total = 0;
+            let mut before_centre = None;
             for (c, placement) in row.cells.iter().enumerate() {
                 let instance = top.instances.iter().find(|i| i.name == placement.instance).unwrap();
                 let (_, wide, _) = tracks(&inputs.cells[&instance.cell], placement.orient)
                     .map_err(|m| plan_error(plan, placement.line, &format!("row[{r}].cells[{c}]"), m))?;
-                total += placement.space as Nm + wide;
+                total += placement.space as Nm;
+                if row.centre.as_ref() == Some(&placement.instance) {
+                    if wide % 2 != 0 {
+                        let message = format!("{} is {wide} tracks wide, so it cannot be centred on a track", placement.instance);
+                        return Err(plan_error(plan, row.line, &format!("row[{r}].centre"), message));
+                    }
+                    before_centre = Some(total + wide / 2);
+                }
+                total += wide;
             }
-            widths.push(total);
+            let left = before_centre.unwrap_or(total / 2);
+            spans.push((left, total - left));
         }
-        let widest = *widths.iter().max().unwrap();
-        let axis_col = plan.margin as Nm + 1 + (widest + 1) / 2;
+        let reach = spans.iter().map(|&(left, right)| left.max(right)).max().unwrap();
+        let axis_col = plan.margin as Nm + 1 + reach;
         let cols = (2 * axis_col + 1) as usize;
 
         let mut placed = Vec::new();
@@ -213,7 +226,7 @@ impl Block {
         let mut cursor = PITCH_Y * (1 + plan.margin as Nm);
         for (r, row) in plan.rows.iter().enumerate() {
             let bottom = cursor + row.gap as Nm * PITCH_Y;
-            let mut col = axis_col - widths[r] / 2;
+            let mut col = axis_col - spans[r].0;
             let mut height = 0;
             for placement in &row.cells {
                 let instance = top.instances.iter().find(|i| i.name == placement.instance).unwrap();
@@ -234,7 +247,7 @@ impl Block {
                 placed.push(p);
                 col += wide;
             }
-            rows_report.push((row.cells[0].instance.clone(), widths[r] * PITCH_X, height));
+            rows_report.push((row.cells[0].instance.clone(), (spans[r].0 + spans[r].1) * PITCH_X, height));
             cursor = bottom + height;
         }
         let rows = ((cursor + PITCH_Y * (1 + plan.margin as Nm)) / PITCH_Y + 1) as usize;
@@ -306,7 +319,7 @@ impl Block {
                 }
                 for (n, pin) in shapes.iter().enumerate() {
                     let rect = p.rect(&pin.rect);
-                    let exit = pin_exit(&grid, &obstacles, p, &rect, pin.layer).map_err(|message| InputError {
+                    let exit = pin_exit(&grid, &obstacles, p, &rect, pin.layer, axis_col as usize).map_err(|message| InputError {
                         file: schematic.file.clone(),
                         line: instance.line,
                         key: instance.name.clone(),
@@ -369,13 +382,9 @@ impl Block {
                 terminals.push(vec![node]);
             }
             if terminals.len() < 2 {
-                let instance = &top.instances[members[0].0];
-                return Err(InputError {
-                    file: schematic.file.clone(),
-                    line: instance.line,
-                    key: net.clone(),
-                    message: "net has one pin".into(),
-                });
+                let line = members.first().map_or(top.line, |&(i, _)| top.instances[i].line);
+                let message = if members.is_empty() { "port joins no instance" } else { "net has one pin" };
+                return Err(InputError { file: schematic.file.clone(), line, key: net.clone(), message: message.into() });
             }
             for (layer, stub) in exits {
                 net_stubs.extend(stub.into_iter().map(|r| (layer, r)));
@@ -383,7 +392,10 @@ impl Block {
             specs.push(NetSpec { name: net.clone(), terminals });
             stubs.push(net_stubs);
         }
-        for port in &plan.ports {
+        for (i, port) in plan.ports.iter().enumerate() {
+            if plan.ports[..i].iter().any(|p| p.net == port.net) {
+                return Err(plan_error(plan, port.line, "net", format!("a second [[port]] entry for '{}'", port.net)));
+            }
             if !top.ports.contains(&port.net) {
                 return Err(plan_error(plan, port.line, "net", format!("'{}' is not a port of {}", port.net, plan.top)));
             }
@@ -422,13 +434,19 @@ impl Block {
         let find = |name: &str, line: usize| -> Result<usize, InputError> {
             specs.iter().position(|s| s.name == name).ok_or_else(|| plan_error(plan, line, "mirrored", format!("no net '{name}' in {}", plan.top)))
         };
-        let mut pairs = Vec::new();
+        let mut named = Vec::new();
         for (a, b, line) in &plan.mirrored {
-            let pair = (find(a, *line)?, find(b, *line)?);
-            if !grid.terminals_mirror(&specs[pair.0], &specs[pair.1], axis_col as usize) {
+            named.push((find(a, *line)?, find(b, *line)?, a, b, *line));
+        }
+        let mut pairs = Vec::new();
+        for (first, second, a, b, line) in named {
+            let pair = (first, second);
+            let Some((left, right)) = grid.mirror_terminals(&specs[pair.0], &specs[pair.1], axis_col as usize) else {
                 let message = format!("nets '{a}' and '{b}' cannot be routed as mirror images: their pins are not images about the axis");
-                return Err(plan_error(plan, *line, "mirrored", message));
-            }
+                return Err(plan_error(plan, line, "mirrored", message));
+            };
+            specs[pair.0] = left;
+            specs[pair.1] = right;
             pairs.push(pair);
         }
         let span = |s: &NetSpec| -> usize {
@@ -441,6 +459,15 @@ impl Block {
         let mut rest: Vec<usize> = (0..specs.len()).filter(|n| !order.contains(n)).collect();
         rest.sort_by_key(|&n| (specs[n].terminals.len() >= 8, span(&specs[n])));
         order.extend(rest);
+
+        let mut wide = Vec::new();
+        for (name, line) in &plan.wide {
+            let net = specs.iter().position(|s| &s.name == name).ok_or_else(|| plan_error(plan, *line, "wide", format!("no net '{name}' in {}", plan.top)))?;
+            if pairs.iter().any(|&(a, b)| a == net || b == net) {
+                return Err(plan_error(plan, *line, "wide", format!("'{name}' is routed as a mirror image, which widening would break")));
+            }
+            wide.push(net);
+        }
 
         let ordered: Vec<NetSpec> = order.iter().map(|&n| specs[n].clone()).collect();
         let position = |n: usize| order.iter().position(|&o| o == n).unwrap();
@@ -455,9 +482,18 @@ impl Block {
             message: e.to_string(),
         })?;
 
+        let mut widened: Vec<Vec<(Layer, Rect)>> = vec![Vec::new(); specs.len()];
+        for &net in &wide {
+            let k = order.iter().position(|&o| o == net).unwrap();
+            widened[net] = grid.widen(k, &wirings[k]);
+        }
+
         let mut reports = Vec::new();
         for (k, &net) in order.iter().enumerate() {
             let wiring = &wirings[k];
+            for (layer, rect) in &widened[net] {
+                top_cell.add(*layer, *rect);
+            }
             for (layer, rect) in &stubs[net] {
                 top_cell.add(*layer, *rect);
             }
@@ -469,6 +505,7 @@ impl Block {
                 terminals: specs[net].terminals.len(),
                 length: wiring.length(),
                 vias: wiring.edges.iter().filter(|(a, b)| a.layer != b.layer).count(),
+                wide: widened[net].iter().map(|(_, r)| r.width().max(r.height()) - 330).sum(),
             });
         }
         reports.sort_by(|a, b| a.name.cmp(&b.name));
@@ -551,14 +588,15 @@ impl Block {
             lines.push(format!("  row from {first}: {} x {} um", um(*width), um(*height)));
         }
         for net in &self.nets {
-            lines.push(format!("  net {}: {} pins, {} um, {} vias", net.name, net.terminals, um(net.length), net.vias));
+            let wide = if net.wide > 0 { format!(", {} um of it wide", um(net.wide)) } else { String::new() };
+            lines.push(format!("  net {}: {} pins, {} um, {} vias{wide}", net.name, net.terminals, um(net.length), net.vias));
         }
         lines
     }
 }
 
 /// The grid node that a pin's stub reaches outside its cell, and the stub.
-fn pin_exit(grid: &Grid, obstacles: &[Obstacle], p: &Placed, rect: &Rect, layer: Layer) -> Result<Exit, String> {
+fn pin_exit(grid: &Grid, obstacles: &[Obstacle], p: &Placed, rect: &Rect, layer: Layer, axis: usize) -> Result<Exit, String> {
     let index = grid_layer(layer).ok_or_else(|| format!("is on a layer the router does not reach ({layer:?})"))?;
     let up = if rect.y1 == p.bbox.y1 {
         true
@@ -569,8 +607,10 @@ fn pin_exit(grid: &Grid, obstacles: &[Obstacle], p: &Placed, rect: &Rect, layer:
     };
     let centre = (rect.x0 + rect.x1) / 2;
     let mut col = ((centre + PITCH_X / 2).div_euclid(PITCH_X)) as usize;
+    // met4 runs on even tracks; the stub turns towards the axis, so that a pin and its
+    // image about the axis turn alike
     if index == MET4 && col % 2 == 1 {
-        col = if Grid::x(col) > centre { col - 1 } else { col + 1 };
+        col = if col > axis { col - 1 } else { col + 1 };
     }
     let first = if up { (rect.y1.div_euclid(PITCH_Y) + 1) as usize } else { ((rect.y0 - 1).div_euclid(PITCH_Y)) as usize };
     for step in 0..8usize {

@@ -56,6 +56,8 @@ pub struct Placement {
 pub struct Row {
     /// met3 tracks below the row
     pub gap: usize,
+    /// the instance centred on the axis; without one the row as a whole is centred
+    pub centre: Option<String>,
     pub cells: Vec<Placement>,
     pub line: usize,
 }
@@ -88,6 +90,8 @@ pub struct Floorplan {
     pub mirrored: Vec<(String, String, usize)>,
     /// nets whose sense switch reaches a resistor array's sense tap on a wire of its own
     pub kelvin: Vec<Kelvin>,
+    /// nets drawn three tracks wide wherever the tracks beside them are free, with the line
+    pub wide: Vec<(String, usize)>,
     pub rows: Vec<Row>,
     pub ports: Vec<Port>,
 }
@@ -178,7 +182,7 @@ impl Floorplan {
             reader.fail(offset, "-", format!("not valid TOML: {}", err.message().trim()))
         })?;
         let table = root.get_ref();
-        reader.only(table, "", &["top", "margin", "mirrored", "kelvin", "row", "port"])?;
+        reader.only(table, "", &["top", "margin", "mirrored", "kelvin", "wide", "row", "port"])?;
 
         let (top, _) = reader.string(table, 0, "", "top")?;
         let margin = reader.count(table, 0, "", "margin", Some(4))?;
@@ -223,11 +227,27 @@ impl Floorplan {
             }
         }
 
+        let mut wide = Vec::new();
+        if let Some(value) = table.get("wide") {
+            let bad = |at: usize| reader.fail(at, "wide", "expected an array of net names");
+            let DeValue::Array(items) = value.get_ref() else { return Err(bad(value.span().start)) };
+            for item in items.iter() {
+                match item.get_ref() {
+                    DeValue::String(name) => wide.push((name.to_string(), reader.line(item.span().start))),
+                    _ => return Err(bad(item.span().start)),
+                }
+            }
+        }
+
         let mut rows = Vec::new();
         for (i, (entry, at)) in reader.tables(table, "row")?.into_iter().enumerate() {
             let path = format!("row[{i}]");
-            reader.only(entry, &path, &["gap", "cells"])?;
+            reader.only(entry, &path, &["gap", "centre", "cells"])?;
             let gap = reader.count(entry, at, &path, "gap", Some(0))?;
+            let centre = match entry.get("centre") {
+                None => None,
+                Some(_) => Some(reader.string(entry, at, &path, "centre")?),
+            };
             let cells_key = join(&path, "cells");
             let value = entry.get("cells").ok_or_else(|| reader.fail(at, &cells_key, "missing"))?;
             let DeValue::Array(items) = value.get_ref() else {
@@ -257,7 +277,12 @@ impl Floorplan {
             if cells.is_empty() {
                 return Err(reader.fail(value.span().start, &cells_key, "a row needs at least one cell"));
             }
-            rows.push(Row { gap, cells, line: reader.line(at) });
+            if let Some((name, offset)) = &centre {
+                if !cells.iter().any(|c| &c.instance == name) {
+                    return Err(reader.fail(*offset, &join(&path, "centre"), format!("'{name}' is not a cell of this row")));
+                }
+            }
+            rows.push(Row { gap, centre: centre.map(|(name, _)| name), cells, line: reader.line(at) });
         }
         if rows.is_empty() {
             return Err(reader.fail(0, "row", "no rows; a floorplan lists its cells in [[row]] tables"));
@@ -293,7 +318,7 @@ impl Floorplan {
                 seen.push(&cell.instance);
             }
         }
-        Ok(Floorplan { file: file.to_string(), top, margin, mirrored, kelvin, rows, ports })
+        Ok(Floorplan { file: file.to_string(), top, margin, mirrored, kelvin, wide, rows, ports })
     }
 
     pub fn load(path: &Path) -> Result<Floorplan, InputError> {
@@ -332,6 +357,9 @@ track = -6
         assert_eq!(plan.rows[0].cells[1], Placement { instance: "xb".into(), orient: Orient::MY, space: 4, line: 9 });
         assert_eq!(plan.ports[0].track, -6);
         assert_eq!(plan.mirrored, vec![("pa".to_string(), "pb".to_string(), 3)]);
+        assert_eq!(plan.rows[0].centre, None);
+        let centred = Floorplan::parse("f.toml", &GOOD.replace("gap = 2", "gap = 2\ncentre = \"xb\"")).unwrap();
+        assert_eq!(centred.rows[0].centre.as_deref(), Some("xb"));
     }
 
     fn error(text: &str) -> InputError {
@@ -352,6 +380,8 @@ track = -6
         assert_eq!((e.line, e.key.as_str()), (2, "margins"));
         let e = error(&GOOD.replace("[\"pa\", \"pb\"]", "[\"pa\", \"pa\"]"));
         assert_eq!((e.line, e.key.as_str()), (3, "mirrored"));
+        let e = error(&GOOD.replace("gap = 2", "gap = 2\ncentre = \"xc\""));
+        assert_eq!((e.line, e.key.as_str()), (7, "row[0].centre"));
         let e = error("top = \"amp\"\n");
         assert_eq!(e.key, "row");
         let e = error("top = \n");

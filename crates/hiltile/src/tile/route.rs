@@ -117,7 +117,7 @@ impl std::fmt::Display for RouteError {
                 write!(f, "net '{net}' is unrouted: no path reaches its terminal {terminal} from the rest")
             }
             RouteError::NotMirrored { net, counterpart } => {
-                write!(f, "nets '{net}' and '{counterpart}' cannot be routed as mirror images: their pins are not")
+                write!(f, "nets '{net}' and '{counterpart}' cannot be routed as mirror images: their pins are not images about the axis")
             }
         }
     }
@@ -317,12 +317,14 @@ impl Grid {
                 continue;
             }
             let partner = mirrored.iter().find_map(|&(a, b)| if a == net { Some(b) } else { None });
-            if let Some(other) = partner {
-                if !self.terminals_mirror(&nets[net], &nets[other], axis) {
-                    return Err(RouteError::NotMirrored { net: nets[net].name.clone(), counterpart: nets[other].name.clone() });
-                }
-            }
-            let wiring = self.route_net(net, &nets[net], partner.map(|other| (other, axis)))?;
+            let spec = match partner {
+                Some(other) => match self.mirror_terminals(&nets[net], &nets[other], axis) {
+                    Some((spec, _)) => spec,
+                    None => return Err(RouteError::NotMirrored { net: nets[net].name.clone(), counterpart: nets[other].name.clone() }),
+                },
+                None => nets[net].clone(),
+            };
+            let wiring = self.route_net(net, &spec, partner.map(|other| (other, axis)))?;
             if let Some(other) = partner {
                 let image = self.image(&wiring, axis);
                 self.commit(other, &image);
@@ -336,29 +338,25 @@ impl Grid {
         Ok(wirings)
     }
 
-    pub fn terminals_mirror(&self, a: &NetSpec, b: &NetSpec, axis: usize) -> bool {
-        let image: Vec<Vec<Node>> = a
-            .terminals
-            .iter()
-            .map(|t| {
-                let mut nodes: Vec<Node> = t.iter().filter_map(|&n| self.mirror(n, axis)).collect();
-                nodes.sort();
-                nodes
-            })
-            .collect();
-        let mut theirs: Vec<Vec<Node>> = b
-            .terminals
-            .iter()
-            .map(|t| {
-                let mut nodes = t.clone();
-                nodes.sort();
-                nodes
-            })
-            .collect();
-        let mut ours = image;
-        ours.sort();
-        theirs.sort();
-        ours == theirs
+    /// The two nets cut down to the terminal nodes whose images belong to the other net's
+    /// matching terminal, or None when some terminal has no image at all. A pin with two
+    /// equal shapes, such as a resistor array's force and sense pins, can then pair with a
+    /// cell whose two shapes are not each other's images.
+    pub fn mirror_terminals(&self, a: &NetSpec, b: &NetSpec, axis: usize) -> Option<(NetSpec, NetSpec)> {
+        if a.terminals.len() != b.terminals.len() {
+            return None;
+        }
+        let mut left = a.clone();
+        let mut right = b.clone();
+        let mut used = vec![false; b.terminals.len()];
+        for (i, terminal) in a.terminals.iter().enumerate() {
+            let images: Vec<Node> = terminal.iter().filter_map(|&n| self.mirror(n, axis)).collect();
+            let j = (0..b.terminals.len()).find(|&j| !used[j] && b.terminals[j].iter().any(|n| images.contains(n)))?;
+            used[j] = true;
+            left.terminals[i] = terminal.iter().copied().filter(|&n| self.mirror(n, axis).is_some_and(|m| b.terminals[j].contains(&m))).collect();
+            right.terminals[j] = left.terminals[i].iter().filter_map(|&n| self.mirror(n, axis)).collect();
+        }
+        Some((left, right))
     }
 
     fn image(&self, wiring: &Wiring, axis: usize) -> Wiring {
@@ -457,10 +455,12 @@ impl Grid {
         let col1 = targets.iter().map(|n| n.col).max()?;
         let row0 = targets.iter().map(|n| n.row).min()?;
         let row1 = targets.iter().map(|n| n.row).max()?;
+        // the distance is weighted by 1.5: the search then runs about five times faster on
+        // the amplifier for 0.2 % more wire; at 2 the changed paths left a net unrouted
         let heuristic = |n: Node| -> u32 {
             let dx = if n.col < col0 { col0 - n.col } else { n.col.saturating_sub(col1) };
             let dy = if n.row < row0 { row0 - n.row } else { n.row.saturating_sub(row1) };
-            (dx as u32) * COST_M3 + (dy as u32) * COST_M4
+            ((dx as u32) * COST_M3 + (dy as u32) * COST_M4) * 3 / 2
         };
         let target_set: HashSet<Node> = targets.iter().copied().collect();
         let is_target = |n: Node| target_set.contains(&n);
@@ -531,6 +531,102 @@ impl Grid {
         path.reverse();
         path
     }
+}
+
+impl Grid {
+    /// Widens a routed net to three tracks wherever both neighbouring tracks, and their
+    /// ends, are free: met3 runs over the rows above and below, met4 runs over the met4
+    /// tracks left and right. Returns the wide wires; the tracks they cover become the net's.
+    pub fn widen(&mut self, net: usize, wiring: &Wiring) -> Vec<(Layer, Rect)> {
+        let mut out = Vec::new();
+        for layer in [MET3, MET4] {
+            for (line, first, last) in runs(wiring, layer) {
+                // the two nodes beside position `at` of the run
+                let beside = |at: usize| -> [Option<Node>; 2] {
+                    let pick = |col: usize, row: usize| (col < self.cols && row < self.rows).then(|| Node::new(layer, col, row));
+                    match layer {
+                        MET3 => [line.checked_sub(1).and_then(|row| pick(at, row)), pick(at, line + 1)],
+                        _ => [line.checked_sub(2).and_then(|col| pick(col, at)), pick(line + 2, at)],
+                    }
+                };
+                let owner = |n: Option<Node>| n.map(|n| self.owner[self.index(n)]);
+                let free = |at: usize| beside(at).into_iter().all(|n| matches!(owner(n), Some(o) if o == FREE || o == net as i32));
+                // a met3 run may not end beside another net's node, whose pad would come too close
+                let clear_end = |at: Option<usize>| {
+                    layer != MET3
+                        || at.is_none_or(|at| beside(at).into_iter().all(|n| !matches!(owner(n), Some(o) if o >= 0 && o != net as i32)))
+                };
+                let mut pieces = Vec::new();
+                let mut at = first;
+                while at <= last {
+                    if !free(at) {
+                        at += 1;
+                        continue;
+                    }
+                    let mut end = at;
+                    while end < last && free(end + 1) {
+                        end += 1;
+                    }
+                    let (mut a, mut b) = (at, end);
+                    while a < b && !clear_end(a.checked_sub(1)) {
+                        a += 1;
+                    }
+                    while a < b && !clear_end(Some(b + 1)) {
+                        b -= 1;
+                    }
+                    if a < b && clear_end(a.checked_sub(1)) && clear_end(Some(b + 1)) {
+                        pieces.push((a, b));
+                    }
+                    at = end + 1;
+                }
+                let taken: Vec<Node> = pieces.iter().flat_map(|&(a, b)| (a..=b).flat_map(|p| beside(p).into_iter().flatten())).collect();
+                for node in taken {
+                    self.reserve(node, net);
+                }
+                for (a, b) in pieces {
+                    let rect = match layer {
+                        MET3 => Rect::new(
+                            Grid::x(a) - M3_PAD_VIA3.0 / 2,
+                            Grid::y(line - 1) - M3_WIRE / 2,
+                            Grid::x(b) + M3_PAD_VIA3.0 / 2,
+                            Grid::y(line + 1) + M3_WIRE / 2,
+                        ),
+                        _ => Rect::new(
+                            Grid::x(line - 2) - M4_WIRE / 2,
+                            Grid::y(a) - M4_PAD / 2,
+                            Grid::x(line + 2) + M4_WIRE / 2,
+                            Grid::y(b) + M4_PAD / 2,
+                        ),
+                    };
+                    out.push((layer_of(layer), rect));
+                }
+            }
+        }
+        out
+    }
+}
+
+/// Straight runs of a net on one layer: (row or column, first and last node along it).
+fn runs(wiring: &Wiring, layer: usize) -> Vec<(usize, usize, usize)> {
+    let mut steps: Vec<(usize, usize)> = wiring
+        .edges
+        .iter()
+        .filter(|(a, b)| a.layer == layer && b.layer == layer)
+        .map(|(a, b)| match layer {
+            MET3 => (a.row, a.col.min(b.col)),
+            _ => (a.col, a.row.min(b.row)),
+        })
+        .collect();
+    steps.sort();
+    steps.dedup();
+    let mut out: Vec<(usize, usize, usize)> = Vec::new();
+    for (line, start) in steps {
+        match out.last_mut() {
+            Some((l, _, last)) if *l == line && *last == start => *last = start + 1,
+            _ => out.push((line, start, start + 1)),
+        }
+    }
+    out
 }
 
 /// The drawn shapes of a net's wiring: wires, via cuts and their pads.
@@ -633,6 +729,30 @@ mod tests {
         let err = grid.route(&[spec], &[], 10).unwrap_err();
         assert_eq!(err, RouteError::Unrouted { net: "vbp".into(), terminal: 1 });
         assert!(err.to_string().contains("'vbp'"));
+    }
+
+    #[test]
+    fn wide_net_takes_free_neighbours_only() {
+        let mut grid = Grid::new(41, 21);
+        let spec = two_pin("vdd", Node::new(MET3, 4, 10), Node::new(MET3, 30, 10));
+        grid.reserve(Node::new(MET3, 20, 12), 1);
+        let wirings = grid.route(&[spec], &[], 20).unwrap();
+        let wide = grid.widen(0, &wirings[0]);
+        assert_eq!(wide.len(), 1);
+        let (layer, rect) = wide[0];
+        assert_eq!(layer, Layer::Met3);
+        assert_eq!(rect.height(), 2 * PITCH_Y + M3_WIRE);
+        assert_eq!(grid.owner(Node::new(MET3, 12, 11)), Some(0));
+
+        // a net beside the run splits it, and the pieces stop one node short of it
+        let mut crowded = Grid::new(41, 21);
+        crowded.reserve(Node::new(MET3, 12, 11), 1);
+        let spec = two_pin("vdd", Node::new(MET3, 4, 10), Node::new(MET3, 30, 10));
+        let wirings = crowded.route(&[spec], &[], 20).unwrap();
+        let wide = crowded.widen(0, &wirings[0]);
+        assert_eq!(wide.len(), 2);
+        assert!(wide[0].1.x1 <= Grid::x(10) + M3_PAD_VIA3.0 / 2, "{}", wide[0].1);
+        assert!(wide[1].1.x0 >= Grid::x(14) - M3_PAD_VIA3.0 / 2, "{}", wide[1].1);
     }
 
     #[test]

@@ -14,8 +14,11 @@ hiltile build design/iamp --out build
 ```
 
 writes `build/gds/CELL.gds`, `build/lef/CELL.lef` and `build/spice/CELL.spice` for each
-cell. The whole input is checked first, and a fault in it is reported with the file, the
-line and the key while nothing is written.
+cell. Where the design folder also holds `floorplan.toml`, the build places the cells of
+the schematic `<top>.spice` in rows, routes every net and writes the block as
+`build/gds/<top>.gds`, with the cells as subcells, and `build/lef/<top>.lef`; `--cells`
+leaves the block out. The whole input is checked first, and a fault in it is reported with
+the file, the line and the key while nothing is written.
 
 ## Set-up on a fresh machine
 
@@ -23,6 +26,7 @@ line and the key while nothing is written.
 make          # builds every cell and runs the sign-off
 make test     # runs the tests
 make sizing   # hand sizing of the amplifier at every corner and crossing (not run by CI)
+make bench    # time of the whole build against Magic drawing one nfet (not run by CI)
 ```
 
 The layout checks need a Python that can import `klayout.db`. Make takes `$PYTHON`, else
@@ -55,13 +59,13 @@ that failed stands in `signoff/pending` with its reason. The specification is
 
 | path | contents |
 |---|---|
-| `crates/hiltile` | the library: geometry, layers and rules, devices, primitives, netlist, GDS and LEF export |
+| `crates/hiltile` | the library: geometry, layers and rules, devices, primitives, netlist, GDS and LEF export, and the tiler and router (`tile`) |
 | `crates/hiltile-cli` | the `hiltile` binary |
-| `design/iamp` | the amplifier's primitive cells (`prims.toml`) and its top level (`iamp.spice`), both written by `sizing/iamp.py --write` |
+| `design/iamp` | the amplifier's primitive cells (`prims.toml`) and its top level (`iamp.spice`), both written by `sizing/iamp.py --write`, and its floorplan (`floorplan.toml`) |
 | `sizing` | hand sizing as code: gm/Id sweep decks (`make tables`), `iamp.py` with the block's cells (`block.py`) and the R1 trims (`trimplan.py`), and the model-bin probe |
 | `views` | committed LEF and SPICE of every cell, equal to the rebuilt ones |
 | `signoff` | sign-off configuration, the locked specification and the open list |
-| `checks` | own layout checks in KLayout Python: common centroid and guard rings |
+| `checks` | own layout checks: common centroid and guard rings in KLayout Python, and the wiring balance of the matched cells and the block |
 | `tests/cases` | inputs the project writes for its own tests, with the checks' test geometry |
 | `tests/faults` | faults that the sign-off plants in a copy of the project |
 | `doc` | the amplifier's datasheet, the library guide and the design-review table |
