@@ -18,7 +18,11 @@ clb voutp 0 1.5p
 .control
 set num_threads=1
 option method=gear
-tran 2n 30u 0 2n
+* Every node and source is at 0 V at t = 0, so uic skips an operating point that the
+* extracted block would solve only through gmin stepping. At tt on the rc extraction this
+* 20 ns maximum step reads the ripple and the three currents as a 2 ns step does, within
+* 1 uV and 0.1 %.
+tran 2n 30u 0 20n uic
 meas tran cm_high max v(xdut.cm) from=6u to=10u
 meas tran cm_low min v(xdut.cm) from=6u to=10u
 meas tran cm_settled avg v(xdut.cm) from=6u to=10u

@@ -4,8 +4,10 @@
 The gain at 100 kHz is simulated at every trim code at 27 C and 1.8 V with the corner's
 process and passives and the sample's mismatch, the code closest to the target is picked for
 each gain, and the gain with that code is then read at the corner's own temperature and
-supply. It prints gain_gN_db (judged), code_gN and trim_gN_db (the gain at 27 C) for N in
-1, 10, 100, and exits non-zero when a simulation fails or a figure is missing.
+supply, reached from 27 C and 1.8 V in steps that each start from the operating point of the
+step before. It prints gain_gN_db (judged), code_gN and trim_gN_db (the gain at 27 C) for N in
+1, 10, 100, and exits non-zero when a simulation fails, an operating point leaves Newton's
+method, or a figure is missing.
 """
 
 import math
@@ -15,6 +17,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "sizing"))
+import convergence  # noqa: E402
+import nodeset  # noqa: E402
 import spice  # noqa: E402
 import trimplan  # noqa: E402
 
@@ -23,6 +27,15 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.8
 VICM = 1.19
 IREF = 10e-6
+# made at 27 C and 1.8 V, where the search runs
+NODESET = os.path.join(HERE, "iamp.nodeset")
+# The search is bounded by its simulations: every code of every gain at 27 C, then for each
+# gain an operating point at each step towards the corner and the gain there. The bench's
+# minutes in signoff/iamp.toml guard the time.
+SEARCH_RUNS = len(GAINS) * len(trimplan.CODES)
+# At ff_cold the G=100 operating point did not converge by Newton from the nodeset, nor from
+# the operating point at 27 C and 1.8 V, and did from a step halfway.
+CORNER_STEPS = 2
 
 
 class TrimError(Exception):
@@ -49,26 +62,98 @@ def supply_of(text):
     return float(found.group(1))
 
 
-def deck(header, netlist, runs):
-    """One deck that reads the gain at each (gain, code) of runs."""
-    vdd = supply_of(header)
+def corner_of(header):
+    """(temperature, supply) that a header sets."""
+    found = re.search(r"^\.temp[ \t]+([-+0-9.eE]+)[ \t]*$", header, re.M)
+    if not found:
+        raise TrimError("the header sets no .temp")
+    return float(found.group(1)), supply_of(header)
+
+
+def steps(start, end, count):
+    """The points from start to end (each a (temperature, supply)) in count equal steps, or
+    the end alone where it is the start."""
+    if start == end:
+        return [end]
+    return [tuple(a + (b - a) * k / count for a, b in zip(start, end)) for k in range(count + 1)]
+
+
+def guessed_nodes(path=NODESET):
+    try:
+        with open(path) as source:
+            nodes = re.findall(r"^\.nodeset v\((\S+)\)=", source.read(), re.M)
+    except FileNotFoundError:
+        raise TrimError(f"{path}: no nodeset")
+    if not nodes:
+        raise TrimError(f"{path}: no .nodeset lines")
+    return nodes
+
+
+def deck(header, netlist, runs, limit, guesses=None, probes=()):
+    """One deck that reads the gain at each (gain, code) of runs, at most `limit` of them.
+    Each setting after the first is taken into the sources and the nodeset by a reset. With
+    guesses (node: volts) the nodeset is those; with probes the deck solves an operating point
+    of the first setting and prints them in place of the gains."""
+    if not runs:
+        raise TrimError("no simulations asked for")
+    if len(runs) > limit:
+        raise TrimError(f"{len(runs)} simulations asked for, more than the {limit} of the search")
+    supply_of(header)
+    try:
+        settings = [nodeset.parameters(gain, code) for gain, code in runs]
+    except nodeset.NodesetError as error:
+        raise TrimError(str(error))
     lines = [
         "* trim: gain at 100 kHz at each gain and code", header, f".include {netlist}",
+        ".param " + " ".join(f"{name}={value}" for name, value in settings[0].items()),
+        *([f".nodeset v({node})={value:.6g}" for node, value in guesses.items()] if guesses else
+          [f".include {NODESET}"]),
         "xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp",
         "vdd vdd 0 {vdd}", f"iref vdd iref {IREF:g}",
         f"vip vinp 0 dc {VICM} ac 0.5", f"vin vinn 0 dc {VICM} ac -0.5",
-        "vg1 g1 0 0", "vg10 g10 0 0", "vg100 g100 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0", "vt2 trim2 0 0",
+        *[f"vg{g} g{g} 0 {{vdd*select_g{g}}}" for g in GAINS],
+        *[f"vt{k} trim{k} 0 {{vdd*bit{k}}}" for k in range(nodeset.BITS)],
         "cla voutn 0 1.5p", "clb voutp 0 1.5p",
         ".control", "set num_threads=1",
     ]
-    for gain, code in runs:
-        for g in GAINS:
-            lines.append(f"alter vg{g} dc = {vdd if g == gain else 0:g}")
-        for k in range(3):
-            lines.append(f"alter vt{k} dc = {vdd if code >> k & 1 else 0:g}")
+    if probes:
+        lines += ["op", *[f"print v({node})" for node in probes], ".endc", ".end", ""]
+        return "\n".join(lines)
+    for index, ((gain, code), setting) in enumerate(zip(runs, settings)):
+        if index:
+            lines += [f"alterparam {name}={value}" for name, value in setting.items()]
+            lines.append("reset")
         lines += ["ac lin 1 100k 100k", f"let g{gain}c{code} = db(mag(v(voutp) - v(voutn)))", f"print g{gain}c{code}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def probed(text, nodes):
+    try:
+        found = spice.values(text, [f"v({node})" for node in nodes])
+    except spice.SimError as error:
+        raise TrimError(str(error))
+    return {node: found[f"v({node})"] for node in nodes}
+
+
+def at_corner(header, netlist, gain, code, folder):
+    """The gain with one code at the header's corner, reached in steps from 27 C and 1.8 V."""
+    nodes = guessed_nodes()
+    points = steps((TRIM_TEMP, TRIM_VDD), corner_of(header), CORNER_STEPS)
+    guesses = None
+    for index, (temp, vdd) in enumerate(points[:-1]):
+        text = simulate(deck(header_at(header, temp, vdd), netlist, [(gain, code)], 1, guesses, nodes),
+                        folder, f"step_g{gain}_{index}")
+        guesses = probed(text, nodes)
+    run = [(gain, code)]
+    return gains_from(simulate(deck(header, netlist, run, 1, guesses), folder, f"trimmed_g{gain}"), run)
+
+
+def simulate(text, folder, name):
+    """Runs a deck and fails when one of its operating points needed more than Newton."""
+    output = spice.run(text, folder, name)
+    convergence.check(os.path.join(folder, f"{name}.log"))
+    return output
 
 
 def gains_from(text, runs):
@@ -112,12 +197,15 @@ def main():
         with open(header_path) as source:
             header = source.read()
         sweep = [(gain, code) for gain in GAINS for code in trimplan.CODES]
-        text = spice.run(deck(header_at(header, TRIM_TEMP, TRIM_VDD), netlist, sweep), folder, "trim_27c")
-        at27 = gains_from(text, sweep)
+        at27 = gains_from(simulate(deck(header_at(header, TRIM_TEMP, TRIM_VDD), netlist, sweep, SEARCH_RUNS),
+                                   folder, "trim_27c"), sweep)
         chosen = pick(at27)
-        picked = [(gain, chosen[gain]) for gain in GAINS]
-        own = gains_from(spice.run(deck(header, netlist, picked), folder, "trimmed"), picked)
-    except (OSError, spice.SimError, TrimError, trimplan.PlanError) as error:
+        # Each picked code runs in sessions of its own: at ff_cold an operating point after a
+        # reset into another gain went through gmin stepping where a fresh one did not.
+        own = {}
+        for gain in GAINS:
+            own.update(at_corner(header, netlist, gain, chosen[gain], folder))
+    except (OSError, spice.SimError, TrimError, trimplan.PlanError, convergence.LogError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 2
     print("\n".join(report(chosen, at27, own)))

@@ -60,6 +60,12 @@ class Netlist:
         return found
 
 
+def whole_net(node):
+    """The net of an rc piece: signoff names the pieces of NET as NET__SUFFIX, and NET__a__b is still NET."""
+    net, split, _piece = node.partition("__")
+    return net if split and net else node
+
+
 def logical_lines(path, text):
     """(line number, words) for each card, with continuations joined and comments dropped."""
     lines = []
@@ -109,8 +115,8 @@ def read_netlist(path):
             for word in words[2:]:
                 if "=" in word or word.lower() == "params:":
                     break
-                ports.append(word)
-            netlist = Netlist(words[1], ports)
+                ports.append(whole_net(word))
+            netlist = Netlist(words[1], list(dict.fromkeys(ports)))
             continue
         if card == ".ends":
             if netlist is None or closed:
@@ -137,8 +143,10 @@ def read_netlist(path):
             raise CheckError(f"{where}: capacitor {first} has no value in farads: '{words[3]}'")
         if value < 0:
             raise CheckError(f"{where}: capacitor {first} is negative ({words[3]})")
-        if words[1] != words[2]:
-            values.setdefault(frozenset(words[1:3]), []).append(value)
+        # a capacitor between two pieces of one net is dropped, as one from a net to itself is
+        one, two = whole_net(words[1]), whole_net(words[2])
+        if one != two:
+            values.setdefault(frozenset((one, two)), []).append(value)
 
     if netlist is None:
         raise CheckError(f"{path}: no .subckt in it")

@@ -86,11 +86,9 @@ def run(deck, folder, name):
     with open(path, "w") as out:
         out.write(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{path}: ngspice ran past 900 s")
     text = done.stdout + done.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         log.write(text)

@@ -122,6 +122,50 @@ class Reading(unittest.TestCase):
             self.assertIsNone(balance.farads(word), word)
 
 
+class Pieces(unittest.TestCase):
+    def test_only_the_first_double_underscore_splits(self):
+        self.assertEqual(balance.whole_net("qa"), "qa")
+        self.assertEqual(balance.whole_net("vss__label12xt568"), "vss")
+        self.assertEqual(balance.whole_net("r1b_g100__a_44683_8447t122"), "r1b_g100")
+        self.assertEqual(balance.whole_net("a__b__c"), "a")
+        self.assertEqual(balance.whole_net("net_190_725_74_27"), "net_190_725_74_27")
+        self.assertEqual(balance.whole_net("r1b_g100"), "r1b_g100")
+        # no net name before the split, so the node stays whole
+        self.assertEqual(balance.whole_net("__a"), "__a")
+
+    def test_the_pieces_of_a_net_add_up(self):
+        netlist = balance.read_netlist(case("rc_summed.spice"))
+        self.assertEqual(netlist.nets, {"da", "db", "ga", "gb", "tail", "vss"})
+        expected = {("da", "vss"): 3.5e-15, ("db", "vss"): 3.5e-15, ("da", "tail"): 0.5e-15,
+                    ("db", "tail"): 0.5e-15, ("ga", "vss"): 1.0e-15, ("gb", "vss"): 1.0e-15}
+        self.assertEqual(set(netlist.capacitors), {frozenset(pair) for pair in expected})
+        for (one, two), value in expected.items():
+            self.assertAlmostEqual(netlist.capacitance(two, one) / value, 1.0, places=12)
+
+    def test_a_capacitor_between_pieces_of_one_net_does_not_count(self):
+        netlist = balance.read_netlist(case("rc_summed.spice"))
+        self.assertTrue(all(len(key) == 2 for key in netlist.capacitors))
+        self.assertFalse([net for key in netlist.capacitors for net in key if "__" in net])
+        self.assertEqual(netlist.capacitance("da", "da"), 0.0)
+        self.assertEqual(netlist.capacitance("vss", "vss"), 0.0)
+
+    def test_pieces_that_match_their_counterpart_pass(self):
+        status, text = run(case("rc_summed.spice"))
+        self.assertEqual(status, 0, text)
+        self.assertIn("pair: counterparts da/db ga/gb, 6 nets, 6 comparisons", text)
+        self.assertIn("pair: balance pass, 6 comparisons", text)
+
+    def test_pieces_just_past_the_bound_on_either_side_miss(self):
+        status, text = run(case("rc_past.spice"))
+        self.assertEqual(status, 1, text)
+        self.assertIn("pair: balance miss, worst da-vss 3.500 fF against db-vss 3.149 fF, bound 0.350 fF", text)
+        self.assertIn("pair: balance FAIL (1 miss), 6 comparisons", text)
+        status, text = run(case("rc_past_reversed.spice"))
+        self.assertEqual(status, 1, text)
+        self.assertIn("pair: balance miss, worst da-vss 3.149 fF against db-vss 3.500 fF, bound 0.350 fF", text)
+        self.assertIn("pair: balance FAIL (1 miss), 6 comparisons", text)
+
+
 class CannotCheck(unittest.TestCase):
     def assertCannot(self, says, *netlists, config=case("balance.toml")):
         status, text = run(*netlists, config=config)
@@ -144,6 +188,11 @@ class CannotCheck(unittest.TestCase):
         self.assertCannot("a second .subckt", case("two_cells.spice"))
         self.assertCannot("continuation line with no line before it", case("stray_continuation.spice"))
         self.assertCannot("no capacitors", case("no_capacitors.spice"))
+
+    def test_a_garbled_or_truncated_rc_netlist_fails(self):
+        self.assertCannot("rc_garbled.spice:7: cannot parse '3.77213'", case("rc_garbled.spice"))
+        self.assertCannot("rc_short_resistor.spice:6: element R1 needs two nodes at least", case("rc_short_resistor.spice"))
+        self.assertCannot(".subckt pair has no .ends", case("rc_truncated.spice"))
 
     def test_an_inner_counterpart_is_read(self):
         status, text = run(case("not_a_port.spice"))

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Tests of the bench scripts: the trim's code pick and report, the THD reader, and their
-cross-checks against plain ngspice runs of the block at tt."""
+"""Tests of the bench scripts: the trim's code pick and report, the THD reader, the log
+check, the nodeset generator, and their cross-checks against plain ngspice runs of the block
+at tt."""
 
 import math
 import os
@@ -15,12 +16,16 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import block  # noqa: E402
+import convergence  # noqa: E402
 import iamp  # noqa: E402
+import nodeset  # noqa: E402
 import plots  # noqa: E402
 import spice  # noqa: E402
 import thd  # noqa: E402
 import trim  # noqa: E402
 import trimplan  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
 
 
 def sweep(first, step):
@@ -90,6 +95,151 @@ class TrimInputs(unittest.TestCase):
         done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "trim.py")], env=env, capture_output=True, text=True)
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("SIGNOFF_HEADER", done.stderr)
+
+
+class SearchCount(unittest.TestCase):
+    def test_a_sweep_past_the_search_count_is_refused(self):
+        header = ".temp 27\n.param vdd=1.8"
+        runs = [(gain, code) for gain in trim.GAINS for code in trimplan.CODES]
+        self.assertEqual(len(runs), trim.SEARCH_RUNS)
+        text = trim.deck(header, "netlist.spice", runs, trim.SEARCH_RUNS)
+        self.assertEqual(text.count("ac lin 1 100k 100k"), trim.SEARCH_RUNS)
+        self.assertIn(f".include {trim.NODESET}", text)
+        with self.assertRaises(trim.TrimError):
+            trim.deck(header, "netlist.spice", runs + [(1, 0)], trim.SEARCH_RUNS)
+        with self.assertRaises(trim.TrimError):
+            trim.deck(header, "netlist.spice", runs[:4], 3)
+
+
+class CornerSteps(unittest.TestCase):
+    def test_steps_run_from_the_search_point_to_the_corner(self):
+        self.assertEqual(trim.steps((27, 1.8), (27, 1.8), 2), [(27, 1.8)])
+        points = trim.steps((27, 1.8), (-40, 1.98), 2)
+        self.assertEqual(len(points), 3)
+        self.assertEqual(points[0], (27, 1.8))
+        self.assertAlmostEqual(points[1][0], -6.5)
+        self.assertAlmostEqual(points[1][1], 1.89)
+        self.assertEqual(points[2], (-40, 1.98))
+
+    def test_the_corner_is_read_from_the_header(self):
+        self.assertEqual(trim.corner_of(".temp -40\n.param vdd=1.98\n"), (-40, 1.98))
+        for header in (".param vdd=1.98\n", ".temp 27\n", ".temp hot\n.param vdd=1.8\n"):
+            with self.assertRaises(trim.TrimError):
+                trim.corner_of(header)
+
+    def test_a_step_deck_prints_its_probes_from_its_guesses(self):
+        text = trim.deck(".temp 27\n.param vdd=1.8", "netlist.spice", [(100, 7)], 1, {"xdut.qa": 0.43},
+                         ["xdut.qa", "xdut.qb"])
+        self.assertIn(".nodeset v(xdut.qa)=0.43", text)
+        self.assertNotIn(trim.NODESET, text)
+        self.assertIn("op\nprint v(xdut.qa)\nprint v(xdut.qb)\n", text)
+        self.assertNotIn("ac lin", text)
+        self.assertIn(".param select_g1=0 select_g10=0 select_g100=1 bit0=1 bit1=1 bit2=1", text)
+
+    def test_a_missing_or_empty_nodeset_fails(self):
+        self.assertIn("xdut.qa", trim.guessed_nodes())
+        for name in ("missing.nodeset", "empty.txt"):
+            with self.assertRaises(trim.TrimError):
+                trim.guessed_nodes(os.path.join(CASES, "convergence", name))
+        with self.assertRaises(trim.TrimError):
+            trim.probed("v(xdut.qa) = 0.4\n", ["xdut.qa", "xdut.qb"])
+
+
+class ConvergenceLog(unittest.TestCase):
+    def log(self, name):
+        return os.path.join(CASES, "convergence", name)
+
+    def test_a_run_that_stayed_with_newton_passes(self):
+        convergence.check(self.log("clean.txt"))
+        self.assertEqual(convergence.main([self.log("clean.txt")]), 0)
+
+    def test_stepping_or_a_dropped_nodeset_fails(self):
+        for name, says in (("gmin.txt", "gmin stepping"), ("source.txt", "source stepping"),
+                           ("optran.txt", "transient"), ("nodeset.txt", "lacks")):
+            with self.subTest(name):
+                with self.assertRaisesRegex(convergence.LogError, says):
+                    convergence.check(self.log(name))
+                self.assertEqual(convergence.main([self.log("clean.txt"), self.log(name)]), 1)
+
+    def test_a_missing_empty_or_unstarted_log_fails(self):
+        for name in ("missing.txt", "empty.txt", "no_circuit.txt"):
+            with self.subTest(name):
+                with self.assertRaises(convergence.LogError):
+                    convergence.check(self.log(name))
+
+    def test_the_script_fails_outside_signoff_without_a_log(self):
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "convergence.py")],
+                              env={"PATH": os.environ.get("PATH", "")}, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 2)
+
+
+class Nodeset(unittest.TestCase):
+    def case(self, name):
+        return os.path.join(CASES, "nodeset", name)
+
+    def test_analog_logic_and_tap_nets_are_told_apart(self):
+        ports, nets = nodeset.top_nets(self.case("top.spice"))
+        self.assertEqual(ports[:5], ["vinp", "vinn", "voutp", "voutn", "iref"])
+        self.assertEqual(nets, ["pa", "pb", "la", "r1a_g10", "t0_g10", "sel_g10", "trm0", "trm0b", "g1_b", "qa",
+                                "trim2_b"])
+        analog, logic, taps = nodeset.guessed(ports, nets)
+        self.assertEqual(analog, ["voutp", "voutn", "iref", "xdut.pa", "xdut.pb", "xdut.la", "xdut.qa"])
+        self.assertEqual(logic, [("xdut.sel_g10", ("select_g10", False)), ("xdut.trm0", ("bit0", False)),
+                                 ("xdut.trm0b", ("bit0", True)), ("xdut.g1_b", ("select_g1", True)),
+                                 ("xdut.trim2_b", ("bit2", True))])
+        self.assertEqual(taps, [("xdut.r1a_g10", "select_g10"), ("xdut.t0_g10", "select_g10")])
+
+    def test_a_setting_gives_each_logic_net_its_level(self):
+        setting = nodeset.parameters(100, 5)
+        self.assertEqual(setting, {"select_g1": 0, "select_g10": 0, "select_g100": 1, "bit0": 1, "bit1": 0, "bit2": 1})
+        self.assertEqual(nodeset.logic_level(("bit1", True), setting, 1.8), 1.8)
+        self.assertEqual(nodeset.logic_level(("bit2", False), setting, 1.8), 1.8)
+        self.assertEqual(nodeset.logic_level(("select_g10", False), setting, 1.8), 0)
+        for gain, code in ((3, 0), (10, 8), (10, -1)):
+            with self.assertRaises(nodeset.NodesetError):
+                nodeset.parameters(gain, code)
+
+    def test_a_logic_net_off_its_level_fails(self):
+        logic = [("xdut.trm0", ("bit0", False)), ("xdut.trm0b", ("bit0", True))]
+        setting = nodeset.parameters(1, 1)
+        inside = nodeset.LOGIC_TOLERANCE * 0.9
+        nodeset.check_logic(logic, setting, {"xdut.trm0": 1.8 - inside, "xdut.trm0b": inside}, 1.8)
+        past = nodeset.LOGIC_TOLERANCE * 1.1
+        for found in ({"xdut.trm0": 1.8 - past, "xdut.trm0b": 0}, {"xdut.trm0": 1.8, "xdut.trm0b": past}):
+            with self.assertRaises(nodeset.NodesetError):
+                nodeset.check_logic(logic, setting, found, 1.8)
+
+    def test_tap_levels_need_a_setting_of_each_kind(self):
+        taps = [("xdut.r1a_g1", "select_g1")]
+        selected = (nodeset.parameters(1, 0), {"xdut.r1a_g1": 0.59})
+        floating = (nodeset.parameters(10, 0), {"xdut.r1a_g1": 0.75})
+        for points in ([selected, floating], [floating, selected]):
+            self.assertEqual(nodeset.tap_levels(taps, points), [("xdut.r1a_g1", ("select_g1", 0.59, 0.75))])
+        for points in ([selected], [floating]):
+            with self.assertRaises(nodeset.NodesetError):
+                nodeset.tap_levels(taps, points)
+
+    def test_a_schematic_outside_the_subset_fails(self):
+        for name in ("device_card.spice", "no_ends.spice", "other_top.spice", "leading_plus.spice", "missing.spice"):
+            with self.subTest(name):
+                with self.assertRaises(nodeset.NodesetError):
+                    nodeset.top_nets(self.case(name))
+
+    def test_the_file_says_it_is_generated(self):
+        text = nodeset.nodeset_text([("xdut.pa", 1.30339812), ("voutp", 0.9)], [("xdut.trm0b", ("bit0", True))],
+                                    [("xdut.r1a_g1", ("select_g1", 0.591131, 0.746691))])
+        self.assertTrue(text.startswith("* generated by benches/nodeset.py"))
+        self.assertIn(".nodeset v(xdut.pa)=1.3034\n.nodeset v(voutp)=0.9\n", text)
+        self.assertIn(".nodeset v(xdut.trm0b)={vdd*(1-bit0)}\n", text)
+        self.assertTrue(text.endswith(".nodeset v(xdut.r1a_g1)={0.591131*select_g1+0.746691*(1-select_g1)}\n"))
+
+    def test_the_committed_nodeset_is_what_the_generator_writes(self):
+        folder = tempfile.mkdtemp()
+        try:
+            with open(nodeset.OUT) as committed:
+                self.assertEqual(nodeset.generate(folder), committed.read(), "rerun benches/nodeset.py")
+        finally:
+            shutil.rmtree(folder)
 
 
 class ThdReader(unittest.TestCase):
@@ -207,7 +357,7 @@ class AgainstPlainRuns(unittest.TestCase):
 
     def test_trim_gain_and_code_against_the_sizing_sweep(self):
         runs = [(gain, code) for gain in trim.GAINS for code in trimplan.CODES]
-        text = spice.run(trim.deck(self.header, self.netlist, runs), os.path.join(self.folder, "trim"), "sweep")
+        text = spice.run(trim.deck(self.header, self.netlist, runs, trim.SEARCH_RUNS), os.path.join(self.folder, "trim"), "sweep")
         found = trim.gains_from(text, runs)
         plain = self.sizing_sweep()
         for gain in trim.GAINS:
@@ -218,7 +368,7 @@ class AgainstPlainRuns(unittest.TestCase):
 
     def test_thd_against_ngspice_fourier(self):
         with open(os.path.join(ROOT, "benches", "thd.sp")) as source:
-            body = source.read().split("\n", 1)[1]
+            body = source.read().split("\n", 1)[1].replace("$ROOT", ROOT)
         deck = "\n".join(["* thd cross-check", self.header, f".include {self.netlist}", body])
         here = os.path.join(self.folder, "thd")
         text = spice.run(deck, here, "thd")
