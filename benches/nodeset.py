@@ -15,6 +15,8 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
+sys.path.insert(0, os.path.join(ROOT, "checks"))
+import balance  # noqa: E402
 import spice  # noqa: E402
 
 SCHEMATIC = os.path.join(ROOT, "design", "iamp", "iamp.spice")
@@ -65,31 +67,23 @@ class NodesetError(Exception):
 
 
 def cards(path):
-    """(line number, card) of a SPICE file, continuation lines joined and comments dropped."""
+    """(line number, words) of a SPICE file, continuation lines joined and comments dropped,
+    read as the balance check reads its netlists."""
     try:
         with open(path) as source:
-            lines = source.read().splitlines()
+            text = source.read()
     except FileNotFoundError:
         raise NodesetError(f"{path}: no schematic")
-    out = []
-    for number, line in enumerate(lines, start=1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not out:
-                raise NodesetError(f"{path}:{number}: a continuation line with nothing to continue")
-            out[-1] = (out[-1][0], out[-1][1] + " " + text[1:].strip())
-        else:
-            out.append((number, text))
-    return out
+    try:
+        return balance.logical_lines(path, text)
+    except balance.CheckError as error:
+        raise NodesetError(str(error))
 
 
 def top_nets(path, top=TOP):
     """The ports and the inner nets of subcircuit `top`, each in order of first use."""
     ports, nets, inside, found = [], [], False, False
-    for number, card in cards(path):
-        words = card.split()
+    for number, words in cards(path):
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == top
@@ -102,6 +96,7 @@ def top_nets(path, top=TOP):
             inside = False
         elif inside:
             if keyword[0] != "x" or len(words) < 3:
+                card = " ".join(words)
                 raise NodesetError(f"{path}:{number}: expected an X instance with its nodes and cell, not '{card}'")
             for node in words[1:-1]:
                 if node not in ports and node not in nets:

@@ -89,25 +89,15 @@ def guessed_nodes(path=NODESET):
     return nodes
 
 
-def deck(header, netlist, runs, limit, guesses=None, probes=()):
-    """One deck that reads the gain at each (gain, code) of runs, at most `limit` of them.
-    Each setting after the first is taken into the sources and the nodeset by a reset. With
-    guesses (node: volts) the nodeset is those; with probes the deck solves an operating point
-    of the first setting and prints them in place of the gains."""
-    if not runs:
-        raise TrimError("no simulations asked for")
-    if len(runs) > limit:
-        raise TrimError(f"{len(runs)} simulations asked for, more than the {limit} of the search")
+def preamble(header, netlist, setting, guesses):
+    """The deck up to its control section: the block and its sources at one setting, with
+    the committed nodeset or, given guesses (node: volts), those."""
     supply_of(header)
-    try:
-        settings = [nodeset.parameters(gain, code) for gain, code in runs]
-    except nodeset.NodesetError as error:
-        raise TrimError(str(error))
-    lines = [
+    nodesets = [f".nodeset v({node})={value:.6g}" for node, value in guesses.items()] if guesses else \
+        [f".include {NODESET}"]
+    return [
         "* trim: gain at 100 kHz at each gain and code", header, f".include {netlist}",
-        ".param " + " ".join(f"{name}={value}" for name, value in settings[0].items()),
-        *([f".nodeset v({node})={value:.6g}" for node, value in guesses.items()] if guesses else
-          [f".include {NODESET}"]),
+        ".param " + " ".join(f"{name}={value}" for name, value in setting.items()), *nodesets,
         "xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp",
         "vdd vdd 0 {vdd}", f"iref vdd iref {IREF:g}",
         f"vip vinp 0 dc {VICM} ac 0.5", f"vin vinn 0 dc {VICM} ac -0.5",
@@ -116,15 +106,38 @@ def deck(header, netlist, runs, limit, guesses=None, probes=()):
         "cla voutn 0 1.5p", "clb voutp 0 1.5p",
         ".control", "set num_threads=1",
     ]
-    if probes:
-        lines += ["op", *[f"print v({node})" for node in probes], ".endc", ".end", ""]
-        return "\n".join(lines)
+
+
+def settings_of(runs, limit):
+    if not runs:
+        raise TrimError("no simulations asked for")
+    if len(runs) > limit:
+        raise TrimError(f"{len(runs)} simulations asked for, more than the {limit} of the search")
+    try:
+        return [nodeset.parameters(gain, code) for gain, code in runs]
+    except nodeset.NodesetError as error:
+        raise TrimError(str(error))
+
+
+def deck(header, netlist, runs, limit, guesses=None):
+    """One deck that reads the gain at each (gain, code) of runs, at most `limit` of them.
+    Each setting after the first is taken into the sources and the nodeset by a reset."""
+    settings = settings_of(runs, limit)
+    lines = preamble(header, netlist, settings[0], guesses)
     for index, ((gain, code), setting) in enumerate(zip(runs, settings)):
         if index:
             lines += [f"alterparam {name}={value}" for name, value in setting.items()]
             lines.append("reset")
         lines += ["ac lin 1 100k 100k", f"let g{gain}c{code} = db(mag(v(voutp) - v(voutn)))", f"print g{gain}c{code}"]
     lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def op_deck(header, netlist, run, guesses, probes):
+    """One deck that solves the operating point of one (gain, code) and prints the probes."""
+    setting = settings_of([run], 1)[0]
+    lines = preamble(header, netlist, setting, guesses)
+    lines += ["op", *[f"print v({node})" for node in probes], ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -142,7 +155,7 @@ def at_corner(header, netlist, gain, code, folder):
     points = steps((TRIM_TEMP, TRIM_VDD), corner_of(header), CORNER_STEPS)
     guesses = None
     for index, (temp, vdd) in enumerate(points[:-1]):
-        text = simulate(deck(header_at(header, temp, vdd), netlist, [(gain, code)], 1, guesses, nodes),
+        text = simulate(op_deck(header_at(header, temp, vdd), netlist, (gain, code), guesses, nodes),
                         folder, f"step_g{gain}_{index}")
         guesses = probed(text, nodes)
     run = [(gain, code)]

@@ -128,8 +128,8 @@ class CornerSteps(unittest.TestCase):
                 trim.corner_of(header)
 
     def test_a_step_deck_prints_its_probes_from_its_guesses(self):
-        text = trim.deck(".temp 27\n.param vdd=1.8", "netlist.spice", [(100, 7)], 1, {"xdut.qa": 0.43},
-                         ["xdut.qa", "xdut.qb"])
+        text = trim.op_deck(".temp 27\n.param vdd=1.8", "netlist.spice", (100, 7), {"xdut.qa": 0.43},
+                            ["xdut.qa", "xdut.qb"])
         self.assertIn(".nodeset v(xdut.qa)=0.43", text)
         self.assertNotIn(trim.NODESET, text)
         self.assertIn("op\nprint v(xdut.qa)\nprint v(xdut.qb)\n", text)
