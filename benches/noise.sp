@@ -2,7 +2,7 @@
 .param vicm = 1.19
 * G=10, code 4
 .param select_g1=0 select_g10=1 select_g100=0 bit0=0 bit1=0 bit2=1
-* initial guesses, so that no operating point of the extracted block needs gmin stepping
+* initial guesses; benches/corner.py puts the schematic's operating point at the run's corner here
 .include $ROOT/benches/iamp.nodeset
 * ngspice has no noise analysis under KLU, which signoff sets for every bench, so this deck
 * takes the default solver back

@@ -4,10 +4,10 @@
 The gain at 100 kHz is simulated at every trim code at 27 C and 1.8 V with the corner's
 process and passives and the sample's mismatch, the code closest to the target is picked for
 each gain, and the gain with that code is then read at the corner's own temperature and
-supply, reached from 27 C and 1.8 V in steps that each start from the operating point of the
-step before. It prints gain_gN_db (judged), code_gN and trim_gN_db (the gain at 27 C) for N in
-1, 10, 100, and exits non-zero when a simulation fails, an operating point leaves Newton's
-method, or a figure is missing.
+supply, from initial guesses that the schematic's operating point at the corner gives. It
+prints gain_gN_db (judged), code_gN and trim_gN_db (the gain at 27 C) for N in 1, 10, 100,
+and exits non-zero when a simulation fails, an operating point of the extracted block leaves
+Newton's method, or a figure is missing.
 """
 
 import math
@@ -18,6 +18,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "sizing"))
 import convergence  # noqa: E402
+import corner  # noqa: E402
 import nodeset  # noqa: E402
 import spice  # noqa: E402
 import trimplan  # noqa: E402
@@ -30,12 +31,9 @@ IREF = 10e-6
 # made at 27 C and 1.8 V, where the search runs
 NODESET = os.path.join(HERE, "iamp.nodeset")
 # The search is bounded by its simulations: every code of every gain at 27 C, then for each
-# gain an operating point at each step towards the corner and the gain there. The bench's
-# minutes in signoff/iamp.toml guard the time.
+# gain the schematic's operating point at the corner and the gain there. The bench's minutes
+# in signoff/iamp.toml guard the time.
 SEARCH_RUNS = len(GAINS) * len(trimplan.CODES)
-# At ff_cold the G=100 operating point did not converge by Newton from the nodeset, nor from
-# the operating point at 27 C and 1.8 V, and did from a step halfway.
-CORNER_STEPS = 2
 
 
 class TrimError(Exception):
@@ -62,31 +60,17 @@ def supply_of(text):
     return float(found.group(1))
 
 
-def corner_of(header):
-    """(temperature, supply) that a header sets."""
-    found = re.search(r"^\.temp[ \t]+([-+0-9.eE]+)[ \t]*$", header, re.M)
-    if not found:
-        raise TrimError("the header sets no .temp")
-    return float(found.group(1)), supply_of(header)
-
-
-def steps(start, end, count):
-    """The points from start to end (each a (temperature, supply)) in count equal steps, or
-    the end alone where it is the start."""
-    if start == end:
-        return [end]
-    return [tuple(a + (b - a) * k / count for a, b in zip(start, end)) for k in range(count + 1)]
-
-
-def guessed_nodes(path=NODESET):
-    try:
-        with open(path) as source:
-            nodes = re.findall(r"^\.nodeset v\((\S+)\)=", source.read(), re.M)
-    except FileNotFoundError:
-        raise TrimError(f"{path}: no nodeset")
-    if not nodes:
-        raise TrimError(f"{path}: no .nodeset lines")
-    return nodes
+def sources(setting):
+    """The setting's parameters, and the block with its sources and loads."""
+    return [
+        ".param " + " ".join(f"{name}={value}" for name, value in setting.items()),
+        "xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp",
+        "vdd vdd 0 {vdd}", f"iref vdd iref {IREF:g}",
+        f"vip vinp 0 dc {VICM} ac 0.5", f"vin vinn 0 dc {VICM} ac -0.5",
+        *[f"vg{g} g{g} 0 {{vdd*select_g{g}}}" for g in GAINS],
+        *[f"vt{k} trim{k} 0 {{vdd*bit{k}}}" for k in range(nodeset.BITS)],
+        "cla voutn 0 1.5p", "clb voutp 0 1.5p",
+    ]
 
 
 def preamble(header, netlist, setting, guesses):
@@ -95,17 +79,9 @@ def preamble(header, netlist, setting, guesses):
     supply_of(header)
     nodesets = [f".nodeset v({node})={value:.6g}" for node, value in guesses.items()] if guesses else \
         [f".include {NODESET}"]
-    return [
-        "* trim: gain at 100 kHz at each gain and code", header, f".include {netlist}",
-        ".param " + " ".join(f"{name}={value}" for name, value in setting.items()), *nodesets,
-        "xdut vinp vinn voutp voutn iref g1 g10 g100 trim0 trim1 trim2 vdd 0 iamp",
-        "vdd vdd 0 {vdd}", f"iref vdd iref {IREF:g}",
-        f"vip vinp 0 dc {VICM} ac 0.5", f"vin vinn 0 dc {VICM} ac -0.5",
-        *[f"vg{g} g{g} 0 {{vdd*select_g{g}}}" for g in GAINS],
-        *[f"vt{k} trim{k} 0 {{vdd*bit{k}}}" for k in range(nodeset.BITS)],
-        "cla voutn 0 1.5p", "clb voutp 0 1.5p",
-        ".control", "set num_threads=1",
-    ]
+    parameters, *circuit = sources(setting)
+    return ["* trim: gain at 100 kHz at each gain and code", header, f".include {netlist}", parameters, *nodesets, *circuit,
+            ".control", "set num_threads=1"]
 
 
 def settings_of(runs, limit):
@@ -133,31 +109,14 @@ def deck(header, netlist, runs, limit, guesses=None):
     return "\n".join(lines)
 
 
-def op_deck(header, netlist, run, guesses, probes):
-    """One deck that solves the operating point of one (gain, code) and prints the probes."""
-    setting = settings_of([run], 1)[0]
-    lines = preamble(header, netlist, setting, guesses)
-    lines += ["op", *[f"print v({node})" for node in probes], ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def probed(text, nodes):
-    try:
-        found = spice.values(text, [f"v({node})" for node in nodes])
-    except spice.SimError as error:
-        raise TrimError(str(error))
-    return {node: found[f"v({node})"] for node in nodes}
-
-
 def at_corner(header, netlist, gain, code, folder):
-    """The gain with one code at the header's corner, reached in steps from 27 C and 1.8 V."""
-    nodes = guessed_nodes()
-    points = steps((TRIM_TEMP, TRIM_VDD), corner_of(header), CORNER_STEPS)
-    guesses = None
-    for index, (temp, vdd) in enumerate(points[:-1]):
-        text = simulate(op_deck(header_at(header, temp, vdd), netlist, (gain, code), guesses, nodes),
-                        folder, f"step_g{gain}_{index}")
-        guesses = probed(text, nodes)
+    """The gain with one code at the header's corner, from the schematic's operating point at
+    the corner and setting."""
+    setting = settings_of([(gain, code)], 1)[0]
+    parameters, *circuit = sources(setting)
+    body = [parameters, f".include {NODESET}", *circuit]
+    guesses = corner.schematic_guesses(f"* trim: the schematic at G={gain}, code {code}", header, body,
+                                       corner.guessed_nodes(NODESET), folder, f"schematic_g{gain}")
     run = [(gain, code)]
     return gains_from(simulate(deck(header, netlist, run, 1, guesses), folder, f"trimmed_g{gain}"), run)
 
@@ -200,11 +159,9 @@ def report(chosen, at27, own):
 
 def main():
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"trim.py: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        header_path, netlist, folder = corner.signoff_paths()
+    except corner.DeckError as error:
+        print(f"trim.py: {error}", file=sys.stderr)
         return 2
     try:
         with open(header_path) as source:
@@ -213,12 +170,12 @@ def main():
         at27 = gains_from(simulate(deck(header_at(header, TRIM_TEMP, TRIM_VDD), netlist, sweep, SEARCH_RUNS),
                                    folder, "trim_27c"), sweep)
         chosen = pick(at27)
-        # Each picked code runs in sessions of its own: at ff_cold an operating point after a
+        # Each picked code runs in a session of its own: at ff_cold an operating point after a
         # reset into another gain went through gmin stepping where a fresh one did not.
         own = {}
         for gain in GAINS:
             own.update(at_corner(header, netlist, gain, chosen[gain], folder))
-    except (OSError, spice.SimError, TrimError, trimplan.PlanError, convergence.LogError) as error:
+    except (OSError, spice.SimError, TrimError, corner.DeckError, trimplan.PlanError, convergence.LogError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 2
     print("\n".join(report(chosen, at27, own)))

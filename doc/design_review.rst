@@ -55,8 +55,8 @@ the kit's ngspice start-up file.
        point. VICM = 1.19 V keeps 55 mV at ss_hot. Its line "THD G=1, 1 MHz, 0.8 Vpp" gives
        -62.5 dB or better at every point, the worst at x_ff_hot. With the inputs at 1.19 V,
        the crossing study reads -69.46 to -62.45 dB on the schematic at its six crossings,
-       against -50 dB. On the rc extraction the thd bench of the sign-off run reads -48.90,
-       -47.07 and -54.39 dB at tt, ss_hot and ff_cold, so the row misses at tt and ss_hot.
+       against -50 dB. On the rc extraction the thd bench of the sign-off run reads -50.04,
+       -47.23 and -55.87 dB at tt, ss_hot and ff_cold, so the row misses at ss_hot.
        The loss comes from R1's tap and switch wiring, whose two halves differ, and from the
        sense and force lines, not from the swing, and the row stands in ``signoff/pending``
        as iamp:spec:thd_g1 (R35)
@@ -84,10 +84,11 @@ the kit's ngspice start-up file.
        Ohm per side (worst at x_ss_cold, limit 2 Ohm), and "trim: step/2 + drift + mismatch
        G=100" counts the drift that follows from it (-0.139 dB at x_ss_cold, 0.192 of 0.5 dB
        in all). ``tests/scripts/test_sizing.py`` holds the hand model to ngspice on the
-       whole block at tt. The gain_g100 row after trim reads 39.9917, 39.8371 and
-       40.0556 dB on the rc extraction at tt, ss_hot and ff_cold in the sign-off run, and
-       39.840 to 39.981 dB on the schematic at the six crossings of the crossing study
-       (39.901 dB at x_ss_cold, the lowest at x_fs_cold)
+       whole block at tt. The gain_g100 row after trim reads 40.0228, 39.9133 and
+       39.9863 dB on the rc extraction at tt, ss_hot and ff_cold in the sign-off run,
+       39.794 and 39.732 dB on it at x_ss_cold and x_ss_cold_high, and 39.840 to
+       39.981 dB on the schematic at the six crossings of the crossing study (39.901 dB at
+       x_ss_cold, the lowest at x_fs_cold)
      - covered on the schematic and on the rc extraction
    * - R4
      - shared diffusion across different nets
@@ -135,7 +136,7 @@ the kit's ngspice start-up file.
        ``make check-balance`` (worst la-pb 0.921 fF against lb-pa 0.848 fF). Its pockets add
        about 45 fF from each l to vdd, which the extracted-cap run counts (R16). In the
        block iamp_shiftquad is centred on the axis. On the rc extraction the thd bench
-       reads -47.07 dB at ss_hot and misses -50 dB, because of R1's wiring (R1, R35)
+       reads -47.23 dB at ss_hot and misses -50 dB, because of R1's wiring (R1, R35)
      - covered on the schematic and in the cell, thd_g1 open for the layout on rc
        (iamp:spec:thd_g1, the R1 order)
    * - R7
@@ -143,8 +144,8 @@ the kit's ngspice start-up file.
      - M8 and M7 share vcas in iamp_cascode. The line "THD G=1, 1 MHz, 0.8 Vpp" of the
        sizing run gives -69.5 dB to -62.5 dB over its 7 points against the -56 dB target.
        The crossing study reads -69.46 to -62.45 dB on the schematic at its six crossings,
-       against the -50 dB limit. The thd bench of the sign-off run reads -48.90, -47.07 and
-       -54.39 dB on the rc extraction at tt, ss_hot and ff_cold and misses at tt and ss_hot,
+       against the -50 dB limit. The thd bench of the sign-off run reads -50.04, -47.23 and
+       -55.87 dB on the rc extraction at tt, ss_hot and ff_cold and misses at ss_hot,
        because of R1's wiring (R1, R35). In the layout, M8 and M7 of both sides are four
        groups of 6 units in iamp_cascode, and M9, M2 and M4 of both sides are 2 : 6 : 6
        groups in iamp_nmirror, each cell one row whose groups mirror about the middle. Both
@@ -201,11 +202,11 @@ the kit's ngspice start-up file.
        and 98.00 Ohm against 9849.8, 983.6 and 98.04 Ohm designed. In the block iamp_r1 is
        one row of its own, centred on the axis, and its end nets are Kelvin-routed (R13).
        The gain bench of the sign-off run (``benches/trim.py``) trims the same way on the
-       rc extraction, at 27 C and 1.8 V, and then steps to each corner (R34). It reads
-       0.0210, -0.0522 and 0.0516 dB at G=1, 19.9938, 19.9124 and 20.0187 dB at G=10 and
-       39.9917, 39.8371 and 40.0556 dB at G=100, at tt, ss_hot and ff_cold, with code 4 at
-       G=1 and G=10 and codes 6, 6 and 7 at G=100, so at ff_cold the G=100 trim sits at
-       its top code. Its earlier run on the schematic picked code 3 at G=100 at every corner
+       rc extraction, at 27 C and 1.8 V, and then reads each code at the corner from the
+       schematic's operating point there (R34). It reads 0.0246, -0.0369 and 0.0531 dB at
+       G=1, 20.0015, 19.9396 and 20.0242 dB at G=10 and 40.0228, 39.9133 and 39.9863 dB at
+       G=100, at tt, ss_hot and ff_cold, with code 4 at G=1 and G=10 and codes 6, 5 and 6
+       at G=100. Its earlier run on the schematic picked code 3 at G=100 at every corner
        (open:budget:nominal_code4_g100). The crossing study reads -0.065 to 0.019, 19.937 to
        20.023 and 39.840 to 39.981 dB on the schematic at its six crossings, with code 4
        everywhere except G=100 at x_ff_cold_high (code 3). ``tests/scripts/test_benches.py``
@@ -239,11 +240,13 @@ the kit's ngspice start-up file.
        -67.57 dB. The worst THD of the study is -62.45 dB at x_ff_hot against -50 dB, the
        narrowest bandwidth 8.14 MHz at x_ff_cold_high, the largest noise 0.520 mVrms at
        x_ff_hot and the lowest G=100 gain after trim 39.840 dB at x_fs_cold. On the rc
-       extraction the sign-off run has its worst THD (-47.07 dB), narrowest bandwidth
-       (5.992 MHz), largest noise (0.549 mVrms) and lowest G=100 gain after trim
-       (39.8371 dB) all at ss_hot. Every row is met there and at tt and ff_cold but thd_g1,
-       which misses at tt and ss_hot because of R1's wiring (R35). The crossings were not
-       run on the extracted block (R30)
+       extraction the sign-off run has its worst THD (-47.23 dB), narrowest bandwidth
+       (6.162 MHz), largest noise (0.559 mVrms) and lowest G=100 gain after trim
+       (39.9133 dB) all at ss_hot. Every row is met there and at tt and ff_cold but thd_g1,
+       which misses at ss_hot because of R1's wiring (R35). On the extracted block the gain
+       and ac benches ran at x_ss_cold and x_ss_cold_high too, where the G=100 gain after
+       trim reads 39.794 and 39.732 dB and the bandwidth 7.99 and 6.49 MHz. The other
+       benches and crossings were not run on it (R30)
      - covered on the schematic, and at the three corners on the rc extraction but for
        thd_g1 (iamp:spec:thd_g1, the R1 order)
    * - R13
@@ -257,7 +260,7 @@ the kit's ngspice start-up file.
        each sense switch reaches R1's sense tap on a wire of its own and each force switch
        the force pin. The six force nets and the supplies are drawn three tracks wide where
        the neighbouring tracks are free. The netlists carry the drawn finger counts. The
-       block is extracted with its wire resistance (64,710 resistors and 7,750 fF of
+       block is extracted with its wire resistance (71,315 resistors and 7,818 fF of
        wiring), so the gain bench of the sign-off run simulates the switches together with
        the sense and force lines as drawn, at its three corners, where the gain rows are
        met after trim (R9). The drops are printed by the sizing code on the schematic
@@ -271,7 +274,7 @@ the kit's ngspice start-up file.
      - the line "output noise G=10, 1 Hz-10 MHz" of the sizing run integrates the output
        noise from 1 Hz with every device of the whole block (0.418 to 0.539 mVrms) and
        prints the share of each device group at tt, the bias lines and the CMFB included.
-       The noise bench of the sign-off run reads 0.500, 0.549 and 0.439 mVrms on the rc
+       The noise bench of the sign-off run reads 0.509, 0.559 and 0.449 mVrms on the rc
        extraction at tt, ss_hot and ff_cold, and the crossing study 0.435 to 0.520 mVrms on
        the schematic at its six crossings, against 1 mVrms. Both read ngspice's noise of
        the whole block. The bench now takes 5 points a decade, and at tt on the rc
@@ -303,8 +306,8 @@ the kit's ngspice start-up file.
        Layout, with the cells, the size and the area of every row and the routing channels
        between them. R1's 441.6 um row still sets the block's width, together with the
        459.08 um row of iamp_tee_a, iamp_gcap and iamp_tee_b, and the build report gives
-       the block as 465.52 by 694.28 um. So the finding still holds for R1. The sign-off
-       run prints the area row as 317,869 um2 of bounding box against the 30,000 um2
+       the block as 465.52 by 695.64 um. So the finding still holds for R1. The sign-off
+       run prints the area row as 319,354 um2 of bounding box against the 30,000 um2
        stretch area, a miss that is printed only (R17)
      - split and drawn, block tiled with R1 and the T-network row setting its width,
        stretch area missed
@@ -338,14 +341,14 @@ the kit's ngspice start-up file.
        substrate loads xs on top of the quad's pockets. The whole block is now laid out and
        extracted with its wire resistance. The datasheet gives under Layout the rows that
        hold l and q in the order of the loop, the eight pairs routed as mirror images with
-       their wire lengths, and the loop nodes' total capacitances, each within 5 % of its
+       their wire lengths, and the loop nodes' total capacitances, each within 4 % of its
        counterpart's. qa and qb are 449.14 um each and la and lb 132.52 um each in the
        build report, while pa and pb are not mirrored (351.02 and 364.36 um). On the rc
-       extraction, with each net's pieces folded (R33), qa has 216.1 fF in all against qb's
-       207.5 fF, pa 225.1 against 227.3 fF, la 92.4 against 88.7 fF and gda 245.3 against
-       250.0 fF. The bandwidth row is met on the rc extraction in the sign-off run, bw_g10
-       at 7.820, 5.992 and 10.129 MHz at tt, ss_hot and ff_cold. thd_g1 reads -48.90,
-       -47.07 and -54.39 dB there and misses at tt and ss_hot, because of R1's wiring
+       extraction, with each net's pieces folded (R33), qa has 217.7 fF in all against qb's
+       209.6 fF, pa 226.9 against 232.5 fF, la 102.6 against 100.2 fF and gda 256.2 against
+       252.0 fF. The bandwidth row is met on the rc extraction in the sign-off run, bw_g10
+       at 7.807, 6.162 and 10.062 MHz at tt, ss_hot and ff_cold. thd_g1 reads -50.04,
+       -47.23 and -55.87 dB there and misses at ss_hot, because of R1's wiring
        (R35). The loop margins were not run again with the whole extracted block, because
        the sizing code still adds only the extracted capacitances of the quads and the MiM
        arrays. The common-mode phase margin stays open as above
@@ -356,7 +359,7 @@ the kit's ngspice start-up file.
      - stretch rows in the open list
      - ``signoff/pending`` holds no iamp:spec: row for cmrr_g10_sigma, area or th_thd. The
        sign-off run prints the stretch rows it measures on the rc extraction without
-       judging them, cmrr_g10_sigma as 2.72 dB at tt and area as 317,869 um2 against the
+       judging them, cmrr_g10_sigma as 6.29 dB at tt and area as 319,354 um2 against the
        30,000 um2 stretch limit. With iamp:spec:thd_g1 listed it ends in SIGNOFF OPEN, and
        the area miss does not make it FAIL. th_thd has no bench yet (open:bench:th)
      - covered, stretch rows printed
@@ -379,7 +382,7 @@ the kit's ngspice start-up file.
        sign-off run judges it on the rc extraction at tt, ss_hot and ff_cold (0 mV at
        each) and reports it as met. The one goal, that the CMRR mean less its sigma be at
        least 60 dB, reads two rows of the specification. Over the 30 samples at tt the
-       mean is 98.51 dB and the sigma 2.72 dB, so the goal reads 95.79 dB and is met
+       mean is 99.85 dB and the sigma 6.29 dB, so the goal reads 93.56 dB and is met
      - covered on the rc extraction
    * - R20
      - the input quad's pockets split the matched set
@@ -481,10 +484,10 @@ follows.
        iamp_rloop is not centred. ``make check-balance`` now runs ``checks/balance.py`` on
        the block's rc extraction as well, with each net's pieces folded into it (R33) and
        the block's a and b nets as counterparts. The
-       block misses and is listed (checks:balance:iamp), at worst r1b_g1-xsa 0.138 fF
-       against r1b_g1-xsb 22.356 fF, because the R1 array and its nets serve one side. Of
-       the loop nodes, la has 92.4 fF in all against lb's 88.7 fF and gda 245.3 against
-       gdb's 250.0 fF, and R16 gives q and p
+       block misses and is listed (checks:balance:iamp), at worst r1a_g10-xsa 26.702 fF
+       against r1a_g10-xsb 0.129 fF, because the R1 array and its nets serve one side. Of
+       the loop nodes, la has 102.6 fF in all against lb's 100.2 fF and gda 256.2 against
+       gdb's 252.0 fF, and R16 gives q and p
      - covered for the cells and for eight mirrored pairs in the block, block balance a
        listed miss
    * - R26
@@ -527,7 +530,7 @@ what it found is taken up by those orders, so four of its five rows are still op
      - the compensation cannot all sit over the device rows
      - the four MiM arrays sit in rows of their own, iamp_cmcap beside iamp_inquad and
        iamp_tee_a, iamp_gcap and iamp_tee_b in the 459.08 um top row, and take 70,811 um2
-       together (R15). The sign-off run prints the area row as 317,869 um2, and the
+       together (R15). The sign-off run prints the area row as 319,354 um2, and the
        datasheet gives every row's area under Layout. Where the capacitance that does not
        fit over the device rows goes, and the area bound that follows from the
        compensation's result, are left to the floorplan order
@@ -597,10 +600,9 @@ that follow it. Its findings R32 to R35 are covered as follows.
        ``tests/scripts/test_balance.py`` runs it on small rc netlists
        (``tests/cases/balance/rc_*.spice``), with pieces that match their counterparts and
        pieces just past the bound on either side. On the block's rc extraction
-       ``make check-balance`` finds the same worst pair as on the capacitance extraction,
-       r1b_g1-xsa 0.138 fF against r1b_g1-xsb 22.356 fF (bound 2.236 fF), with 116 misses
-       of 6032 comparisons, and the block's row checks:balance:iamp stands with these
-       figures (R25)
+       ``make check-balance`` finds its worst pair at r1a_g10-xsa 26.702 fF against
+       r1a_g10-xsb 0.129 fF (bound 2.670 fF), with 115 misses of 6032 comparisons, and the
+       block's row checks:balance:iamp stands with these figures (R25)
      - covered, block balance a listed miss
    * - R34
      - a nodeset that stops working shows only as lost time
@@ -609,28 +611,32 @@ that follow it. Its findings R32 to R35 are covered as follows.
        .param line and includes the file. ``benches/convergence.py`` runs after every deck
        bench and fails a run whose ngspice log shows gmin stepping, source stepping, a
        transient operating point or a nodeset on a node that the netlist lacks, and
-       ``benches/trim.py`` checks each of its logs with it. trim.py takes its 24 gains at
-       27 C and 1.8 V in one session, then for each gain steps to the corner through an
-       operating point at 27 C and 1.8 V and one halfway in temperature and supply, each in
-       a session of its own started from the step before (CORNER_STEPS = 2). At ff_cold the
-       G=100 code 7 point converged by Newton only from the halfway step. The classes
-       Nodeset, ConvergenceLog and CornerSteps of ``tests/scripts/test_benches.py`` test
-       them, and Nodeset regenerates the nodeset and compares it byte for byte. Where the
-       plan asked for the analog nets only, the nodeset also holds the 15 logic nets as
-       expressions of the deck parameters select_g1, select_g10, select_g100, bit0, bit1
-       and bit2, and the 15 R1 taps as expressions between their selected and floating
-       levels. With the analog nets alone every bench at ff_cold went through gmin
-       stepping. With the logic nets at their levels ac, noise and thd converged by Newton,
-       and the taps were added when the op bench's operating point after a reset into G=1
-       still failed. The generator checks every logic net against its term within 10 mV at
-       three settings. Newton at ff_cold still depends on small changes of the guess, so
-       it is marginal there, and convergence.py is what catches it when it slips
-     - covered, nodeset wider than the plan (logic nets and R1 taps)
+       ``benches/corner.py`` and ``benches/trim.py`` check their logs with it. trim.py takes
+       its 24 gains at 27 C and 1.8 V in one session from the nodeset. The ac, noise, thd
+       and cmrr decks, run by corner.py, and each picked code of the trim at the corner
+       take their guesses from the schematic's operating point at the run's own corner,
+       sample and setting instead, because at ss, -40 C and 1.62 V the extraction went
+       through gmin stepping from the nodeset and from operating points at 27, -6.5 and
+       -33 C on the way. The classes Nodeset, ConvergenceLog and CornerRunner of
+       ``tests/scripts/test_benches.py`` test them, Nodeset regenerates the nodeset and
+       compares it byte for byte, and AgainstPlainRuns runs the ac deck through corner.py
+       and plainly at tt. Where the plan asked for the analog nets only, the nodeset also
+       holds the 15 logic nets as expressions of the deck parameters select_g1,
+       select_g10, select_g100, bit0, bit1 and bit2, and the 15 R1 taps as expressions
+       between their selected and floating levels, and each analog net moves with its
+       slope against the supply. With the analog nets alone every bench at ff_cold went
+       through gmin stepping. With the logic nets at their levels ac, noise and thd
+       converged by Newton, and the taps were added when the op bench's operating point
+       after a reset into G=1 still failed. The generator checks every logic net against
+       its term within 10 mV at three settings, and at the first of them at 1.62 and 1.98 V. Newton on the extraction still depends on
+       small changes of the guess, and convergence.py is what catches it when it slips
+     - covered, nodeset wider than the plan (logic nets, R1 taps, slopes), guesses at the
+       corner from the schematic
    * - R35
      - the THD diagnosis could not say which issue closes the row
      - thd_g1 stands in ``signoff/pending`` as iamp:spec:thd_g1 with its figures on the rc
-       extraction, -47.07 dB at ss_hot, -48.90 dB at tt and -54.39 dB at ff_cold against at
-       most -50 dB. The row names its mend, the R1 order, "R1 in rows with mirrored taps
+       extraction, -47.23 dB at ss_hot against at most -50 dB, while tt (-50.04 dB) and
+       ff_cold (-55.87 dB) meet it. The row names its mend, the R1 order, "R1 in rows with mirrored taps
        and equal sense lines", because the loss comes from R1's tap and switch wiring,
        whose halves differ, and from the sense and force lines. The plan gives the
        diagnosis with groups of wires shorted under Verification, and it lets the row close
@@ -678,3 +684,20 @@ not hold either, because the added loop stages hold the output impedance at 2 Oh
 or less (R3). Even at that bound, the case's own 16 % drift of 4 Ohm in the 100 Ohm path
 moves the gain by 20 log(100.64/100) = 0.055 dB, and the trim budget counts the drift at
 every gain (R9).
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 48 20
+
+   * - id
+     - fault
+     - covered by
+     - status
+   * - F1
+     - vdd wiring took I1's headroom at ss, -40 C, 1.62 V; G=100 and bw_g10 missed
+     - met5 supply straps, G=100 sense lines alike; gain and ac at x_ss_cold and
+       x_ss_cold_high in the crossing study
+     - covered

@@ -1504,10 +1504,11 @@ Tiling and routing a block
 A design folder that holds ``floorplan.toml`` beside ``prims.toml`` is also built into a
 block. The tiler reads the block's schematic, places each instance's cell where the
 floorplan puts it, and routes the nets between the cells on met2, met3 and met4 above
-them. Every connection comes from the schematic, and the tiler adds none. The floorplan
-only says where the cells and the ports go, which pairs of nets are routed as mirror
-images, and which nets reach a resistor array through a force and a sense pin. A folder
-without ``floorplan.toml`` builds its cells only.
+them, with the supplies on met5 straps where the floorplan asks for them. Every connection
+comes from the schematic, and the tiler adds none. The floorplan only says where the cells,
+the ports and the straps go, which pairs of nets are routed as mirror images, and which
+nets reach a resistor array through a force and a sense pin. A folder without
+``floorplan.toml`` builds its cells only.
 
 Example: a small block
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1589,11 +1590,11 @@ then ``build/gds/blk.gds`` and ``build/lef/blk.lef``, and prints::
      net in: 2 pins, 4.32 um, 2 vias
      net ina: 2 pins, 2.04 um, 0 vias
      net inb: 2 pins, 2.04 um, 0 vias
-     net mid: 2 pins, 13.2 um, 4 vias
+     net mid: 2 pins, 14.12 um, 4 vias
      net outa: 2 pins, 3.88 um, 2 vias
      net outb: 2 pins, 3.88 um, 2 vias
      net sel: 3 pins, 17.2 um, 5 vias
-     net vdd: 3 pins, 24.16 um, 5 vias
+     net vdd: 3 pins, 25.08 um, 5 vias
      net vss: 5 pins, 37.22 um, 9 vias
 
 The switch cell is 4.6 um wide, which is ten met2 tracks. The switch row takes
@@ -1615,7 +1616,7 @@ If the floorplan pairs ``ina`` with ``outb`` instead, as in
    hiltile: the block cannot be built; nothing written
 
 For the amplifier, ``hiltile build design/iamp`` places the 56 instances of
-``design/iamp/iamp.spice`` in fourteen rows and prints a block of 465.52 x 694.28 um.
+``design/iamp/iamp.spice`` in fourteen rows and prints a block of 465.52 x 695.64 um.
 
 The schematic
 ~~~~~~~~~~~~~
@@ -1713,9 +1714,28 @@ block's axis.
    * - ``port.track``
      - the pin's met2 track, counted from the axis and negative to the left
      - required
+   * - ``[[strap]]``
+     - a supply strap on met5, which is also its net's port (see "Supply straps")
+     - none
+   * - ``strap.net``
+     - the strap's net, a port of the top subcircuit with no ``[[port]]`` entry
+     - required
+   * - ``strap.edge``
+     - ``bottom`` or ``top``, the block's edge that the strap runs in from
+     - required
+   * - ``strap.track``
+     - the strap's centre, in met2 tracks from the axis
+     - required
+   * - ``strap.width``
+     - the strap's width in met2 tracks, at least 4 (1.84 um, over met5's 1.6 um)
+     - required
+   * - ``strap.rows``
+     - the rows the strap passes from its edge; it ends where the next row starts
+     - required
 
 Every instance of the top subcircuit must be placed, and every placed instance must be in
-it. A port's track must lie inside the block and must not be taken by a cell's shape.
+it. A port's track must lie inside the block and must not be taken by a cell's shape. A
+net has one strap at most.
 
 Placement
 ~~~~~~~~~
@@ -1807,7 +1827,8 @@ The nets are routed one after another in this order:
    terminals in grid steps, shortest first,
 #. the nets of 8 or more terminals (in the amplifier, ``vdd`` and ``vss``), again by span.
 
-A net that is routed keeps its wiring, and later nets go around it.
+A net that is routed keeps its wiring, and later nets go around it. A net with a strap
+starts from its strap instead of its first terminal (see "Supply straps").
 
 Mirrored pairs
 ~~~~~~~~~~~~~~
@@ -1843,6 +1864,50 @@ close. The tracks that a wide stretch covers become the net's, so a later wide n
 clear of it. Vias stay single, and met2 and the pin stubs stay narrow. The report gives
 the length drawn wide. In the amplifier the supplies and the six R1 force nets are wide.
 
+Supply straps
+~~~~~~~~~~~~~
+
+A strap is a met5 bar that runs in from the block's bottom or top edge, where it is its
+net's pin, past the rows that ``rows`` counts and into the channel beyond the last of them. The
+router leaves met5 to the straps, so a strap blocks no wiring below it. The strap's net is
+routed as a tree that starts at the strap: each search runs from the net's wiring so far or
+from a free met4 node under the strap, whichever reaches the nearest unreached pin first.
+Where a path starts under the strap it ends in a tap, a 0.8 um via4 in a 1.18 um met4 pad
+(via4.1_a, via4.4), at least 0.71 um inside the strap's edges (m5.3). The pad reaches the
+met4 tracks beside the node and the nodes above and below it, so a tap needs those nine
+nodes free or its net's own, and takes them. Two taps of a net keep via4.2's 0.8 um between
+their cuts. A via3 under the tap may share its pad, which is the one stacked via that the
+router draws.
+
+In ``tests/cases/cli/block_strapped``, the example above with its two supply ports
+replaced by
+
+.. code-block:: toml
+
+   [[strap]]
+   net = "vdd"
+   edge = "top"
+   track = -12
+   width = 6
+   rows = 1
+
+   [[strap]]
+   net = "vss"
+   edge = "bottom"
+   track = 12
+   width = 6
+   rows = 1
+
+writes ``vdd`` and ``vss`` as met5 pins in the LEF, vdd's reaching the top edge and vss's
+the bottom edge, and prints ``net vdd: 2 pins, 8.96 um, 3 vias, 1 tap to its strap`` and
+``net vss: 4 pins, 25.2 um, 10 vias, 2 taps to its strap``.
+
+The amplifier has two straps of 28 tracks (12.88 um) on the axis, vdd's from the top edge
+past the MiM row, iamp_pmirror and iamp_pbias, and vss's from the bottom edge past the
+first ten rows. The supply pins of the cells centred on the axis lie under them, and
+iamp_pmirror's vdd pin reaches its tap through one via2 and one via3 (see the datasheet,
+Layout).
+
 Kelvin nets
 ~~~~~~~~~~~
 
@@ -1870,7 +1935,10 @@ build refuses:
 * a pin whose stub finds no free node within 8 rows outside its cell,
 * two pins of different nets whose stubs come within spacing of each other, reported
   against the schematic as
-  ``the pin of net 'A' at (x0, y0) to (x1, y1) is too close to a pin of net 'B'``.
+  ``the pin of net 'A' at (x0, y0) to (x1, y1) is too close to a pin of net 'B'``,
+* a strap on a net that is not a port, a strap beside a ``[[port]]`` entry of the same
+  net, a strap that reaches past the block's side or comes within 1.6 um of another, and
+  a strapped net in ``mirrored``.
 
 The CLI tests hold the block cases of ``tests/cases/cli`` to the messages below, which
 are given without the case's folder. In each case the output folder is checked to be
@@ -1904,6 +1972,16 @@ unchanged.
    * - ``block_blocked_pin``
      - margin and gaps of 0
      - ``blk.spice:3: key 'xinv1': pin in: has no free track within 8 rows outside xinv1``
+   * - ``block_strap_port``
+     - ``block_strapped`` with a ``[[port]]`` for ``vdd`` as well
+     - ``floorplan.toml:58: key 'net': 'vdd' has a strap, which is its port``
+   * - ``block_strap_not_port``
+     - a strap on ``mid``
+     - ``floorplan.toml:44: key 'strap[0].net': 'mid' is not a port of blk``
+   * - ``block_strap_close``
+     - the ``vss`` strap on track -4, beside that of ``vdd`` in the channel that both reach
+     - ``floorplan.toml:51: key 'strap[1].track': the strap of 'vss' comes within met5's
+       spacing of 1.6 um of the strap of 'vdd'``
 
 In ``block_blocked_pin`` the bottom row sits directly on the block's outer ring of
 nodes, and the ``in`` pin at the bottom of ``xinv1`` finds no node below it.
@@ -1918,16 +1996,17 @@ A block that passes adds two files to the cells' outputs. ``build/gds/<top>.gds`
 the top cell, with the routing, the stubs and the port pins with their labels, and
 references to the placed cells in their orientations. The cells themselves are subcells
 in the same file. ``build/lef/<top>.lef`` is a CLASS BLOCK abstract of the block's outline
-with the ports as met2 pins (``vdd`` as POWER, ``vss`` as GROUND and the others as
-SIGNAL). li1, met1, met2, met3 and met4 are obstructed over the whole outline but for
-0.14 um around each pin. A port pin is 0.26 um wide and runs from the block's edge to its
-node next to the edge. No SPICE is written for the block, whose netlist is the schematic.
+with the ports as met2 pins and the straps as met5 pins (``vdd`` as POWER, ``vss`` as
+GROUND and the others as SIGNAL). li1 and met1 to met5 are obstructed over the whole
+outline but for 0.14 um around each pin. A port pin is 0.26 um wide and runs from the
+block's edge to its node next to the edge. No SPICE is written for the block, whose netlist is the schematic.
 
 The build prints one line for the block, with its size, area, cell and row counts and the
 x of its axis, one line for each row, with its first instance, its width including the
 spaces and its height, and one line for each net in name order. A net's line gives its
 terminals as pins, the length of its grid wiring from node to node (stubs and the wiring
-inside the cells not included), and its via2 and via3 count.
+inside the cells not included), and its via2 and via3 count, then the length drawn wide and
+the taps to its strap where it has them.
 
 Open points
 ~~~~~~~~~~~

@@ -17,6 +17,11 @@ CONTROLS = ("g1", "g10", "g100", "trim0", "trim1", "trim2")
 PORTS = ["vinp", "vinn", "voutp", "voutn", "iref", *CONTROLS, "vdd", "vss"]
 # nets that the block joins; a loop bench breaks one of them by leaving it out
 JOINS = {"gma": "gda", "gmb": "gdb", "cmo": "vcmfb", "cmg": "cmd"}
+# R1's branches west to east. The G=100 branch sits in the middle of the row, on the block's
+# axis, so that its sense lines to the two sides' switches are alike in length: at G=100 the
+# sense current through their difference is an input offset that the output sees a hundred
+# times. The G=1 branch keeps its place at the west end.
+R1_ORDER = ("g1", "g1_t1", "g1_t2", "g100", "g100_t0", "g100_t1", "g100_t2", "g1_t0", "g10", "g10_t0", "g10_t1", "g10_t2")
 
 
 class BlockError(Exception):
@@ -254,13 +259,15 @@ def prims_toml(sizes):
                   [("half1", 2, dgs("vcas", "vcas", "vss")), ("half2", 2, dgs("vcas", "vcas", "vss"))],
                   "the vcas diode, drawn as two matched halves in parallel, two units each")
 
-    branches = []
+    branches = {}
     for gain in GAINS:
         trim = sizes.trims[gain]
-        branches.append((f"g{gain}", f"r1a_g{gain}", f"r1b_g{gain}", trim.branch.series, trim.branch.parallel))
+        branches[f"g{gain}"] = (f"g{gain}", f"r1a_g{gain}", f"r1b_g{gain}", trim.branch.series, trim.branch.parallel)
         for k, bit in enumerate(trim.bits):
-            branches.append((f"g{gain}_t{k}", f"r1a_g{gain}", f"t{k}_g{gain}", bit.series, bit.parallel))
-    out += resistors("iamp_r1", sizes.unit_l, branches,
+            branches[f"g{gain}_t{k}"] = (f"g{gain}_t{k}", f"r1a_g{gain}", f"t{k}_g{gain}", bit.series, bit.parallel)
+    if sorted(branches) != sorted(R1_ORDER):
+        raise BlockError(f"R1's row order {R1_ORDER} does not list the branches {sorted(branches)}")
+    out += resistors("iamp_r1", sizes.unit_l, [branches[name] for name in R1_ORDER],
                      "R1 of each gain with its three trim bits; each branch's ends are its force and sense taps")
     s2, p2 = sizes.r2_half
     out += resistors("iamp_r2", sizes.unit_l, [("a", "voutn", "cm", s2, p2), ("b", "cm", "voutp", s2, p2)],

@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import block  # noqa: E402
 import convergence  # noqa: E402
+import corner  # noqa: E402
 import iamp  # noqa: E402
 import nodeset  # noqa: E402
 import plots  # noqa: E402
@@ -111,38 +112,53 @@ class SearchCount(unittest.TestCase):
             trim.deck(header, "netlist.spice", runs[:4], 3)
 
 
-class CornerSteps(unittest.TestCase):
-    def test_steps_run_from_the_search_point_to_the_corner(self):
-        self.assertEqual(trim.steps((27, 1.8), (27, 1.8), 2), [(27, 1.8)])
-        points = trim.steps((27, 1.8), (-40, 1.98), 2)
-        self.assertEqual(len(points), 3)
-        self.assertEqual(points[0], (27, 1.8))
-        self.assertAlmostEqual(points[1][0], -6.5)
-        self.assertAlmostEqual(points[1][1], 1.89)
-        self.assertEqual(points[2], (-40, 1.98))
+class CornerRunner(unittest.TestCase):
+    DECK = "\n".join(["* ac: a title", ".param select_g10=1", "* guesses", ".include $ROOT/benches/iamp.nodeset",
+                      "xdut a b iamp", ".control", "ac lin 1 1k 1k", "print x", ".endc", ".end", ""])
 
-    def test_the_corner_is_read_from_the_header(self):
-        self.assertEqual(trim.corner_of(".temp -40\n.param vdd=1.98\n"), (-40, 1.98))
-        for header in (".param vdd=1.98\n", ".temp 27\n", ".temp hot\n.param vdd=1.8\n"):
-            with self.assertRaises(trim.TrimError):
-                trim.corner_of(header)
+    def test_a_deck_splits_at_its_guesses_and_control_section(self):
+        title, body, control = corner.split_deck(self.DECK)
+        self.assertEqual(title, "* ac: a title")
+        self.assertEqual(body, [".param select_g10=1", "* guesses", ".include $ROOT/benches/iamp.nodeset", "xdut a b iamp"])
+        self.assertEqual(control, [".control", "ac lin 1 1k 1k", "print x", ".endc"])
+        for name in ("ac.sp", "noise.sp", "thd.sp", "cmrr.sp"):
+            with open(os.path.join(ROOT, "benches", name)) as source:
+                corner.split_deck(source.read(), name)
 
-    def test_a_step_deck_prints_its_probes_from_its_guesses(self):
-        text = trim.op_deck(".temp 27\n.param vdd=1.8", "netlist.spice", (100, 7), {"xdut.qa": 0.43},
-                            ["xdut.qa", "xdut.qb"])
-        self.assertIn(".nodeset v(xdut.qa)=0.43", text)
-        self.assertNotIn(trim.NODESET, text)
-        self.assertIn("op\nprint v(xdut.qa)\nprint v(xdut.qb)\n", text)
-        self.assertNotIn("ac lin", text)
-        self.assertIn(".param select_g1=0 select_g10=0 select_g100=1 bit0=1 bit1=1 bit2=1", text)
+    def test_a_deck_without_title_guesses_or_one_control_section_fails(self):
+        broken = (self.DECK.split("\n", 1)[1], self.DECK.replace(".include $ROOT/benches/iamp.nodeset\n", ""),
+                  self.DECK.replace("xdut a b iamp\n", ".include $ROOT/benches/iamp.nodeset\n"),
+                  self.DECK.replace(".endc\n", ""), self.DECK + ".control\n.endc\n", "")
+        for text in broken:
+            with self.assertRaises(corner.DeckError):
+                corner.split_deck(text)
+
+    def test_the_guesses_take_the_place_of_the_nodeset(self):
+        title, body, control = corner.split_deck(self.DECK)
+        text = corner.extracted_deck(title, ".temp -40\n.param vdd=1.62", "/x/iamp.spice", body, control,
+                                     {"xdut.qa": 0.17105, "voutp": 0.8091})
+        self.assertTrue(text.startswith("* ac: a title\n.temp -40\n.param vdd=1.62\n.include /x/iamp.spice\n"))
+        self.assertIn("* guesses\n.nodeset v(xdut.qa)=0.17105\n.nodeset v(voutp)=0.8091\nxdut a b iamp\n", text)
+        self.assertNotIn("iamp.nodeset", text)
+        self.assertTrue(text.endswith(".endc\n.end\n"))
+
+    def test_only_name_and_number_lines_are_figures(self):
+        log = "\n".join(["Doing analysis at TEMP = -40.000000 and TNOM = 27.000000", "bw_hz               =  6.495243e+06",
+                         "bw_g10_mhz = 6.495243e+00", "gain = nan", "v(voutp) = 0.9", "THD: 0.2 %", "x = -1.5e-3"])
+        self.assertEqual(corner.figures(log), ["bw_hz = 6.495243e+06", "bw_g10_mhz = 6.495243e+00", "x = -1.5e-3"])
 
     def test_a_missing_or_empty_nodeset_fails(self):
-        self.assertIn("xdut.qa", trim.guessed_nodes())
+        self.assertIn("xdut.qa", corner.guessed_nodes())
         for name in ("missing.nodeset", "empty.txt"):
-            with self.assertRaises(trim.TrimError):
-                trim.guessed_nodes(os.path.join(CASES, "convergence", name))
-        with self.assertRaises(trim.TrimError):
-            trim.probed("v(xdut.qa) = 0.4\n", ["xdut.qa", "xdut.qb"])
+            with self.assertRaises(corner.DeckError):
+                corner.guessed_nodes(os.path.join(CASES, "convergence", name))
+
+    def test_the_script_fails_outside_signoff_or_without_a_deck(self):
+        env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        script = os.path.join(ROOT, "benches", "corner.py")
+        for args in ([script, os.path.join(ROOT, "benches", "ac.sp")], [script]):
+            done = subprocess.run([sys.executable, *args], env=env, capture_output=True, text=True)
+            self.assertEqual(done.returncode, 2)
 
 
 class ConvergenceLog(unittest.TestCase):
@@ -226,12 +242,37 @@ class Nodeset(unittest.TestCase):
                     nodeset.top_nets(self.case(name))
 
     def test_the_file_says_it_is_generated(self):
-        text = nodeset.nodeset_text([("xdut.pa", 1.30339812), ("voutp", 0.9)], [("xdut.trm0b", ("bit0", True))],
+        text = nodeset.nodeset_text([("xdut.pa", 1.30339812, -0.0131), ("voutp", 0.9, 0.5012)],
+                                    [("xdut.trm0b", ("bit0", True))],
                                     [("xdut.r1a_g1", ("select_g1", 0.591131, 0.746691))])
         self.assertTrue(text.startswith("* generated by benches/nodeset.py"))
-        self.assertIn(".nodeset v(xdut.pa)=1.3034\n.nodeset v(voutp)=0.9\n", text)
+        self.assertIn(".nodeset v(xdut.pa)={1.3034-0.0131*(vdd-1.8)}\n.nodeset v(voutp)={0.9+0.5012*(vdd-1.8)}\n", text)
         self.assertIn(".nodeset v(xdut.trm0b)={vdd*(1-bit0)}\n", text)
         self.assertTrue(text.endswith(".nodeset v(xdut.r1a_g1)={0.591131*select_g1+0.746691*(1-select_g1)}\n"))
+
+    def test_slopes_follow_the_supply(self):
+        nodes = [("xdut.s3a", 1.58), ("xdut.pa", 1.31)]
+        low = (1.62, {"xdut.s3a": 1.40, "xdut.pa": 1.32})
+        high = (1.98, {"xdut.s3a": 1.76, "xdut.pa": 1.30})
+        slopes = nodeset.supply_slopes(nodes, low, high)
+        self.assertEqual([node for node, _, _ in slopes], ["xdut.s3a", "xdut.pa"])
+        self.assertAlmostEqual(slopes[0][2], 1.0)
+        self.assertAlmostEqual(slopes[1][2], -0.02 / 0.36)
+        # the ends given the wrong way round, or a node missing at one end, fail
+        with self.assertRaises(nodeset.NodesetError):
+            nodeset.supply_slopes(nodes, high, low)
+        with self.assertRaises(nodeset.NodesetError):
+            nodeset.supply_slopes(nodes, low, (1.98, {"xdut.s3a": 1.76}))
+
+    def test_ngspice_reads_a_guess_along_the_supply(self):
+        # the expression form, as ngspice parses it in a deck
+        deck = "\n".join(["* slope", ".param vdd=1.98", ".nodeset v(a)=" + nodeset.analog_expression(1.58, 0.976),
+                           "r1 a 0 1k", ".control", "op", "print v(a)", ".endc", ".end", ""])
+        folder = tempfile.mkdtemp()
+        try:
+            self.assertIn("v(a) = 0", spice.run(deck, folder, "slope"))
+        finally:
+            shutil.rmtree(folder)
 
     def test_the_committed_nodeset_is_what_the_generator_writes(self):
         folder = tempfile.mkdtemp()
@@ -365,6 +406,25 @@ class AgainstPlainRuns(unittest.TestCase):
                 # a factor of 2 is 6 dB; the two decks differ only in how the sources are set
                 self.assertAlmostEqual(found[(gain, code)], plain[gain][code], delta=0.01)
             self.assertEqual(trim.pick(found)[gain], trimplan.best_code(plain[gain], trim.target_db(gain)))
+
+    def test_corner_runner_against_the_plain_deck(self):
+        with open(os.path.join(ROOT, "benches", "ac.sp")) as source:
+            text = source.read()
+        plain = spice.run("\n".join(["* ac, plain", self.header, f".include {self.netlist}",
+                                      text.split("\n", 1)[1].replace("$ROOT", ROOT)]), os.path.join(self.folder, "ac"), "plain")
+        here = os.path.join(self.folder, "corner")
+        header = os.path.join(self.folder, "header.spice")
+        with open(header, "w") as out:
+            out.write(self.header)
+        env = dict(os.environ, SIGNOFF_HEADER=header, SIGNOFF_NETLIST=self.netlist, SIGNOFF_DIR=here)
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "corner.py"), os.path.join(ROOT, "benches", "ac.sp")],
+                              env=env, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        ours = spice.values(done.stdout, ["bw_g10_mhz", "gain_100k_db"])
+        theirs = spice.values(plain, ["bw_g10_mhz", "gain_100k_db"])
+        # the same deck from other guesses lands on the same operating point
+        self.assertAlmostEqual(ours["bw_g10_mhz"], theirs["bw_g10_mhz"], delta=1e-4 * theirs["bw_g10_mhz"])
+        self.assertAlmostEqual(ours["gain_100k_db"], theirs["gain_100k_db"], delta=1e-4)
 
     def test_thd_against_ngspice_fourier(self):
         with open(os.path.join(ROOT, "benches", "thd.sp")) as source:

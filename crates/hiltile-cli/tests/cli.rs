@@ -363,6 +363,57 @@ fn block_faults_name_file_line_and_key() {
 }
 
 #[test]
+fn supplies_on_straps() {
+    let (out, stdout) = built_saying("tests/cases/cli/block_strapped", "strapped");
+    let lef = fs::read_to_string(out.join("lef/blk.lef")).unwrap();
+    for port in ["vdd", "vss"] {
+        let pin = lef.split(&format!("PIN {port} ")).nth(1).unwrap().split("END").next().unwrap().to_string();
+        assert!(pin.contains("LAYER met5"), "{port}: {pin}");
+    }
+    for net in ["vdd", "vss"] {
+        let line = stdout.lines().find(|l| l.trim_start().starts_with(&format!("net {net}:"))).unwrap();
+        assert!(line.contains(" to its strap"), "{line}");
+    }
+
+    // every tap is a via4 under its strap
+    let library = gds21::GdsLibrary::load(out.join("gds/blk.gds")).unwrap();
+    let top = library.structs.iter().find(|s| s.name == "blk").unwrap();
+    let boxes = |layer: i16, datatype: i16| -> Vec<(i32, i32, i32, i32)> {
+        top.elems
+            .iter()
+            .filter_map(|e| match e {
+                gds21::GdsElement::GdsBoundary(b) if b.layer == layer && b.datatype == datatype => {
+                    let xs: Vec<i32> = b.xy.iter().map(|p| p.x).collect();
+                    let ys: Vec<i32> = b.xy.iter().map(|p| p.y).collect();
+                    Some((*xs.iter().min().unwrap(), *ys.iter().min().unwrap(), *xs.iter().max().unwrap(), *ys.iter().max().unwrap()))
+                }
+                _ => None,
+            })
+            .collect()
+    };
+    let straps = boxes(72, 20);
+    let taps = boxes(71, 44);
+    assert_eq!(straps.len(), 2);
+    assert_eq!(taps.len(), 3);
+    // vdd's comes in from the top edge and vss's from the bottom
+    let top = straps.iter().map(|s| s.3).max().unwrap();
+    let lef_height: f64 = lef.split("SIZE").nth(1).unwrap().split_whitespace().nth(2).unwrap().parse().unwrap();
+    assert_eq!(top, (lef_height * 1000.0).round() as i32);
+    assert!(straps.iter().any(|s| s.1 == 0));
+    for tap in &taps {
+        assert!(straps.iter().any(|s| s.0 + 310 <= tap.0 && tap.2 + 310 <= s.2 && s.1 + 310 <= tap.1 && tap.3 + 310 <= s.3), "{tap:?}");
+    }
+    fs::remove_dir_all(&out).unwrap();
+}
+
+#[test]
+fn strap_faults_name_file_line_and_key() {
+    refused_in("block_strap_port", "floorplan.toml", ":58: key 'net': 'vdd' has a strap, which is its port");
+    refused_in("block_strap_not_port", "floorplan.toml", ":44: key 'strap[0].net': 'mid' is not a port of blk");
+    refused_in("block_strap_close", "floorplan.toml", ":51: key 'strap[1].track': the strap of 'vss' comes within met5's spacing");
+}
+
+#[test]
 fn blocked_pin_is_named() {
     refused_in("block_blocked_pin", "blk.spice", ":3: key 'xinv1': pin in: has no free track within 8 rows outside xinv1");
 }

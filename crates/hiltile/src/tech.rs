@@ -27,6 +27,8 @@ pub enum Layer {
     Met3,
     Via3,
     Met4,
+    Via4,
+    Met5,
     /// MIM capacitor top plate over met3
     Capm,
 }
@@ -62,6 +64,8 @@ impl Layer {
             Layer::Met3 => (70, 20),
             Layer::Via3 => (70, 44),
             Layer::Met4 => (71, 20),
+            Layer::Via4 => (71, 44),
+            Layer::Met5 => (72, 20),
             Layer::Capm => (89, 44),
         };
         match purpose {
@@ -79,6 +83,7 @@ impl Layer {
             Layer::Met2 => Some("met2"),
             Layer::Met3 => Some("met3"),
             Layer::Met4 => Some("met4"),
+            Layer::Met5 => Some("met5"),
             _ => None,
         }
     }
@@ -165,6 +170,14 @@ pub const M3_WIDTH: Nm = 300; // m3.1
 pub const M3_WIDE_SPACE: Nm = 400; // m3.3d, beside metal over 3 um wide
 pub const M4_WIDTH: Nm = 300; // m4.1
 pub const M4_WIDE_SPACE: Nm = 400; // m4.5ab, beside metal over 3 um wide
+
+// Via 4 and metal 5
+pub const VIA4: Nm = 800; // via4.1_a
+pub const VIA4_SPACE: Nm = 800; // via4.2
+pub const M4_ENC_VIA4: Nm = 190; // via4.4
+pub const M5_ENC_VIA4: Nm = 310; // m5.3
+pub const M5_WIDTH: Nm = 1600; // m5.1
+pub const M5_SPACE: Nm = 1600; // m5.2
 
 // MIM capacitor
 pub const CAPM_WIDTH: Nm = 1000; // capm.1

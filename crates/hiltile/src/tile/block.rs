@@ -9,9 +9,9 @@ use crate::cell::{Cell, PinUse};
 use crate::design::InputError;
 use crate::export;
 use crate::geom::{um, Nm, Point, Rect};
-use crate::tech::Layer;
+use crate::tech::{Layer, M5_SPACE};
 use crate::tile::floorplan::{Edge, Floorplan, Orient};
-use crate::tile::route::{self, Grid, NetSpec, Node, MET2, MET3, MET4, PITCH_X, PITCH_Y};
+use crate::tile::route::{self, Grid, NetSpec, Node, MET2, MET3, MET4, PITCH_X, PITCH_Y, TAP_INSET};
 use crate::tile::spice::Schematic;
 
 /// One placed instance.
@@ -47,6 +47,8 @@ pub struct NetReport {
     pub vias: usize,
     /// length drawn three tracks wide
     pub wide: Nm,
+    /// via4 taps up to the net's strap
+    pub taps: usize,
 }
 
 #[derive(Clone, Debug)]
@@ -223,6 +225,8 @@ impl Block {
 
         let mut placed = Vec::new();
         let mut rows_report = Vec::new();
+        // each row's bottom and top
+        let mut row_spans = Vec::new();
         let mut cursor = PITCH_Y * (1 + plan.margin as Nm);
         for (r, row) in plan.rows.iter().enumerate() {
             let bottom = cursor + row.gap as Nm * PITCH_Y;
@@ -248,10 +252,50 @@ impl Block {
                 col += wide;
             }
             rows_report.push((row.cells[0].instance.clone(), (spans[r].0 + spans[r].1) * PITCH_X, height));
+            row_spans.push((bottom, bottom + height));
             cursor = bottom + height;
         }
         let rows = ((cursor + PITCH_Y * (1 + plan.margin as Nm)) / PITCH_Y + 1) as usize;
         let size = Rect::new(0, 0, (cols as Nm - 1) * PITCH_X, (rows as Nm - 1) * PITCH_Y);
+
+        // supply straps on met5, each its net's port, with the met4 nodes where a via4 fits
+        let mut straps: Vec<(String, Rect, Vec<Node>)> = Vec::new();
+        for (i, strap) in plan.straps.iter().enumerate() {
+            let key = format!("strap[{i}]");
+            if !top.ports.contains(&strap.net) {
+                return Err(plan_error(plan, strap.line, &format!("{key}.net"), format!("'{}' is not a port of {}", strap.net, plan.top)));
+            }
+            let centre = (axis_col + strap.track) * PITCH_X;
+            let half = strap.width as Nm * PITCH_X / 2;
+            // from its edge to where the row after the last it passes begins
+            let rect = match strap.edge {
+                Edge::Bottom => {
+                    let end = row_spans.get(strap.rows).map_or(size.y1 - PITCH_Y, |&(bottom, _)| bottom);
+                    Rect::new(centre - half, 0, centre + half, end)
+                }
+                Edge::Top => {
+                    let end = row_spans.len().checked_sub(strap.rows + 1).map_or(PITCH_Y, |r| row_spans[r].1);
+                    Rect::new(centre - half, end, centre + half, size.y1)
+                }
+            };
+            if rect.x0 < PITCH_X || rect.x1 > size.x1 - PITCH_X {
+                return Err(plan_error(plan, strap.line, &format!("{key}.track"), format!("the strap of '{}' reaches past the block's edge", strap.net)));
+            }
+            if let Some((other, _, _)) = straps.iter().find(|(_, r, _)| r.expand(M5_SPACE).overlaps(&rect)) {
+                let message = format!("the strap of '{}' comes within met5's spacing of 1.6 um of the strap of '{other}'", strap.net);
+                return Err(plan_error(plan, strap.line, &format!("{key}.track"), message));
+            }
+            let inside = |node: &Node| {
+                let (x, y) = (Grid::x(node.col), Grid::y(node.row));
+                x - TAP_INSET >= rect.x0 && x + TAP_INSET <= rect.x1 && y - TAP_INSET >= rect.y0 && y + TAP_INSET <= rect.y1
+            };
+            let trunk: Vec<Node> = (2..cols - 1)
+                .step_by(2)
+                .flat_map(|col| (1..rows - 1).map(move |row| Node::new(MET4, col, row)))
+                .filter(inside)
+                .collect();
+            straps.push((strap.net.clone(), rect, trunk));
+        }
 
         // obstacles of every placed cell
         let mut obstacles = Vec::new();
@@ -348,10 +392,18 @@ impl Block {
                 terminals.extend(by_layer.into_iter().map(|(_, nodes)| nodes));
             }
             if !sensing.is_empty() {
-                specs.push(NetSpec { name: format!("{net} (sense)"), terminals: sensing });
+                specs.push(NetSpec { name: format!("{net} (sense)"), terminals: sensing, trunk: Vec::new() });
                 stubs.push(sense_stubs);
             }
-            if top.ports.contains(&net) {
+            let strap = straps.iter().find(|(name, _, _)| name == &net);
+            let pin_use = match net.as_str() {
+                "vdd" => PinUse::Power,
+                "vss" => PinUse::Ground,
+                _ => PinUse::Signal,
+            };
+            if let Some((_, rect, _)) = strap {
+                top_cell.add_pin(&net, Layer::Met5, *rect, pin_use);
+            } else if top.ports.contains(&net) {
                 let Some(port) = plan.ports.iter().find(|p| p.net == net) else {
                     return Err(InputError {
                         file: schematic.file.clone(),
@@ -374,14 +426,10 @@ impl Block {
                 if grid.is_blocked(node) || grid.owner(node).is_some() {
                     return Err(plan_error(plan, port.line, "track", format!("port '{net}' lands on a taken track")));
                 }
-                top_cell.add_pin(&net, Layer::Met2, pin, match net.as_str() {
-                    "vdd" => PinUse::Power,
-                    "vss" => PinUse::Ground,
-                    _ => PinUse::Signal,
-                });
+                top_cell.add_pin(&net, Layer::Met2, pin, pin_use);
                 terminals.push(vec![node]);
             }
-            if terminals.len() < 2 {
+            if terminals.len() < 2 && !(strap.is_some() && terminals.len() == 1) {
                 let line = members.first().map_or(top.line, |&(i, _)| top.instances[i].line);
                 let message = if members.is_empty() { "port joins no instance" } else { "net has one pin" };
                 return Err(InputError { file: schematic.file.clone(), line, key: net.clone(), message: message.into() });
@@ -389,7 +437,8 @@ impl Block {
             for (layer, stub) in exits {
                 net_stubs.extend(stub.into_iter().map(|r| (layer, r)));
             }
-            specs.push(NetSpec { name: net.clone(), terminals });
+            let trunk = strap.map(|(_, _, nodes)| nodes.clone()).unwrap_or_default();
+            specs.push(NetSpec { name: net.clone(), terminals, trunk });
             stubs.push(net_stubs);
         }
         for (i, port) in plan.ports.iter().enumerate() {
@@ -398,6 +447,9 @@ impl Block {
             }
             if !top.ports.contains(&port.net) {
                 return Err(plan_error(plan, port.line, "net", format!("'{}' is not a port of {}", port.net, plan.top)));
+            }
+            if straps.iter().any(|(name, _, _)| name == &port.net) {
+                return Err(plan_error(plan, port.line, "net", format!("'{}' has a strap, which is its port", port.net)));
             }
         }
 
@@ -436,6 +488,9 @@ impl Block {
         };
         let mut named = Vec::new();
         for (a, b, line) in &plan.mirrored {
+            if let Some(name) = [a, b].into_iter().find(|name| straps.iter().any(|(n, _, _)| n == *name)) {
+                return Err(plan_error(plan, *line, "mirrored", format!("'{name}' runs to a strap and cannot be routed as a mirror image")));
+            }
             named.push((find(a, *line)?, find(b, *line)?, a, b, *line));
         }
         let mut pairs = Vec::new();
@@ -506,6 +561,7 @@ impl Block {
                 length: wiring.length(),
                 vias: wiring.edges.iter().filter(|(a, b)| a.layer != b.layer).count(),
                 wide: widened[net].iter().map(|(_, r)| r.width().max(r.height()) - 330).sum(),
+                taps: wiring.taps.len(),
             });
         }
         reports.sort_by(|a, b| a.name.cmp(&b.name));
@@ -557,7 +613,7 @@ impl Block {
     /// elsewhere, with a spacing's room around each pin.
     pub fn lef_text(&self, source: &str) -> Result<String, String> {
         let mut abstract_cell = Cell::new(self.name.clone());
-        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
+        for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4, Layer::Met5] {
             let mut pieces = vec![self.size];
             for pin in self.top.pins.iter().filter(|p| p.layer == layer) {
                 pieces = pieces.iter().flat_map(|r| r.subtract(&pin.rect.expand(140))).collect();
@@ -589,7 +645,12 @@ impl Block {
         }
         for net in &self.nets {
             let wide = if net.wide > 0 { format!(", {} um of it wide", um(net.wide)) } else { String::new() };
-            lines.push(format!("  net {}: {} pins, {} um, {} vias{wide}", net.name, net.terminals, um(net.length), net.vias));
+            let taps = match net.taps {
+                0 => String::new(),
+                1 => ", 1 tap to its strap".to_string(),
+                n => format!(", {n} taps to its strap"),
+            };
+            lines.push(format!("  net {}: {} pins, {} um, {} vias{wide}{taps}", net.name, net.terminals, um(net.length), net.vias));
         }
         lines
     }

@@ -81,6 +81,22 @@ pub struct Kelvin {
     pub line: usize,
 }
 
+/// A supply strap on met5: it runs in from the block's bottom or top edge, where it is the
+/// net's port, past `rows` rows into the channel beyond them, and every pin of the net is
+/// routed to it.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Strap {
+    pub net: String,
+    pub edge: Edge,
+    /// centre, in met2 tracks counted from the axis
+    pub track: i64,
+    /// in met2 tracks
+    pub width: usize,
+    /// rows it passes, counted from its edge
+    pub rows: usize,
+    pub line: usize,
+}
+
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Floorplan {
     pub file: String,
@@ -94,6 +110,7 @@ pub struct Floorplan {
     pub wide: Vec<(String, usize)>,
     pub rows: Vec<Row>,
     pub ports: Vec<Port>,
+    pub straps: Vec<Strap>,
 }
 
 struct Reader<'a> {
@@ -150,6 +167,15 @@ impl Reader<'_> {
         usize::try_from(value).map_err(|_| self.fail(offset, &join(path, key), format!("expected 0 or more tracks, found {value}")))
     }
 
+    fn edge(&self, table: &DeTable, at: usize, path: &str) -> Result<Edge, InputError> {
+        let (name, offset) = self.string(table, at, path, "edge")?;
+        match name.as_str() {
+            "bottom" => Ok(Edge::Bottom),
+            "top" => Ok(Edge::Top),
+            other => Err(self.fail(offset, &join(path, "edge"), format!("unknown edge '{other}'; expected bottom or top"))),
+        }
+    }
+
     fn tables<'t, 'a>(&self, table: &'t DeTable<'a>, key: &str) -> Result<Vec<(&'t DeTable<'a>, usize)>, InputError> {
         let Some(value) = table.get(key) else { return Ok(Vec::new()) };
         let DeValue::Array(items) = value.get_ref() else {
@@ -182,7 +208,7 @@ impl Floorplan {
             reader.fail(offset, "-", format!("not valid TOML: {}", err.message().trim()))
         })?;
         let table = root.get_ref();
-        reader.only(table, "", &["top", "margin", "mirrored", "kelvin", "wide", "row", "port"])?;
+        reader.only(table, "", &["top", "margin", "mirrored", "kelvin", "wide", "row", "port", "strap"])?;
 
         let (top, _) = reader.string(table, 0, "", "top")?;
         let margin = reader.count(table, 0, "", "margin", Some(4))?;
@@ -293,14 +319,33 @@ impl Floorplan {
             let path = format!("port[{i}]");
             reader.only(entry, &path, &["net", "edge", "track"])?;
             let (net, _) = reader.string(entry, at, &path, "net")?;
-            let (edge_name, edge_at) = reader.string(entry, at, &path, "edge")?;
-            let edge = match edge_name.as_str() {
-                "bottom" => Edge::Bottom,
-                "top" => Edge::Top,
-                other => return Err(reader.fail(edge_at, &join(&path, "edge"), format!("unknown edge '{other}'; expected bottom or top"))),
-            };
+            let edge = reader.edge(entry, at, &path)?;
             let track = reader.integer(entry, at, &path, "track", None)?;
             ports.push(Port { net, edge, track, line: reader.line(at) });
+        }
+
+        let mut straps: Vec<Strap> = Vec::new();
+        for (i, (entry, at)) in reader.tables(table, "strap")?.into_iter().enumerate() {
+            let path = format!("strap[{i}]");
+            reader.only(entry, &path, &["net", "edge", "track", "width", "rows"])?;
+            let (net, net_at) = reader.string(entry, at, &path, "net")?;
+            let edge = reader.edge(entry, at, &path)?;
+            if straps.iter().any(|s| s.net == net) {
+                return Err(reader.fail(net_at, &join(&path, "net"), format!("a second strap for '{net}'; one strap is the net's port")));
+            }
+            let track = reader.integer(entry, at, &path, "track", None)?;
+            let width = reader.count(entry, at, &path, "width", None)?;
+            // m5.1 asks 1.6 um
+            if (width as i64) * 460 < 1600 {
+                let offset = entry.get("width").map_or(at, |v| v.span().start);
+                return Err(reader.fail(offset, &join(&path, "width"), format!("{width} tracks are under met5's width of 1.6 um; at least 4")));
+            }
+            let rows_passed = reader.count(entry, at, &path, "rows", None)?;
+            if rows_passed == 0 || rows_passed > rows.len() {
+                let offset = entry.get("rows").map_or(at, |v| v.span().start);
+                return Err(reader.fail(offset, &join(&path, "rows"), format!("expected 1 to {} rows, found {rows_passed}", rows.len())));
+            }
+            straps.push(Strap { net, edge, track, width, rows: rows_passed, line: reader.line(at) });
         }
 
         // each instance is placed once
@@ -318,7 +363,7 @@ impl Floorplan {
                 seen.push(&cell.instance);
             }
         }
-        Ok(Floorplan { file: file.to_string(), top, margin, mirrored, kelvin, wide, rows, ports })
+        Ok(Floorplan { file: file.to_string(), top, margin, mirrored, kelvin, wide, rows, ports, straps })
     }
 
     pub fn load(path: &Path) -> Result<Floorplan, InputError> {
@@ -348,6 +393,13 @@ cells = [
 net = "vinp"
 edge = "bottom"
 track = -6
+
+[[strap]]
+net = "vdd"
+edge = "top"
+track = 0
+width = 8
+rows = 1
 "#;
 
     #[test]
@@ -356,6 +408,7 @@ track = -6
         assert_eq!(plan.margin, 3);
         assert_eq!(plan.rows[0].cells[1], Placement { instance: "xb".into(), orient: Orient::MY, space: 4, line: 9 });
         assert_eq!(plan.ports[0].track, -6);
+        assert_eq!(plan.straps, vec![Strap { net: "vdd".into(), edge: Edge::Top, track: 0, width: 8, rows: 1, line: 17 }]);
         assert_eq!(plan.mirrored, vec![("pa".to_string(), "pb".to_string(), 3)]);
         assert_eq!(plan.rows[0].centre, None);
         let centred = Floorplan::parse("f.toml", &GOOD.replace("gap = 2", "gap = 2\ncentre = \"xb\"")).unwrap();
@@ -382,6 +435,18 @@ track = -6
         assert_eq!((e.line, e.key.as_str()), (3, "mirrored"));
         let e = error(&GOOD.replace("gap = 2", "gap = 2\ncentre = \"xc\""));
         assert_eq!((e.line, e.key.as_str()), (7, "row[0].centre"));
+        let e = error(&GOOD.replace("width = 8", "width = 3"));
+        assert_eq!((e.line, e.key.as_str()), (21, "strap[0].width"));
+        let e = error(&GOOD.replace("rows = 1", "rows = 2"));
+        assert_eq!((e.line, e.key.as_str()), (22, "strap[0].rows"));
+        let e = error(&GOOD.replace("rows = 1", "rows = 0"));
+        assert_eq!((e.line, e.key.as_str()), (22, "strap[0].rows"));
+        let e = error(&GOOD.replace("edge = \"top\"", "edge = \"left\""));
+        assert_eq!((e.line, e.key.as_str()), (19, "strap[0].edge"));
+        let e = error(&format!("{GOOD}\n[[strap]]\nnet = \"vdd\"\nedge = \"bottom\"\ntrack = 20\nwidth = 8\nrows = 1\n"));
+        assert_eq!((e.line, e.key.as_str()), (25, "strap[1].net"));
+        let e = error(&GOOD.replace("track = 0\n", "track = 0\nlayer = \"met4\"\n"));
+        assert_eq!((e.line, e.key.as_str()), (21, "strap[0].layer"));
         let e = error("top = \"amp\"\n");
         assert_eq!(e.key, "row");
         let e = error("top = \n");

@@ -1,4 +1,5 @@
-//! Grid router: met2 and met4 vertical, met3 horizontal, A* for each net.
+//! Grid router: met2 and met4 vertical, met3 horizontal, A* for each net, and via4 taps up
+//! to a supply's met5 strap.
 
 use std::cmp::Reverse;
 use std::collections::{BinaryHeap, HashSet};
@@ -26,6 +27,10 @@ const M3_PAD_VIA2: Nm = 330; // via2.5
 const M3_PAD_VIA3: (Nm, Nm) = (380, 330); // via3.5 along the track, via3.4 across
 const M4_PAD: Nm = 330; // m4.3
 const VIA3: Nm = 200;
+const VIA4: Nm = crate::tech::VIA4;
+const M4_PAD_VIA4: Nm = VIA4 + 2 * crate::tech::M4_ENC_VIA4;
+/// Nearest a via4 cut's centre comes to its strap's edge.
+pub const TAP_INSET: Nm = VIA4 / 2 + crate::tech::M5_ENC_VIA4;
 
 /// Half size of the box that a node's wire or pad can reach, with half a pitch along
 /// the track so that a wire between two free nodes is clear as well.
@@ -68,11 +73,14 @@ impl Node {
     }
 }
 
-/// A net to route: each terminal is a set of nodes, any one of which reaches it.
-#[derive(Clone, Debug)]
+/// A net to route: each terminal is a set of nodes, any one of which reaches it. A net
+/// with a strap lists the met4 nodes under it as its trunk, and every terminal is joined
+/// to the strap, through a via4 tap on one of them, or to wiring that already is.
+#[derive(Clone, Debug, Default)]
 pub struct NetSpec {
     pub name: String,
     pub terminals: Vec<Vec<Node>>,
+    pub trunk: Vec<Node>,
 }
 
 /// The wiring of one routed net.
@@ -81,6 +89,8 @@ pub struct Wiring {
     pub nodes: Vec<Node>,
     /// Pairs of neighbouring nodes on one layer, or one above the other (a via).
     pub edges: Vec<(Node, Node)>,
+    /// met4 nodes with a via4 up to the net's strap
+    pub taps: Vec<Node>,
 }
 
 impl Wiring {
@@ -364,6 +374,7 @@ impl Grid {
         Wiring {
             nodes: wiring.nodes.iter().map(|&n| flip(n)).collect(),
             edges: wiring.edges.iter().map(|&(a, b)| (flip(a), flip(b))).collect(),
+            taps: wiring.taps.iter().map(|&n| flip(n)).collect(),
         }
     }
 
@@ -381,11 +392,16 @@ impl Grid {
             return Ok(wiring);
         }
         let mut reached = vec![false; spec.terminals.len()];
-        reached[0] = true;
-        // a terminal's own nodes other than the one taken stay reserved until the end
-        let first = spec.terminals[0][0];
-        wiring.nodes.push(first);
-        let mut on_tree: HashSet<Node> = HashSet::from([first]);
+        let mut on_tree: HashSet<Node> = HashSet::new();
+        // a strapped net starts from its strap, any other from its first terminal; a
+        // terminal's own nodes other than the one taken stay reserved until the end
+        if spec.trunk.is_empty() {
+            reached[0] = true;
+            let first = spec.terminals[0][0];
+            wiring.nodes.push(first);
+            on_tree.insert(first);
+        }
+        let trunk_box = bounds(&spec.trunk);
         loop {
             let left: Vec<usize> = (0..spec.terminals.len()).filter(|&t| !reached[t]).collect();
             if left.is_empty() {
@@ -393,7 +409,11 @@ impl Grid {
             }
             // the terminal nearest the tree goes next, so that the search has a tight bound
             let distance = |node: &Node| -> usize {
-                wiring.nodes.iter().map(|n| n.col.abs_diff(node.col) + n.row.abs_diff(node.row)).min().unwrap_or(0)
+                let to_tree = wiring.nodes.iter().map(|n| n.col.abs_diff(node.col) + n.row.abs_diff(node.row)).min();
+                let to_trunk = trunk_box.map(|(col0, col1, row0, row1)| {
+                    node.col.saturating_sub(col1) + col0.saturating_sub(node.col) + node.row.saturating_sub(row1) + row0.saturating_sub(node.row)
+                });
+                to_tree.into_iter().chain(to_trunk).min().unwrap_or(0)
             };
             let next = *left
                 .iter()
@@ -403,6 +423,11 @@ impl Grid {
                 return Err(RouteError::Unrouted { net: spec.name.clone(), terminal: next });
             };
             let end = *path.last().unwrap();
+            if !on_tree.contains(&path[0]) {
+                // the search started from the strap: a new tap
+                self.claim_tap(path[0], net);
+                wiring.taps.push(path[0]);
+            }
             for &t in &left {
                 if spec.terminals[t].contains(&end) {
                     reached[t] = true;
@@ -484,6 +509,16 @@ impl Grid {
             self.back[state] = NONE;
             heap.push(Reverse((heuristic(node), u32::MAX, state)));
         }
+        // a new tap may also take a via3 down, which stacks inside its via4 pad
+        let on_tree: HashSet<Node> = tree.nodes.iter().copied().collect();
+        let taps: Vec<Node> = spec.trunk.iter().copied().filter(|n| !on_tree.contains(n) && self.tap_fits(*n, net, &tree.taps)).collect();
+        for node in taps {
+            let state = self.state(node, false);
+            self.stamp[state] = generation;
+            self.cost[state] = 0;
+            self.back[state] = NONE;
+            heap.push(Reverse((heuristic(node), u32::MAX, state)));
+        }
 
         // on equal estimates the deeper state goes first, which keeps the search narrow
         while let Some(Reverse((_, depth, state))) = heap.pop() {
@@ -520,6 +555,39 @@ impl Grid {
             }
         }
         None
+    }
+
+    /// The met4 nodes that a tap's via4 pad comes too near to hold another net: the node
+    /// and the next track and node on each side.
+    fn tap_window(&self, node: Node) -> Vec<Node> {
+        let mut window = Vec::new();
+        for col in [node.col.wrapping_sub(2), node.col, node.col + 2] {
+            for row in [node.row.wrapping_sub(1), node.row, node.row + 1] {
+                if col < self.cols && row < self.rows {
+                    window.push(Node::new(MET4, col, row));
+                }
+            }
+        }
+        window
+    }
+
+    /// Whether a via4 tap fits at `node`: its window is free or the net's own, and it keeps
+    /// via4.2 from the net's other taps.
+    fn tap_fits(&self, node: Node, net: usize, taps: &[Node]) -> bool {
+        let window = self.tap_window(node);
+        let pitch = (VIA4 + crate::tech::VIA4_SPACE) as usize;
+        window.len() == 9
+            && window.iter().all(|&n| {
+                let owner = self.owner[self.index(n)];
+                owner == FREE || owner == net as i32
+            })
+            && taps.iter().all(|t| t.col.abs_diff(node.col) * PITCH_X as usize >= pitch || t.row.abs_diff(node.row) * PITCH_Y as usize >= pitch)
+    }
+
+    fn claim_tap(&mut self, node: Node, net: usize) {
+        for n in self.tap_window(node) {
+            self.reserve(n, net);
+        }
     }
 
     fn trace(&self, mut state: usize) -> Vec<Node> {
@@ -606,6 +674,13 @@ impl Grid {
     }
 }
 
+/// (first column, last column, first row, last row) of a set of nodes.
+fn bounds(nodes: &[Node]) -> Option<(usize, usize, usize, usize)> {
+    let cols = nodes.iter().map(|n| n.col);
+    let rows = nodes.iter().map(|n| n.row);
+    Some((cols.clone().min()?, cols.max()?, rows.clone().min()?, rows.max()?))
+}
+
 /// Straight runs of a net on one layer: (row or column, first and last node along it).
 fn runs(wiring: &Wiring, layer: usize) -> Vec<(usize, usize, usize)> {
     let mut steps: Vec<(usize, usize)> = wiring
@@ -656,6 +731,12 @@ pub fn shapes(wiring: &Wiring) -> Vec<(Layer, Rect)> {
         }
     }
 
+    for &tap in &wiring.taps {
+        let (x, y) = centre(tap);
+        out.push((Layer::Via4, Rect::centred(x, y, VIA4, VIA4)));
+        out.push((Layer::Met4, Rect::centred(x, y, M4_PAD_VIA4, M4_PAD_VIA4)));
+    }
+
     // two pieces of one net on neighbouring met3 nodes would leave a gap under the
     // spacing rule, so they are bridged
     let on_met3: Vec<Node> = wiring.nodes.iter().copied().filter(|n| n.layer == MET3).collect();
@@ -675,7 +756,7 @@ mod tests {
     use super::*;
 
     fn two_pin(name: &str, a: Node, b: Node) -> NetSpec {
-        NetSpec { name: name.to_string(), terminals: vec![vec![a], vec![b]] }
+        NetSpec { name: name.to_string(), terminals: vec![vec![a], vec![b]], ..Default::default() }
     }
 
     #[test]
@@ -753,6 +834,75 @@ mod tests {
         assert_eq!(wide.len(), 2);
         assert!(wide[0].1.x1 <= Grid::x(10) + M3_PAD_VIA3.0 / 2, "{}", wide[0].1);
         assert!(wide[1].1.x0 >= Grid::x(14) - M3_PAD_VIA3.0 / 2, "{}", wide[1].1);
+    }
+
+    /// A strap over met4 columns 20 to 28 and rows 2 to 28.
+    fn strapped(name: &str, terminals: Vec<Vec<Node>>) -> NetSpec {
+        let trunk = (20..=28).step_by(2).flat_map(|col| (2..=28).map(move |row| Node::new(MET4, col, row))).collect();
+        NetSpec { name: name.to_string(), terminals, trunk }
+    }
+
+    #[test]
+    fn strapped_net_joins_each_pin_to_its_strap() {
+        let mut grid = Grid::new(45, 31);
+        let pins = vec![vec![Node::new(MET2, 6, 5)], vec![Node::new(MET2, 38, 12)], vec![Node::new(MET2, 22, 25)]];
+        let wirings = grid.route(&[strapped("vdd", pins)], &[], 22).unwrap();
+        let wiring = &wirings[0];
+        assert!(!wiring.taps.is_empty());
+        // no two taps closer than via4.2 allows, and each tap's window is the net's
+        for (i, a) in wiring.taps.iter().enumerate() {
+            for b in &wiring.taps[i + 1..] {
+                assert!(a.col.abs_diff(b.col) >= 4 || a.row.abs_diff(b.row) >= 3, "{a:?} {b:?}");
+            }
+            for node in grid.tap_window(*a) {
+                assert_eq!(grid.owner(node), Some(0), "{node:?} beside the tap {a:?}");
+            }
+        }
+        // the pins and the taps are one tree
+        let mut reached = HashSet::from([wiring.taps[0]]);
+        loop {
+            let before = reached.len();
+            for &(a, b) in &wiring.edges {
+                if reached.contains(&a) || reached.contains(&b) {
+                    reached.insert(a);
+                    reached.insert(b);
+                }
+            }
+            reached.extend(wiring.taps.iter().copied());
+            if reached.len() == before {
+                break;
+            }
+        }
+        for pin in [Node::new(MET2, 6, 5), Node::new(MET2, 38, 12), Node::new(MET2, 22, 25)] {
+            assert!(reached.contains(&pin), "{pin:?} is not joined to the strap");
+        }
+        let drawn = shapes(wiring);
+        assert_eq!(drawn.iter().filter(|(l, _)| *l == Layer::Via4).count(), wiring.taps.len());
+    }
+
+    #[test]
+    fn tap_keeps_clear_of_another_net() {
+        let mut grid = Grid::new(45, 31);
+        // another net runs up column 22, so only columns 26 and 28 hold a tap's window
+        for row in 1..30 {
+            grid.reserve(Node::new(MET4, 22, row), 1);
+        }
+        let pin = vec![vec![Node::new(MET2, 10, 15)]];
+        let wirings = grid.route(&[strapped("vdd", pin)], &[], 22).unwrap();
+        assert!(!wirings[0].taps.is_empty());
+        for tap in &wirings[0].taps {
+            assert!(tap.col >= 26, "{tap:?} sits beside the other net");
+        }
+
+        // with every column of the strap taken, the pin cannot reach it
+        let mut walled = Grid::new(45, 31);
+        for col in [20, 24, 28] {
+            for row in 1..30 {
+                walled.reserve(Node::new(MET4, col, row), 1);
+            }
+        }
+        let err = walled.route(&[strapped("vdd", vec![vec![Node::new(MET2, 10, 15)]])], &[], 22).unwrap_err();
+        assert_eq!(err, RouteError::Unrouted { net: "vdd".into(), terminal: 0 });
     }
 
     #[test]
