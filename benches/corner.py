@@ -7,7 +7,6 @@ than Newton's method, as benches/convergence.py judges it.
 usage: benches/corner.py DECK   (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)
 """
 
-import glob
 import os
 import re
 import sys
@@ -17,11 +16,9 @@ ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
 sys.path.insert(0, HERE)
 import convergence  # noqa: E402
+import nodeset  # noqa: E402
 import spice  # noqa: E402
 
-SCHEMATIC = os.path.join(ROOT, "design", "iamp", "iamp.spice")
-VIEWS = os.path.join(ROOT, "views", "spice")
-NODESET = os.path.join(HERE, "iamp.nodeset")
 # the deck's line that the guesses replace
 GUESS_LINE = re.compile(r"^\.include\s+\$ROOT/benches/iamp\.nodeset\s*$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -47,7 +44,7 @@ def split_deck(text, path="deck"):
     return lines[0], body, lines[starts[0]:ends[0] + 1]
 
 
-def guessed_nodes(path=NODESET):
+def guessed_nodes(path=nodeset.OUT):
     """The nodes that the committed nodeset guesses, as the benches name them."""
     try:
         with open(path) as source:
@@ -59,13 +56,6 @@ def guessed_nodes(path=NODESET):
     return nodes
 
 
-def schematic_includes():
-    views = sorted(glob.glob(os.path.join(VIEWS, "*.spice")))
-    if not views:
-        raise DeckError(f"{VIEWS}: no cell subcircuits")
-    return [f".include {path}" for path in views] + [f".include {SCHEMATIC}"]
-
-
 def with_root(lines):
     return [line.replace("$ROOT", ROOT) for line in lines]
 
@@ -74,7 +64,11 @@ def schematic_guesses(title, header, body, nodes, folder, name="schematic_op"):
     """{node: volts} of the schematic's operating point under the run's header and the deck's
     sources. The committed nodeset starts it, and it may take gmin stepping, which costs
     seconds on the schematic."""
-    deck = [title, header, *schematic_includes(), *with_root(body), ".control", "set num_threads=1", "op",
+    try:
+        includes = nodeset.schematic_includes()
+    except nodeset.NodesetError as error:
+        raise DeckError(str(error))
+    deck = [title, header, *includes, *with_root(body), ".control", "set num_threads=1", "op",
             *[f"print v({node})" for node in nodes], ".endc", ".end", ""]
     text = spice.run("\n".join(deck), folder, name)
     try:

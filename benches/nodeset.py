@@ -154,14 +154,18 @@ def expression(term):
     return f"{{vdd*(1-{parameter})}}" if complemented else f"{{vdd*{parameter}}}"
 
 
-def op_deck(nodes, setting, vdd=TT.vdd):
+def schematic_includes():
+    """The cells' subcircuits and the block's schematic, as .include lines."""
     views = sorted(glob.glob(os.path.join(VIEWS, "*.spice")))
     if not views:
         raise NodesetError(f"{VIEWS}: no cell subcircuits")
+    return [f".include {os.path.abspath(path)}" for path in views + [SCHEMATIC]]
+
+
+def op_deck(nodes, setting, vdd=TT.vdd):
     lines = ["* nodeset: operating point of the schematic", *spice.model_lines(TT), f".temp {TT.temp:g}",
              f".param vdd={vdd:g}", ".param " + " ".join(f"{name}={value}" for name, value in setting.items())]
-    lines += [f".include {os.path.abspath(path)}" for path in views]
-    lines += [f".include {os.path.abspath(SCHEMATIC)}", BENCH, ".control", "set num_threads=1", "op"]
+    lines += [*schematic_includes(), BENCH, ".control", "set num_threads=1", "op"]
     lines += [f"print v({node})" for node in nodes]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

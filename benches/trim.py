@@ -29,7 +29,7 @@ TRIM_VDD = 1.8
 VICM = 1.19
 IREF = 10e-6
 # made at 27 C and 1.8 V, where the search runs
-NODESET = os.path.join(HERE, "iamp.nodeset")
+NODESET = nodeset.OUT
 # The search is bounded by its simulations: every code of every gain at 27 C, then for each
 # gain the schematic's operating point at the corner and the gain there. The bench's minutes
 # in signoff/iamp.toml guard the time.
